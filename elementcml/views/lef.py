@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from elementcml.cells import CELLS
 from elementcml.tech import DBU, LAYERS, METALS
 
 SITE_NAME = "CMLSite"
@@ -14,20 +15,7 @@ SITE_HEIGHT = 7.56
 SITE_FILE = "elementcml_site.lef"
 DEFAULT_COMMAND = "python -m elementcml.views.lef"
 
-CELL_PINS = {
-    "CML_BUF_X1": {
-        "A_P": "INPUT",
-        "A_N": "INPUT",
-        "Y_P": "OUTPUT",
-        "Y_N": "OUTPUT",
-        "VBN": "INPUT",
-        "VBP": "INPUT",
-        "VBPT": "INPUT",
-        "VDD": "INOUT",
-        "VSS": "INOUT",
-    },
-    "CML_TAPFILL": {"VDD": "INOUT", "VSS": "INOUT"},
-}
+CELL_PINS = {name: module.PINS for name, module in CELLS.items()}
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = {"VDD": "POWER", "VSS": "GROUND"}

@@ -1,0 +1,5 @@
+"""Library cells"""
+
+from elementcml.cells import buf, tapfill
+
+CELLS = {module.NAME: module for module in (buf, tapfill)}

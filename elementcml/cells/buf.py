@@ -1,0 +1,151 @@
+"""CML_BUF_X1 layout
+
+An NMOS pair (MN1, MN2) steers the tail current of MN3 into one of two PMOS
+loads (MP1, MP2) whose gates sit on VBP. Y_P follows A_P. At I_SS = 25 uA the
+loads drop 400 mV, a differential swing of 800 mV by eq. 1 of "A Novel Very
+Low Voltage Topology to implement MCML XOR Gates" (section II.A).
+
+| Device | Role | W / L (um) | Fingers |
+| --- | --- | --- | --- |
+| MN1, MN2 | input pair | 1.92 / 0.13 | 2 |
+| MP1, MP2 | loads on VBP | 1.24 / 0.30 | 1 |
+| MN3 | tail on VBN | 3.84 / 2.00 | 4 |
+
+The tail is long (L = 2 um) so that its current holds within about 5 % over
+the V_DS that the pair leaves it, as the VBN diode of CML_BIAS will. The
+schematic results at tt and ss are in doc/reports/CML_BUF_X1_schematic.rst.
+
+Floor plan: the pair sits in the lower NMOS band with its gates contacted
+above it, the loads sit left and right of the pair in the lower PMOS band with
+their gates contacted below them, and the tail fills the upper NMOS band. The
+tail node runs up a Metal2 column at the pair's middle source.
+"""
+
+import klayout.db as db
+
+from elementcml import tech, template
+from elementcml.primitives.mos import MosGeometry, draw
+from elementcml.primitives.via_stack import ViaStack, draw as draw_via
+
+NAME = "CML_BUF_X1"
+SITES = 22
+PINS = {"A_P": "INPUT", "A_N": "INPUT", "Y_P": "OUTPUT", "Y_N": "OUTPUT",
+        "VBN": "INPUT", "VBP": "INPUT", "VBPT": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
+
+# device sizes
+PAIR = dict(kind="nmos", w=1.92, l=0.13, fingers=2, pitch=0.72)
+LOAD = dict(kind="pmos", w=1.24, l=0.30, fingers=1, pitch=0.72, gate_side="bottom", implants=False)
+TAIL = dict(kind="nmos", w=3.84, l=2.00, fingers=4, gate_side="bottom")
+
+# x of the pair's first column, the loads' columns and the straps, on the 0.48 um grid
+PAIR_X = 3.36
+LOAD_N_X = 2.16
+LOAD_P_X = 6.72
+STRAPS = {"VBN": 1.44, "VBP": 2.40, "VBPT": 8.64}
+VBP_RIGHT = 7.20
+
+# y of the wiring rows
+SOURCE_VIA_Y = 0.545
+OUTPUT_ROW = (2.20, 2.46)
+PIN_TOP = 2.00
+GATE_VIA_Y = 1.81
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(template.layer(cell.layout(), name)).insert(template.box(x1, y1, x2, y2))
+
+
+def via1(cell, x, y):
+    draw_via(cell, ViaStack("Metal1", "Metal2"), x, y)
+
+
+def place(cell, geometry, x, y):
+    draw(cell, geometry, db.Trans(tech.dbu(x), tech.dbu(y)))
+
+
+def build(layout):
+    cell = layout.create_cell(NAME)
+    width = SITES * template.SITE_WIDTH
+    template.draw_frame(cell, width, STRAPS)
+    nmos_low = template.NMOS_BANDS[0][0]
+    nmos_high = template.NMOS_BANDS[1][0]
+    pmos_low = template.PMOS_BANDS[0][0]
+    space = tech.RULES["M1.b"]
+    half = 0.105
+
+    # input pair, MN1 on A_P and MN2 on A_N sharing the middle source
+    left = MosGeometry(gate_contact="first", **PAIR)
+    right = MosGeometry(gate_contact="last", **PAIR)
+    place(cell, left, PAIR_X, nmos_low)
+    middle = PAIR_X + left.columns[-1]
+    place(cell, right, middle, nmos_low)
+    columns = [PAIR_X + x for x in left.columns] + [middle + x for x in right.columns[1:]]
+    pair_stripe = [nmos_low + y for y in left.stripe()]
+
+    # sources down to one Metal2 bar, drains up to the output row
+    rail_edge = template.RAIL_WIDTH / 2
+    for x in columns[0::2]:
+        rect(cell, "Metal1", x - half, rail_edge + space, x + half, pair_stripe[1])
+        via1(cell, x, SOURCE_VIA_Y)
+    bar = ViaStack("Metal1", "Metal2").shapes()[-1][1]
+    rect(cell, "Metal2", columns[0] - 0.145, SOURCE_VIA_Y + bar[1], columns[-1] + 0.145, SOURCE_VIA_Y + bar[3])
+    for x in columns[1::2]:
+        rect(cell, "Metal1", x - half, pair_stripe[0], x + half, OUTPUT_ROW[1])
+
+    # input pins above the end columns
+    for x, net in ((columns[0], "A_P"), (columns[-1], "A_N")):
+        gate = left.gate_metal()
+        y1 = nmos_low + gate[1]
+        rect(cell, "Metal1", x - 0.13, y1, x + 0.13, PIN_TOP)
+        rect(cell, "Metal1.pin", x - 0.13, y1, x + 0.13, PIN_TOP)
+        template.label(cell, "Metal1.text", net, x, (y1 + PIN_TOP) / 2)
+
+    # loads: MP1 drains Y_N on the left, MP2 drains Y_P on the right
+    load = MosGeometry(**LOAD)
+    load_stripe = [pmos_low + y for y in load.stripe()]
+    outputs = {"Y_N": (LOAD_N_X, LOAD_N_X + load.columns[1], STRAPS["VBP"]),
+               "Y_P": (LOAD_P_X, LOAD_P_X, VBP_RIGHT)}
+    for net, (origin, drain, strap) in outputs.items():
+        place(cell, load, origin, pmos_low)
+        source = origin + load.columns[1] if drain == origin else origin
+        rect(cell, "Metal1", source - half, load_stripe[0], source + half,
+             template.ROW_HEIGHT - rail_edge + space)
+        rect(cell, "Metal1.pin", drain - half, load_stripe[0], drain + half, load_stripe[1])
+        template.label(cell, "Metal1.text", net, drain, (load_stripe[0] + load_stripe[1]) / 2)
+
+        # gate pad to VBP through Via1, Metal2 and Via2 onto the lower VBP track
+        pad = [pmos_low + v if k % 2 else origin + v for k, v in enumerate(load.gate_metal())]
+        rect(cell, "Metal1", min(pad[0], strap - 0.145), pad[1], max(pad[2], strap + 0.145), pad[3])
+        via1(cell, strap, GATE_VIA_Y)
+        track = template.BIAS_TRACKS["VBP"][0]
+        rect(cell, "Metal2", strap - 0.10, GATE_VIA_Y - 0.145, strap + 0.10, track + 0.145)
+        if strap != STRAPS["VBP"]:
+            cut = tech.RULES["Vn.a"] / 2
+            rect(cell, "Via2", strap - cut, track - cut, strap + cut, track + cut)
+
+    # output rows from the pair's drains to the load drains
+    rect(cell, "Metal1", outputs["Y_N"][1] - half, OUTPUT_ROW[0], columns[1] + half, OUTPUT_ROW[1])
+    rect(cell, "Metal1", columns[3] - half, OUTPUT_ROW[0], outputs["Y_P"][1] + half, OUTPUT_ROW[1])
+
+    # tail in the upper NMOS band, gates on VBN, drains to the pair's sources
+    tail = MosGeometry(**TAIL)
+    tail_x = (width - (tail.active[2] - tail.active[0])) / 2 - tail.active[0]
+    tail_x = tech.snap(tail_x)
+    place(cell, tail, tail_x, nmos_high)
+    tail_columns = [tail_x + x for x in tail.columns]
+    tail_stripe = [nmos_high + y for y in tail.stripe()]
+    top_rail = template.HEIGHT - rail_edge
+    for x in tail_columns[0::2]:
+        rect(cell, "Metal1", x - half, tail_stripe[0], x + half, top_rail + space)
+    drain_via_y = tail_stripe[0] + 0.05 + 0.095
+    for x in tail_columns[1::2]:
+        via1(cell, x, drain_via_y)
+    rect(cell, "Metal2", tail_columns[1] - 0.145, drain_via_y - 0.10, tail_columns[3] + 0.145, drain_via_y + 0.10)
+    rect(cell, "Metal2", columns[2] - 0.10, SOURCE_VIA_Y - 0.10, columns[2] + 0.10, drain_via_y + 0.10)
+
+    # tail gates onto the VBN strap
+    gate = [nmos_high + v if k % 2 else tail_x + v for k, v in enumerate(tail.gate_metal())]
+    vbn = STRAPS["VBN"]
+    rect(cell, "Metal1", vbn - 0.145, gate[1], gate[2], gate[3])
+    via1(cell, vbn, (gate[1] + gate[3]) / 2)
+    return cell

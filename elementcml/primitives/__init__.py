@@ -1,0 +1,23 @@
+"""elementcml PCell library"""
+
+import klayout.db as db
+
+from elementcml.primitives.mos import Mos, MosGeometry
+from elementcml.primitives.via_stack import Via, ViaStack
+
+LIBRARY = "elementcml"
+
+
+class ElementcmlLibrary(db.Library):
+
+    def __init__(self):
+        self.description = "MOS current-mode logic primitives for SG13G2"
+        self.layout().register_pcell("mos", Mos())
+        self.layout().register_pcell("via_stack", Via())
+        self.register(LIBRARY)
+
+
+def library():
+    """The registered library, registering it on first use."""
+    found = db.Library.library_by_name(LIBRARY)
+    return found if found is not None else ElementcmlLibrary()
