@@ -24,6 +24,9 @@ $(VENV)/.installed: pyproject.toml
 gds: venv
 	$(PYTHON) -m elementcml.build --out build/gds $(CELLS)
 
+kit-lvs: gds
+	$(PYTHON) -m elementcml.kit_lvs --gds build/gds --out build/kit_lvs $(CELLS)
+
 lef: gds
 	$(PYTHON) -m elementcml.views.lef --gds build/gds --out build/lef --command "make lef" --compare lef
 
@@ -40,7 +43,7 @@ signoff: views
 unit: venv
 	$(PYTHON) -m pytest -q
 
-test: unit all
+test: unit kit-lvs all
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/signoff build/schematic
