@@ -5,9 +5,14 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS ?=
 
-export PDK ?= ihp-sg13g2
+# the kit's ngspice set-up reads PDK, which the machine may set to another kit
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
 
-.PHONY: all views gds lef lef-update extract signoff test unit venv clean
+# run a command and print its stage time
+STAGE = @sh -c 'start=$$(date +%s); "$$@"; rc=$$?; echo "== stage $$0: $$(( $$(date +%s) - start )) s"; exit $$rc'
+
+.PHONY: all views gds lef lef-update kit-lvs extract signoff test unit venv clean
 
 all: views signoff
 
@@ -22,13 +27,13 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 gds: venv
-	$(PYTHON) -m elementcml.build --out build/gds $(CELLS)
+	$(STAGE) draw $(PYTHON) -m elementcml.build --out build/gds $(CELLS)
 
 kit-lvs: gds
-	$(PYTHON) -m elementcml.kit_lvs --gds build/gds --out build/kit_lvs $(CELLS)
+	$(STAGE) kit-lvs $(PYTHON) -m elementcml.kit_lvs --gds build/gds --out build/kit_lvs $(CELLS)
 
 lef: gds
-	$(PYTHON) -m elementcml.views.lef --gds build/gds --out build/lef --command "make lef" --compare lef
+	$(STAGE) abstract $(PYTHON) -m elementcml.views.lef --gds build/gds --out build/lef --command "make lef" --compare lef
 
 # copy freshly built LEF over the committed views after a layout change
 lef-update: gds
@@ -38,12 +43,12 @@ extract: gds
 	signoff extract signoff/elementcml.toml
 
 signoff: views
-	signoff run signoff/elementcml.toml
+	$(STAGE) signoff signoff run signoff/elementcml.toml
 
 unit: venv
-	$(PYTHON) -m pytest -q
+	$(STAGE) unit-tests $(PYTHON) -m pytest -q
 
 test: unit kit-lvs all
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/signoff build/schematic
+	rm -rf build/gds build/lef build/kit_lvs build/extracted build/signoff build/schematic

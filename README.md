@@ -1,0 +1,68 @@
+# elementcml
+
+elementcml is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. The cells draw a constant supply current, so they can sit beside an analog front end on a 1.2 V block. Every signal is a differential pair, and every cell is a double-height row cell that abuts the kit's sg13g2_stdcell rows.
+
+## Set-up
+
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, Python 3.11 and `$PYTHON_EXE` (a Python with the klayout module, for the kit's own scripts). You also need the sign-off command `signoff`, which the project uses and does not ship. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+
+Two commands work on a fresh machine:
+
+```
+make          # draws the cells, writes their LEF and runs signoff run
+make test     # runs the unit tests and the kit's LVS stand-in, then the same as make
+```
+
+Both create a Python environment in `build/venv` with the packages in `pyproject.toml`. Built files go under `build/` and are never committed.
+
+## Cells
+
+| Cell | Function | Width | Pins besides VDD, VSS and bias |
+| --- | --- | --- | --- |
+| CML_BUF_X1 | buffer, Y = A, I_SS = 25 uA | 22 sites (10.56 um) | A_P A_N Y_P Y_N |
+| CML_TAPFILL | rails, taps, wells and implants | 1 site (0.48 um) | none |
+
+The other nine cells of the library are not drawn yet. `signoff/pending` lists them with every other open item.
+
+A logic 1 on A means A_P above A_N. Inputs and outputs are n-type pins that swing down from VDD.
+
+| Level | Value |
+| --- | --- |
+| Logic 0 at most | VDD - 0.30 V |
+| Logic 1 at least | VDD - 0.05 V |
+
+The bias nets VBN, VBP and VBPT run on Metal3 tracks through every logic cell, so abutted cells share them. Each net has two pieces that the cell joins with a Metal2 strap, and the router may land on either piece.
+
+## Template
+
+| Item | Value |
+| --- | --- |
+| Site | CMLSite, 0.48 by 7.56 um, two kit rows |
+| Rails | Metal1, 0.44 um wide, VSS at y = 0 and 7.56 um, VDD at 3.78 um |
+| Bias tracks | Metal3, 0.20 um wide, VBN at 0.84 and 6.72 um, VBPT at 2.52 and 5.04 um, VBP at 2.94 and 4.62 um |
+| Signal pins | Metal1, centred on the 0.48 um Metal2 track grid |
+
+`elementcml/template.py` holds these numbers, and `elementcml/tech.py` holds the kit's layers and the rules that the generators use.
+
+## Flow
+
+| Target | What it does |
+| --- | --- |
+| `make gds` | draws build/gds/CELL.gds from the project's PCells |
+| `make lef` | writes build/lef and compares it with the committed lef/ |
+| `make lef-update` | writes the LEF views into lef/ after a layout change |
+| `make kit-lvs` | runs the kit's KLayout LVS deck on every cell with devices |
+| `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
+| `make signoff` | `signoff run signoff/elementcml.toml` |
+
+`python -m elementcml.characterise.schematic` runs the CML_BUF_X1 schematic at tt and ss with ideal bias and writes doc/reports/CML_BUF_X1_schematic.rst.
+
+## Sign-off
+
+`signoff/elementcml.toml` lists the cells, views and planted faults, and includes `signoff/elementcml.limits.toml`, the locked specification, which is never edited. `signoff/pending` lists every figure that is not met yet and every cell, view, study item and fault that is not built yet. A release is cut only when it is empty.
+
+The planted fault in `tests/faults/` is a deliberate test bug that signoff applies to a copy of the project.
+
+## Packages
+
+The plan names klayout-pex for the study. It needs Python 3.12, and the study is not built yet, so the project does not install it.
