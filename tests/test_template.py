@@ -1,0 +1,217 @@
+"""Row template tests"""
+
+import klayout.db as kdb
+import pytest
+
+from elementcml import build, tech, template
+from elementcml.template import TemplateError
+
+METAL3_PITCH = 0.42
+STRAPS = {"VBN": 1.44, "VBP": 2.40, "VBPT": 8.64}
+WIDTH = 10.56
+
+
+def near(a, b):
+    return abs(a - b) < 1e-9
+
+
+def fresh_layout():
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+def region(cell, name):
+    return kdb.Region(cell.begin_shapes_rec(template.layer(cell.layout(), name))).merged()
+
+
+def boxes(cell, name):
+    return sorted((b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region(cell, name).each()))
+
+
+def nm(*values):
+    return tuple(tech.dbu(v) for v in values)
+
+
+def hand_frame(width=WIDTH, rail_widths=None, tracks=None):
+    """Boundary, Metal1 rails and Metal3 tracks drawn without draw_frame, with the layout that owns them."""
+    rail_widths = rail_widths or {}
+    tracks = template.BIAS_TRACKS if tracks is None else tracks
+    layout = fresh_layout()
+    cell = layout.create_cell("FRAME")
+    cell.shapes(template.layer(layout, "prBoundary")).insert(template.box(0, 0, width, template.HEIGHT))
+    for net, centres in template.RAILS.items():
+        for y in centres:
+            half = rail_widths.get((net, y), template.RAIL_WIDTH) / 2
+            cell.shapes(template.layer(layout, "Metal1")).insert(template.box(0, y - half, width, y + half))
+    for net, centres in tracks.items():
+        for y in centres:
+            half = template.TRACK_WIDTH / 2
+            cell.shapes(template.layer(layout, "Metal3")).insert(template.box(0, y - half, width, y + half))
+    return layout, cell
+
+
+def drawn_frame(width=WIDTH, straps=STRAPS):
+    layout = fresh_layout()
+    cell = layout.create_cell("FRAME")
+    template.draw_frame(cell, width, straps)
+    return layout, cell
+
+
+# template numbers
+def test_frame_numbers():
+    assert template.HEIGHT == 7.56
+    assert template.ROW_HEIGHT * 2 == template.HEIGHT
+    assert template.SITE_WIDTH == 0.48
+    assert template.RAIL_WIDTH == 0.44
+    assert template.RAILS == {"VSS": (0.0, 7.56), "VDD": (3.78,)}
+    assert template.NWELL == (1.75, 5.81)
+    assert template.PSD_PMOS == ((1.76, 3.60), (3.96, 5.80))
+
+
+def test_bias_tracks_on_metal3_pitch():
+    assert template.BIAS_TRACKS == {"VBN": (0.84, 6.72), "VBPT": (2.52, 5.04), "VBP": (2.94, 4.62)}
+    for net, (low, high) in template.BIAS_TRACKS.items():
+        print(f"{net}: {low} and {high} um")
+        for y in (low, high):
+            tracks = y / METAL3_PITCH
+            assert near(tracks, round(tracks)), f"{net} at {y} um is off the {METAL3_PITCH} um pitch"
+        assert near(low + high, template.HEIGHT), f"{net} pair is not symmetric about {template.ROW_HEIGHT} um"
+
+
+def test_bands_keep_kit_spacings():
+    rules = tech.RULES
+    nwell_low, nwell_high = template.NWELL
+    for low, high in template.PMOS_BANDS:
+        assert low - nwell_low >= rules["NW.c"] - 1e-9 and nwell_high - high >= rules["NW.c"] - 1e-9
+        psd = next(band for band in template.PSD_PMOS if band[0] <= low and high <= band[1])
+        assert low - psd[0] >= rules["pSD.i"] - 1e-9 and psd[1] - high >= rules["pSD.i"] - 1e-9
+    for low, high in template.NMOS_BANDS:
+        assert high <= nwell_low - rules["NW.d"] + 1e-9 or low >= nwell_high + rules["NW.d"] - 1e-9
+        for psd_low, psd_high in template.PSD_PMOS + ((-1.0, template.TAP_PSD_HALF),
+                                                      (template.HEIGHT - template.TAP_PSD_HALF, 9.0)):
+            assert high <= psd_low - rules["pSD.j"] + 1e-9 or low >= psd_high + rules["pSD.j"] - 1e-9
+
+    # pSD bands clear the VDD tap, which sits in NWell
+    tap_low = template.ROW_HEIGHT - template.TAP_ACTIV_HALF
+    tap_high = template.ROW_HEIGHT + template.TAP_ACTIV_HALF
+    assert tap_low - template.PSD_PMOS[0][1] >= rules["pSD.d1"] - 1e-9
+    assert template.PSD_PMOS[1][0] - tap_high >= rules["pSD.d1"] - 1e-9
+
+
+# drawn frame
+def test_drawn_rails_on_metal1():
+    _, cell = drawn_frame()
+    half = template.RAIL_WIDTH / 2
+    expected = [nm(0, y - half, WIDTH, y + half) for y in (0.0, 3.78, 7.56)]
+    assert boxes(cell, "Metal1") == sorted(expected)
+    assert boxes(cell, "Metal1.pin") == sorted(expected)
+    assert boxes(cell, "prBoundary") == [nm(0, 0, WIDTH, 7.56)]
+
+
+def test_drawn_wells_and_implants():
+    _, cell = drawn_frame()
+    overhang = template.NWELL_OVERHANG
+    assert boxes(cell, "NWell") == [nm(-overhang, 1.75, WIDTH + overhang, 5.81)]
+
+    # two pMOS bands and the substrate taps under the VSS rails
+    edge = template.PSD_OVERHANG
+    tap = template.TAP_PSD_HALF
+    expected = [nm(-edge, y1, WIDTH + edge, y2) for y1, y2 in ((1.76, 3.60), (3.96, 5.80))]
+    expected += [nm(-edge, y - tap, WIDTH + edge, y + tap) for y in (0.0, 7.56)]
+    assert boxes(cell, "pSD") == sorted(expected)
+
+
+def test_drawn_bias_tracks():
+    _, cell = drawn_frame()
+    half = template.TRACK_WIDTH / 2
+    expected = [nm(0, y - half, WIDTH, y + half) for pair in template.BIAS_TRACKS.values() for y in pair]
+    assert boxes(cell, "Metal3") == sorted(expected)
+    straps = boxes(cell, "Metal2")
+    assert len(straps) == 3
+    for net, x in STRAPS.items():
+        low, high = template.BIAS_TRACKS[net]
+        assert any(left < tech.dbu(x) < right and bottom < tech.dbu(low) and tech.dbu(high) < top
+                   for left, bottom, right, top in straps), f"{net} strap missing at x = {x} um"
+    assert len(boxes(cell, "Via2")) == 6
+
+
+# site width
+@pytest.mark.parametrize("width, sites", [(0.48, 1), (10.56, 22)])
+def test_width_on_site_grid(width, sites):
+    assert template.check_width(width) == sites
+
+
+@pytest.mark.parametrize("width", [0.50, 10.57, 0.0, -0.48])
+def test_width_off_site_grid_raises(width):
+    with pytest.raises(TemplateError):
+        template.check_width(width)
+
+
+def test_draw_frame_off_grid_width_raises():
+    layout = fresh_layout()
+    with pytest.raises(TemplateError):
+        template.draw_frame(layout.create_cell("FRAME"), 0.50)
+
+
+# built cells
+@pytest.mark.parametrize("name, bias, width", [("CML_BUF_X1", True, 10.56), ("CML_TAPFILL", False, 0.48)])
+def test_built_cells_pass(name, bias, width):
+    _, cell = build.draw(name)
+    print(f"checking {name}")
+    assert near(template.check_cell(cell, bias=bias), width)
+
+
+@pytest.mark.parametrize("name, bias", [("CML_BUF_X1", True), ("CML_TAPFILL", False)])
+def test_wider_boundary_raises(name, bias):
+    _, cell = build.draw(name)
+    shapes = cell.shapes(template.layer(cell.layout(), "prBoundary"))
+    outline = cell.bbox_per_layer(template.layer(cell.layout(), "prBoundary"))
+    shapes.clear()
+    shapes.insert(kdb.Box(outline.left, outline.bottom, outline.right + tech.dbu(0.02), outline.top))
+    with pytest.raises(TemplateError, match="multiple of"):
+        template.check_cell(cell, bias=bias)
+
+
+def test_fill_with_metal3_raises():
+    _, cell = build.draw("CML_TAPFILL")
+    cell.shapes(template.layer(cell.layout(), "Metal3")).insert(template.box(0, 0.74, 0.48, 0.94))
+    with pytest.raises(TemplateError, match="Metal3"):
+        template.check_cell(cell, bias=False)
+
+
+# hand-drawn frames
+def test_hand_frame_passes():
+    _, cell = hand_frame()
+    assert near(template.check_cell(cell), WIDTH)
+
+
+@pytest.mark.parametrize("rail", [0.40, 0.48])
+def test_vdd_rail_width_raises(rail):
+    _, cell = hand_frame(rail_widths={("VDD", 3.78): rail})
+    with pytest.raises(TemplateError, match="VDD rail"):
+        template.check_cell(cell)
+
+
+@pytest.mark.parametrize("rail", [0.40, 0.48])
+def test_vss_rail_width_raises(rail):
+    _, cell = hand_frame(rail_widths={("VSS", 7.56): rail})
+    with pytest.raises(TemplateError, match="VSS rail"):
+        template.check_cell(cell)
+
+
+@pytest.mark.parametrize("net, y", [(net, y) for net, pair in template.BIAS_TRACKS.items() for y in pair])
+def test_missing_bias_track_raises(net, y):
+    tracks = {name: tuple(v for v in pair if not (name == net and v == y))
+              for name, pair in template.BIAS_TRACKS.items()}
+    _, cell = hand_frame(tracks=tracks)
+    with pytest.raises(TemplateError, match=f"{net} track"):
+        template.check_cell(cell)
+
+
+# straps
+@pytest.mark.parametrize("x", [1.45, 1.68, 0.0, WIDTH, 11.04])
+def test_strap_off_grid_raises(x):
+    layout = fresh_layout()
+    with pytest.raises(TemplateError, match="VBN strap"):
+        template.draw_frame(layout.create_cell("FRAME"), WIDTH, dict(STRAPS, VBN=x))
