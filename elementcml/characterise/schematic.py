@@ -325,7 +325,8 @@ def check_run(figures, temperature, corner):
 
 # runs
 
-def run_corner(corner, root=RUNS):
+def run_deck(deck, corner, include, root):
+    """Run one ngspice deck in a fresh folder root/CORNER and return the folder and its output."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CharacterisationError("ngspice is not on PATH")
@@ -336,24 +337,26 @@ def run_corner(corner, root=RUNS):
     if not spiceinit.is_file():
         raise CharacterisationError(f"the kit's .spiceinit is missing under PDK_ROOT ({SPICEINIT})")
 
-    deck_text = DECK.read_text()
+    deck = Path(deck)
     cdl_text = CDL.read_text()
-    check_replica(deck_text, cdl_text)
+    check_replica(deck.read_text(), cdl_text)
 
     # lay out the run folder
     folder = Path(root) / corner.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(DECK, folder / DECK.name)
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    shutil.copy(deck, folder / deck.name)
+    # ngspice runs two OpenMP threads whatever OMP_NUM_THREADS says, and
+    # only its own num_threads variable brings it down to one
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     (folder / "CML_BUF_X1.spice").write_text(cdl_to_ngspice(cdl_text))
-    (folder / "corner.inc").write_text(corner_include(corner))
+    (folder / "corner.inc").write_text(include)
 
     # run ngspice on one thread
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
     process = subprocess.run(
-        [ngspice, "-b", DECK.name],
+        [ngspice, "-b", deck.name],
         cwd=folder,
         env=environment,
         capture_output=True,
@@ -364,12 +367,14 @@ def run_corner(corner, root=RUNS):
     (folder / "ngspice.err").write_text(process.stderr)
     if process.returncode != 0:
         raise CharacterisationError(f"{corner.name}: ngspice exited with {process.returncode}, see {folder}")
+    check_output(process.stdout + "\n" + process.stderr)
+    return folder, process.stdout, process.stderr
 
-    # read the figures
-    text = process.stdout + "\n" + process.stderr
-    check_output(text)
-    figures = parse_figures(process.stdout)
-    temperature = parse_temperature(process.stdout)
+
+def run_corner(corner, root=RUNS):
+    folder, stdout, _ = run_deck(DECK, corner, corner_include(corner), root)
+    figures = parse_figures(stdout)
+    temperature = parse_temperature(stdout)
     check_run(figures, temperature, corner)
     return Result(corner, figures, temperature, folder)
 

@@ -1,8 +1,5 @@
 """CML_BUF_X1 delay threshold case"""
 
-import os
-import shutil
-import subprocess
 import sys
 import textwrap
 from dataclasses import dataclass
@@ -126,53 +123,12 @@ def corner_include(corner, levels):
 
 
 def run_corner(corner, levels, root=RUNS):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CharacterisationError("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CharacterisationError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / schematic.SPICEINIT
-    if not spiceinit.is_file():
-        raise CharacterisationError(f"the kit's .spiceinit is missing under PDK_ROOT ({schematic.SPICEINIT})")
-
-    deck_text = DECK.read_text()
-    cdl_text = schematic.CDL.read_text()
-    schematic.check_replica(deck_text, cdl_text)
-
-    # lay out the run folder
-    folder = Path(root) / corner.name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(DECK, folder / DECK.name)
-    # ngspice runs two OpenMP threads whatever OMP_NUM_THREADS says, and
-    # only its own num_threads variable brings it down to one
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    (folder / "CML_BUF_X1.spice").write_text(schematic.cdl_to_ngspice(cdl_text))
-    (folder / "corner.inc").write_text(corner_include(corner, levels))
-
-    # run ngspice on one thread
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
-    process = subprocess.run(
-        [ngspice, "-b", DECK.name],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-        stdin=subprocess.DEVNULL,
-    )
-    (folder / "ngspice.out").write_text(process.stdout)
-    (folder / "ngspice.err").write_text(process.stderr)
-    if process.returncode != 0:
-        raise CharacterisationError(f"{corner.name}: ngspice exited with {process.returncode}, see {folder}")
+    folder, stdout, stderr = schematic.run_deck(DECK, corner, corner_include(corner, levels), root)
 
     # read and judge the figures
-    text = process.stdout + "\n" + process.stderr
-    check_measures(text)
-    schematic.check_output(text)
-    figures = schematic.parse_figures(process.stdout, FIGURES)
-    temperature = schematic.parse_temperature(process.stdout)
+    check_measures(stdout + "\n" + stderr)
+    figures = schematic.parse_figures(stdout, FIGURES)
+    temperature = schematic.parse_temperature(stdout)
     schematic.check_run(figures, temperature, corner)
     check_transient(figures, corner)
     threshold = corner.vdd - stated_midpoint(levels)
