@@ -35,6 +35,9 @@ PMOS_BANDS = ((2.06, 3.30), (4.26, 5.50))
 TRACK_WIDTH = 0.20
 BIAS_TRACKS = {"VBN": (0.84, 6.72), "VBPT": (2.52, 5.04), "VBP": (2.94, 4.62)}
 
+# the longest run of Metal1 that may touch a rail's edge (M1.e parallel run)
+RAIL_RUN = 1.0
+
 # signal pins sit on the Metal2 track grid
 PIN_GRID = 0.48
 
@@ -153,20 +156,41 @@ def check_cell(cell, bias=True):
             rail = db.Region(box(0, y - RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2))
             if not (rail - metal1).is_empty():
                 raise TemplateError(f"{cell.name}: {net} rail at y = {y} um is not {RAIL_WIDTH} um wide across the cell")
-            # a rail drawn wider covers a strip beside its edge across the whole cell
-            edges = (box(0, y + RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2 + tech.GRID),
-                     box(0, y - RAIL_WIDTH / 2 - tech.GRID, width, y - RAIL_WIDTH / 2))
-            if any((db.Region(edge) - metal1).is_empty() for edge in edges):
-                raise TemplateError(f"{cell.name}: {net} rail at y = {y} um is wider than {RAIL_WIDTH} um")
+            # a rail drawn wider runs along a strip beside its edge
+            for edge in (box(0, y + RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2 + tech.GRID),
+                         box(0, y - RAIL_WIDTH / 2 - tech.GRID, width, y - RAIL_WIDTH / 2)):
+                for piece in (db.Region(edge) & metal1).each():
+                    if piece.bbox().width() * um > RAIL_RUN:
+                        raise TemplateError(f"{cell.name}: {net} rail at y = {y} um is wider than {RAIL_WIDTH} um "
+                                            f"over {piece.bbox().width() * um:.2f} um")
+
+            # taps under the rail across the cell
+            tap = db.Region(box(0, y - TAP_ACTIV_HALF, width, y + TAP_ACTIV_HALF))
+            if not (tap - _region(cell, "Activ")).is_empty():
+                raise TemplateError(f"{cell.name}: the tap under {net} at y = {y} um does not span the cell")
+
+    # wells and implants exactly as the template draws them
+    expected = db.Layout()
+    expected.dbu = tech.DBU
+    frame = expected.create_cell("FRAME")
+    draw_rails(frame, width)
+    draw_wells(frame, width)
+    for name in ("NWell", "pSD"):
+        if not (_region(cell, name) ^ _region(frame, name)).is_empty():
+            raise TemplateError(f"{cell.name}: {name} departs from the template")
 
     # bias tracks on Metal3, present in logic cells and absent in fill
     metal3 = _region(cell, "Metal3")
     if not bias and not metal3.is_empty():
         raise TemplateError(f"{cell.name}: fill carries Metal3")
     if bias:
+        tracks = db.Region()
         for net, centres in BIAS_TRACKS.items():
             for y in centres:
                 track = db.Region(box(0, y - TRACK_WIDTH / 2, width, y + TRACK_WIDTH / 2))
                 if not (track - metal3).is_empty():
                     raise TemplateError(f"{cell.name}: {net} track at y = {y} um is missing")
+                tracks += track
+        if not (metal3 - tracks).is_empty():
+            raise TemplateError(f"{cell.name}: Metal3 outside the bias tracks, or a track wider than {TRACK_WIDTH} um")
     return width

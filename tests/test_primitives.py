@@ -12,7 +12,7 @@ import pytest
 import elementcml  # registers the KLayout library
 from elementcml import tech
 from elementcml.primitives import LIBRARY
-from elementcml.primitives.mos import MosError, MosGeometry
+from elementcml.primitives.mos import LANDING, MosError, MosGeometry
 from elementcml.primitives.via_stack import ViaError, ViaStack
 
 RULES = tech.RULES
@@ -94,8 +94,13 @@ def test_gate_length_and_finger_width(device):
     shapes = regions(cell)
     finger = point["w"] / point["fingers"]
     active = shapes["Activ"]
-    assert active.count() == 1 and active[0].is_box()
-    assert active.bbox().height() == nm(finger)
+    assert active.count() == 1
+    if finger >= LANDING:
+        assert active[0].is_box()
+        assert active.bbox().height() == nm(finger)
+    else:
+        # a narrow finger carries Activ landing pads at its contacts
+        assert active.bbox().height() == nm(LANDING)
 
     gates = shapes["GatPoly"] & active
     assert gates.count() == point["fingers"] + 2 * point.get("dummies", 0)
@@ -377,3 +382,26 @@ def test_via_metal_width(stack):
 def test_via_bad_order_raises(bottom, top):
     with pytest.raises(ViaError):
         ViaStack(bottom, top)
+
+
+# via plates at their least area
+def test_via_plates_reach_least_area():
+    stack = ViaStack("Metal1", "Metal3")
+    for name, (x1, y1, x2, y2) in stack.shapes():
+        if name.startswith("Metal"):
+            least = RULES["M1.d"] if name == "Metal1" else RULES["Mn.d"]
+            assert (x2 - x1) * (y2 - y1) >= least - 1e-9, f"{name} plate below its least area"
+
+
+def test_via_plates_grow_along_their_axis():
+    plates = {name: rect for name, rect in ViaStack("Metal1", "Metal2", grow="xy").shapes() if name.startswith("Metal")}
+    x1, y1, x2, y2 = plates["Metal1"]
+    assert x2 - x1 > y2 - y1, "Metal1 should grow along x"
+    x1, y1, x2, y2 = plates["Metal2"]
+    assert y2 - y1 > x2 - x1, "Metal2 should grow along y"
+
+
+@pytest.mark.parametrize("grow", ["z", "xyx", ""])
+def test_via_bad_grow_raises(grow):
+    with pytest.raises(ViaError):
+        ViaStack("Metal1", "Metal2", grow=grow)

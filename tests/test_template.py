@@ -44,6 +44,13 @@ def hand_frame(width=WIDTH, rail_widths=None, tracks=None):
         for y in centres:
             half = rail_widths.get((net, y), template.RAIL_WIDTH) / 2
             cell.shapes(template.layer(layout, "Metal1")).insert(template.box(0, y - half, width, y + half))
+            tap = template.TAP_ACTIV_HALF
+            cell.shapes(template.layer(layout, "Activ")).insert(template.box(0, y - tap, width, y + tap))
+            if net == "VSS":
+                implant, overhang = template.TAP_PSD_HALF, template.PSD_OVERHANG
+                cell.shapes(template.layer(layout, "pSD")).insert(
+                    template.box(-overhang, y - implant, width + overhang, y + implant))
+    template.draw_wells(cell, width)
     for net, centres in tracks.items():
         for y in centres:
             half = template.TRACK_WIDTH / 2
@@ -215,3 +222,54 @@ def test_strap_off_grid_raises(x):
     layout = fresh_layout()
     with pytest.raises(TemplateError, match="VBN strap"):
         template.draw_frame(layout.create_cell("FRAME"), WIDTH, dict(STRAPS, VBN=x))
+
+
+# gaps the template check closes
+def test_hand_frame_passes():
+    _, cell = hand_frame()
+    assert template.check_cell(cell) == WIDTH
+
+
+def test_wider_track_raises():
+    _, cell = hand_frame()
+    y = template.BIAS_TRACKS["VBP"][0]
+    cell.shapes(template.layer(cell.layout(), "Metal3")).insert(template.box(0, y - 0.12, WIDTH, y + 0.12))
+    with pytest.raises(template.TemplateError, match="Metal3 outside"):
+        template.check_cell(cell)
+
+
+def test_stray_metal3_raises():
+    _, cell = hand_frame()
+    cell.shapes(template.layer(cell.layout(), "Metal3")).insert(template.box(1.0, 3.5, 1.4, 3.9))
+    with pytest.raises(template.TemplateError, match="Metal3 outside"):
+        template.check_cell(cell)
+
+
+def test_rail_widened_over_most_of_the_cell_raises():
+    _, cell = hand_frame()
+    y = template.RAILS["VDD"][0]
+    cell.shapes(template.layer(cell.layout(), "Metal1")).insert(
+        template.box(0.48, y - 0.25, WIDTH - 0.48, y + 0.25))
+    with pytest.raises(template.TemplateError, match="VDD rail .* wider"):
+        template.check_cell(cell)
+
+
+def test_stripe_onto_a_rail_passes():
+    _, cell = hand_frame()
+    cell.shapes(template.layer(cell.layout(), "Metal1")).insert(template.box(1.0, 0.1, 1.21, 1.2))
+    assert template.check_cell(cell) == WIDTH
+
+
+def test_nwell_off_template_raises():
+    _, cell = hand_frame()
+    cell.shapes(template.layer(cell.layout(), "NWell")).insert(template.box(0, 5.5, WIDTH, 6.0))
+    with pytest.raises(template.TemplateError, match="NWell departs"):
+        template.check_cell(cell)
+
+
+def test_missing_tap_raises():
+    _, cell = hand_frame()
+    activ = cell.shapes(template.layer(cell.layout(), "Activ"))
+    activ.clear()
+    with pytest.raises(template.TemplateError, match="tap under"):
+        template.check_cell(cell)

@@ -55,8 +55,9 @@ def rect(cell, name, x1, y1, x2, y2):
     cell.shapes(template.layer(cell.layout(), name)).insert(template.box(x1, y1, x2, y2))
 
 
-def via1(cell, x, y):
-    draw_via(cell, ViaStack("Metal1", "Metal2"), x, y)
+def via1(cell, x, y, grow="x"):
+    """A Via1 whose plates grow to their least area along grow (one axis, or one for each metal)."""
+    draw_via(cell, ViaStack("Metal1", "Metal2", grow=grow), x, y)
 
 
 def place(cell, geometry, x, y):
@@ -116,7 +117,7 @@ def build(layout):
         # gate pad to VBP through Via1, Metal2 and Via2 onto the lower VBP track
         pad = [pmos_low + v if k % 2 else origin + v for k, v in enumerate(load.gate_metal())]
         rect(cell, "Metal1", min(pad[0], strap - 0.145), pad[1], max(pad[2], strap + 0.145), pad[3])
-        via1(cell, strap, GATE_VIA_Y)
+        via1(cell, strap, GATE_VIA_Y, grow="xy")
         track = template.BIAS_TRACKS["VBP"][0]
         rect(cell, "Metal2", strap - 0.10, GATE_VIA_Y - 0.145, strap + 0.10, track + 0.145)
         if strap != STRAPS["VBP"]:
@@ -147,5 +148,5 @@ def build(layout):
     gate = [nmos_high + v if k % 2 else tail_x + v for k, v in enumerate(tail.gate_metal())]
     vbn = STRAPS["VBN"]
     rect(cell, "Metal1", vbn - 0.145, gate[1], gate[2], gate[3])
-    via1(cell, vbn, (gate[1] + gate[3]) / 2)
+    via1(cell, vbn, (gate[1] + gate[3]) / 2, grow="xy")
     return cell

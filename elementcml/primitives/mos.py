@@ -11,6 +11,7 @@ CONT = tech.RULES["Cnt.a"]
 STRIPE = 0.21          # Metal1 over each column, wide enough to land a Via1
 END = CONT / 2 + tech.RULES["Cnt.c"]
 PAD = CONT / 2 + tech.RULES["Cnt.d"]
+LANDING = CONT + 2 * tech.RULES["Cnt.c"]   # least Activ height around a contact
 
 
 class MosError(ValueError):
@@ -19,7 +20,12 @@ class MosError(ValueError):
 
 @dataclass
 class MosGeometry:
-    """Device coordinates in um: column 0 at x = 0, active from y = 0 to the finger width."""
+    """Device coordinates in um: column 0 at x = 0, the channel from y = 0 to the finger width.
+
+    A finger narrower than a contact's Activ landing gets a landing pad of
+    Activ at each source and drain column (a dog bone), and its columns move
+    apart so that the gates keep their space to the pads.
+    """
 
     kind: str = "nmos"
     w: float = 1.0
@@ -44,6 +50,8 @@ class MosGeometry:
             raise MosError(f"gate side {self.gate_side!r} is neither top nor bottom")
         if self.gate_contact not in ("each", "first", "last", "none"):
             raise MosError(f"gate contact {self.gate_contact!r} is not each, first, last or none")
+        if self.sd_contacts < 0:
+            raise MosError("sd_contacts must not be negative")
         self.finger_width = tech.snap(self.w / self.fingers)
         if abs(self.finger_width * self.fingers - self.w) > 1e-6:
             raise MosError(f"w = {self.w} um does not divide into {self.fingers} fingers on the {tech.GRID} um grid")
@@ -51,7 +59,7 @@ class MosGeometry:
             raise MosError(f"finger {self.finger_width} um by {self.l} um is below the least device")
         if not (tech.on_grid(self.l) and tech.on_grid(self.pitch)):
             raise MosError("l and pitch must lie on the manufacturing grid")
-        least = tech.snap(CONT + 2 * tech.RULES["Cnt.f"] + self.l)
+        least = self.least_pitch()
         if self.pitch == 0:
             self.pitch = least
         if self.pitch < least - 1e-9:
@@ -64,6 +72,16 @@ class MosGeometry:
         self.gates = [(tech.snap(c + (self.pitch - self.l) / 2), tech.snap(c + (self.pitch + self.l) / 2))
                       for c in self.columns[:-1]]
 
+    @property
+    def narrow(self):
+        return self.finger_width < LANDING - 1e-9
+
+    def least_pitch(self):
+        pitch = CONT + 2 * tech.RULES["Cnt.f"] + self.l
+        if self.narrow:
+            pitch = max(pitch, 2 * (END + tech.RULES["Gat.d"]) + self.l)
+        return tech.snap(pitch)
+
     # device parts
     @property
     def model(self):
@@ -71,7 +89,22 @@ class MosGeometry:
 
     @property
     def active(self):
-        return (tech.snap(-END), 0.0, tech.snap(self.columns[-1] + END), self.finger_width)
+        """The channel strip, grown at its ends where it would fall below the least Activ area."""
+        x1, x2 = -END, self.columns[-1] + END
+        short = tech.RULES["Act.d"] - (x2 - x1) * self.finger_width - sum(
+            (b[2] - b[0]) * (b[3] - b[1]) - (b[2] - b[0]) * self.finger_width for b in self.landing_pads())
+        if short > 1e-9:
+            grow = math.ceil(short / self.finger_width / 2 / tech.GRID - 1e-9) * tech.GRID
+            x1, x2 = x1 - grow, x2 + grow
+        return (tech.snap(x1), 0.0, tech.snap(x2), self.finger_width)
+
+    def landing_pads(self):
+        """Activ pads under the contacts of a narrow finger."""
+        if not self.narrow:
+            return []
+        middle = self.finger_width / 2
+        return [(tech.snap(x - END), tech.snap(middle - LANDING / 2), tech.snap(x + END), tech.snap(middle + LANDING / 2))
+                for x in self.columns]
 
     @property
     def driven_gates(self):
@@ -79,18 +112,18 @@ class MosGeometry:
 
     def contact_rows(self):
         """y of the contact centres in each source and drain column."""
+        if self.narrow:
+            return [tech.snap(self.finger_width / 2)]
         low, high = tech.RULES["Cnt.c"], self.finger_width - tech.RULES["Cnt.c"]
         if self.gate_contact != "none":
             # keep the column's Metal1 a full space away from the gate's Metal1
             margin = tech.RULES["M1.b"] - tech.RULES["Cnt.e"] + 2 * tech.RULES["M1.c1"]
             if self.gate_side == "top":
-                high = self.finger_width - margin
+                high = max(self.finger_width - margin, low + CONT)
             else:
-                low = margin
+                low = min(margin, high - CONT)
         step = CONT + tech.RULES["Cnt.b"]
         count = int(math.floor((high - low - CONT) / step + 1e-9)) + 1
-        if count < 1:
-            return []
         if self.sd_contacts:
             count = min(count, self.sd_contacts)
         span = (count - 1) * step
@@ -100,8 +133,6 @@ class MosGeometry:
     def stripe(self):
         """y extent of the Metal1 stripe over a column, grown away from the gate to the least area."""
         rows = self.contact_rows()
-        if not rows:
-            return None
         y1 = rows[0] - CONT / 2 - tech.RULES["M1.c1"]
         y2 = rows[-1] + CONT / 2 + tech.RULES["M1.c1"]
         least = tech.RULES["M1.d"] / STRIPE
@@ -113,18 +144,30 @@ class MosGeometry:
                 y2 += grow
         return tech.snap(y1), tech.snap(y2)
 
-    def _side(self, near, far):
-        """Map a distance outward from the gate side edge of the active to y."""
+    def _outward(self, distance):
+        """y at a distance outward from the gate side edge of the channel."""
         if self.gate_side == "top":
-            return tech.snap(self.finger_width + near), tech.snap(self.finger_width + far)
-        return tech.snap(-far), tech.snap(-near)
+            return tech.snap(self.finger_width + distance)
+        return tech.snap(-distance)
+
+    def _gate_contact_offset(self):
+        """Distance from the gate side edge of the channel to the near edge of a gate contact."""
+        reach = 0.0
+        pads = self.landing_pads()
+        if pads:
+            reach = pads[0][3] - self.finger_width
+        stripe = self.stripe()
+        beyond = stripe[1] - self.finger_width if self.gate_side == "top" else -stripe[0]
+        offset = max(tech.RULES["Cnt.e"], reach + tech.RULES["Cnt.e"],
+                     beyond + tech.RULES["M1.b"] + tech.RULES["M1.c1"])
+        return tech.snap(offset)
 
     def gate_contacts(self):
         """Centres of the gate contacts."""
-        y1, y2 = self._side(tech.RULES["Cnt.e"], tech.RULES["Cnt.e"] + CONT)
-        y = tech.snap((y1 + y2) / 2)
         if self.gate_contact == "none":
             return []
+        offset = self._gate_contact_offset()
+        y = self._outward(offset + CONT / 2)
         if self.gate_contact == "each":
             return [(tech.snap((a + b) / 2), y) for a, b in self.driven_gates]
         index = self.dummies if self.gate_contact == "first" else len(self.columns) - 1 - self.dummies
@@ -134,7 +177,10 @@ class MosGeometry:
         """The GatPoly bar that joins the driven gates on the gate side."""
         if self.gate_contact == "none":
             return None
-        y1, y2 = self._side(tech.RULES["Gat.d"], tech.RULES["Cnt.e"] + CONT + tech.RULES["Cnt.d"])
+        offset = self._gate_contact_offset()
+        near = offset + CONT / 2 - PAD
+        far = offset + CONT / 2 + PAD
+        y1, y2 = sorted((self._outward(near), self._outward(far)))
         xs = [x for x, _ in self.gate_contacts()]
         x1 = min([self.driven_gates[0][0]] + [x - PAD for x in xs])
         x2 = max([self.driven_gates[-1][1]] + [x + PAD for x in xs])
@@ -172,7 +218,11 @@ class MosGeometry:
         """pSD and NWell around a pmos, or nothing for an nmos."""
         if self.kind != "pmos" or not self.implants:
             return {}
-        x1, y1, x2, y2 = self.active
+        boxes = [self.active] + self.landing_pads()
+        x1 = min(b[0] for b in boxes)
+        y1 = min(b[1] for b in boxes)
+        x2 = max(b[2] for b in boxes)
+        y2 = max(b[3] for b in boxes)
         psd = (x1 - tech.RULES["pSD.c"], y1 - tech.RULES["pSD.i"], x2 + tech.RULES["pSD.c"], y2 + tech.RULES["pSD.i"])
         grow = tech.RULES["NW.c"]
         nwell = (x1 - grow, y1 - grow, x2 + grow, y2 + grow)
@@ -181,6 +231,7 @@ class MosGeometry:
     def shapes(self):
         """Every shape as (layer name, (x1, y1, x2, y2))."""
         out = [("Activ", self.active)]
+        out += [("Activ", pad) for pad in self.landing_pads()]
         for index, (a, b) in enumerate(self.gates):
             y1, y2 = self.gate_poly(index)
             out.append(("GatPoly", (a, y1, b, y2)))
@@ -197,8 +248,7 @@ class MosGeometry:
             for y in self.contact_rows():
                 out.append(("Cont", (tech.snap(x - CONT / 2), tech.snap(y - CONT / 2),
                                      tech.snap(x + CONT / 2), tech.snap(y + CONT / 2))))
-            if stripe is not None:
-                out.append(("Metal1", (tech.snap(x - STRIPE / 2), stripe[0], tech.snap(x + STRIPE / 2), stripe[1])))
+            out.append(("Metal1", (tech.snap(x - STRIPE / 2), stripe[0], tech.snap(x + STRIPE / 2), stripe[1])))
         for name, rect in self.implant_boxes().items():
             out.append((name, rect))
         return out
