@@ -45,7 +45,7 @@ Findings R1 to R11
        block transient under ``make release-data``, and each fault rebuilds only its own cell.
      - ``.ci/run`` prints each stage's time and ``signoff/pending``. Characterisation and the
        routed block are not built yet, so the 60-minute budget is not yet measured in full. The
-       stage times of "Cases from a second review of the plan" go in its closing note.
+       stage times of "CML_BUF_X1 and CML_TAPFILL drawn and signed off in CI" go in its closing note.
    * - R4
      - CML_BIAS and IREF on the measured VDD make CML_BUF_X1 read about 180 uW of leakage against
        its own 30 uW.

@@ -89,8 +89,9 @@ ss      0.6967         +83.3        1.0748        +44.8        925.8
 Swing against eq. 1
 -------------------
 
-Eq. 1 of the reference paper (section II.A) gives the differential swing of a conventional MCML
-gate as V_SWING = 2 I_SS R_P. The table sets it beside the schematic's differential swing at tt.
+Eq. 1 of "A Novel Very Low Voltage Topology to implement MCML XOR Gates" (section II.A) gives the
+differential swing of a conventional MCML gate as V_SWING = 2 I_SS R_P. The table sets it beside the
+schematic's differential swing at tt.
 
 ===================================  =============
 Quantity                             Value
