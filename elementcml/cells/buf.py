@@ -24,8 +24,8 @@ tail node runs up a Metal2 column at the pair's middle source.
 import klayout.db as db
 
 from elementcml import tech, template
-from elementcml.primitives.mos import MosGeometry, draw
-from elementcml.primitives.via_stack import ViaStack, draw as draw_via
+from elementcml.primitives import LIBRARY
+from elementcml.primitives.mos import STRIPE, MosGeometry
 
 NAME = "CML_BUF_X1"
 SITES = 22
@@ -44,6 +44,11 @@ LOAD_P_X = 6.72
 STRAPS = {"VBN": 1.44, "VBP": 2.40, "VBPT": 8.64}
 VBP_RIGHT = 7.20
 
+# half a Metal2 wire, half a bar as tall as the Via1 plates on it, and a Via1's reach with its end cap
+WIRE = tech.RULES["Mn.a"] / 2
+BAR = tech.RULES["V1.a"] / 2 + tech.RULES["V1.c"]
+CAP = tech.RULES["V1.a"] / 2 + tech.RULES["V1.c1"]
+
 # y of the wiring rows
 SOURCE_VIA_Y = 0.545
 OUTPUT_ROW = (2.20, 2.46)
@@ -55,13 +60,25 @@ def rect(cell, name, x1, y1, x2, y2):
     cell.shapes(template.layer(cell.layout(), name)).insert(template.box(x1, y1, x2, y2))
 
 
+def instance(cell, pcell, parameters, x, y):
+    """Place a PCell of the elementcml library at x, y."""
+    master = cell.layout().create_cell(pcell, LIBRARY, parameters)
+    if master is None:
+        raise template.TemplateError(f"the {LIBRARY} library has no PCell {pcell}")
+    cell.insert(db.CellInstArray(master.cell_index(), db.Trans(tech.dbu(x), tech.dbu(y))))
+
+
 def via1(cell, x, y, grow="x"):
     """A Via1 whose plates grow to their least area along grow (one axis, or one for each metal)."""
-    draw_via(cell, ViaStack("Metal1", "Metal2", grow=grow), x, y)
+    instance(cell, "via_stack", {"bottom": "Metal1", "top": "Metal2", "grow": grow}, x, y)
 
 
 def place(cell, geometry, x, y):
-    draw(cell, geometry, db.Trans(tech.dbu(x), tech.dbu(y)))
+    """Place the mos PCell that draws geometry, with its first column at x and its channel from y."""
+    instance(cell, "mos", {"type": geometry.kind, "w": geometry.w, "l": geometry.l, "fingers": geometry.fingers,
+                           "dummies": geometry.dummies, "pitch": geometry.pitch, "gate_side": geometry.gate_side,
+                           "gate_contact": geometry.gate_contact, "sd_contacts": geometry.sd_contacts,
+                           "implants": geometry.implants}, x, y)
 
 
 def build(layout):
@@ -72,7 +89,7 @@ def build(layout):
     nmos_high = template.NMOS_BANDS[1][0]
     pmos_low = template.PMOS_BANDS[0][0]
     space = tech.RULES["M1.b"]
-    half = 0.105
+    half = STRIPE / 2
 
     # input pair, MN1 on A_P and MN2 on A_N sharing the middle source
     left = MosGeometry(gate_contact="first", **PAIR)
@@ -88,8 +105,7 @@ def build(layout):
     for x in columns[0::2]:
         rect(cell, "Metal1", x - half, rail_edge + space, x + half, pair_stripe[1])
         via1(cell, x, SOURCE_VIA_Y)
-    bar = ViaStack("Metal1", "Metal2").shapes()[-1][1]
-    rect(cell, "Metal2", columns[0] - 0.145, SOURCE_VIA_Y + bar[1], columns[-1] + 0.145, SOURCE_VIA_Y + bar[3])
+    rect(cell, "Metal2", columns[0] - CAP, SOURCE_VIA_Y - BAR, columns[-1] + CAP, SOURCE_VIA_Y + BAR)
     for x in columns[1::2]:
         rect(cell, "Metal1", x - half, pair_stripe[0], x + half, OUTPUT_ROW[1])
 
@@ -97,8 +113,9 @@ def build(layout):
     for x, net in ((columns[0], "A_P"), (columns[-1], "A_N")):
         gate = left.gate_metal()
         y1 = nmos_low + gate[1]
-        rect(cell, "Metal1", x - 0.13, y1, x + 0.13, PIN_TOP)
-        rect(cell, "Metal1.pin", x - 0.13, y1, x + 0.13, PIN_TOP)
+        x1, x2 = x + gate[0], x + gate[2]
+        rect(cell, "Metal1", x1, y1, x2, PIN_TOP)
+        rect(cell, "Metal1.pin", x1, y1, x2, PIN_TOP)
         template.label(cell, "Metal1.text", net, x, (y1 + PIN_TOP) / 2)
 
     # loads: MP1 drains Y_N on the left, MP2 drains Y_P on the right
@@ -116,10 +133,10 @@ def build(layout):
 
         # gate pad to VBP through Via1, Metal2 and Via2 onto the lower VBP track
         pad = [pmos_low + v if k % 2 else origin + v for k, v in enumerate(load.gate_metal())]
-        rect(cell, "Metal1", min(pad[0], strap - 0.145), pad[1], max(pad[2], strap + 0.145), pad[3])
+        rect(cell, "Metal1", min(pad[0], strap - CAP), pad[1], max(pad[2], strap + CAP), pad[3])
         via1(cell, strap, GATE_VIA_Y, grow="xy")
         track = template.BIAS_TRACKS["VBP"][0]
-        rect(cell, "Metal2", strap - 0.10, GATE_VIA_Y - 0.145, strap + 0.10, track + 0.145)
+        rect(cell, "Metal2", strap - WIRE, GATE_VIA_Y - CAP, strap + WIRE, track + CAP)
         if strap != STRAPS["VBP"]:
             cut = tech.RULES["Vn.a"] / 2
             rect(cell, "Via2", strap - cut, track - cut, strap + cut, track + cut)
@@ -138,15 +155,15 @@ def build(layout):
     top_rail = template.HEIGHT - rail_edge
     for x in tail_columns[0::2]:
         rect(cell, "Metal1", x - half, tail_stripe[0], x + half, top_rail + space)
-    drain_via_y = tail_stripe[0] + 0.05 + 0.095
+    drain_via_y = tail_stripe[0] + CAP
     for x in tail_columns[1::2]:
         via1(cell, x, drain_via_y)
-    rect(cell, "Metal2", tail_columns[1] - 0.145, drain_via_y - 0.10, tail_columns[3] + 0.145, drain_via_y + 0.10)
-    rect(cell, "Metal2", columns[2] - 0.10, SOURCE_VIA_Y - 0.10, columns[2] + 0.10, drain_via_y + 0.10)
+    rect(cell, "Metal2", tail_columns[1] - CAP, drain_via_y - BAR, tail_columns[3] + CAP, drain_via_y + BAR)
+    rect(cell, "Metal2", columns[2] - WIRE, SOURCE_VIA_Y - WIRE, columns[2] + WIRE, drain_via_y + WIRE)
 
     # tail gates onto the VBN strap
     gate = [nmos_high + v if k % 2 else tail_x + v for k, v in enumerate(tail.gate_metal())]
     vbn = STRAPS["VBN"]
-    rect(cell, "Metal1", vbn - 0.145, gate[1], gate[2], gate[3])
+    rect(cell, "Metal1", vbn - CAP, gate[1], gate[2], gate[3])
     via1(cell, vbn, (gate[1] + gate[3]) / 2, grow="xy")
     return cell
