@@ -1,10 +1,13 @@
 """Cell LEF view tests"""
 
 import random
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+from elementcml.build import draw, write_gds
+from elementcml.cells import CELLS
 from elementcml.tech import LAYERS
 from elementcml.views import lef
 from elementcml.views.lef import LefError, write_lef, write_site_lef
@@ -155,3 +158,29 @@ def test_compare_mode(tmp_path, monkeypatch, capsys):
     edited.write_text(edited.read_text().replace("SIZE 0.96", "SIZE 1.44"))
     assert lef.main(arguments + ["--compare", str(committed)]) == 1
     assert "SIZE 1.44 BY 7.56" in capsys.readouterr().out
+
+
+# the drawn cells
+@pytest.mark.parametrize("name", ["CML_BUF_X1", "CML_TAPFILL"])
+def test_drawn_cell_matches_committed_lef(tmp_path, name):
+    gds = write_gds(name, tmp_path)
+    built = write_lef(gds, name, CELLS[name].PINS, tmp_path / f"{name}.lef", COMMAND).read_text()
+    committed = (Path(__file__).resolve().parents[1] / "lef" / f"{name}.lef").read_text()
+    assert built == committed, f"lef/{name}.lef is stale: run make lef-update"
+
+
+def test_drawn_cell_with_a_pin_left_out_raises(tmp_path):
+    layout, cell = draw("CML_BUF_X1")
+    texts = cell.shapes(layout.layer(*LAYERS["Metal1.text"]))
+    for shape in list(texts.each()):
+        if shape.text_string == "Y_N":
+            texts.erase(shape)
+    gds = tmp_path / "CML_BUF_X1.gds"
+    layout.write(str(gds))
+    with pytest.raises(LefError, match="Y_N"):
+        write_lef(gds, "CML_BUF_X1", CELLS["CML_BUF_X1"].PINS, tmp_path / "out.lef", COMMAND)
+
+
+def test_drawn_cell_missing_layout_raises(tmp_path):
+    with pytest.raises(LefError):
+        write_lef(tmp_path / "CML_BUF_X1.gds", "CML_BUF_X1", CELLS["CML_BUF_X1"].PINS, tmp_path / "out.lef", COMMAND)
