@@ -55,7 +55,14 @@ The bias nets VBN, VBP and VBPT run on Metal3 tracks through every logic cell, s
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
 | `make signoff` | `signoff run signoff/elementcml.toml` |
 
-`python -m elementcml.characterise.schematic` runs the CML_BUF_X1 schematic at tt and ss with ideal bias and writes doc/reports/CML_BUF_X1_schematic.rst.
+Two benches run the CML_BUF_X1 schematic at tt and ss with ideal bias. Each writes a short report under doc/reports/.
+
+| Command | Report |
+| --- | --- |
+| `python -m elementcml.characterise.schematic` | output levels at the weakest legal inputs, and the swing beside eq. 1 |
+| `python -m elementcml.characterise.threshold_case` | delay to the pair's crossing against delay to 50 % of the stated swing |
+
+doc/design_review.rst traces each finding of the plan's design review to the test or run that covers it.
 
 ## Sign-off
 
