@@ -179,6 +179,14 @@ def check_cell(cell, bias=True):
         if not (_region(cell, name) ^ _region(frame, name)).is_empty():
             raise TemplateError(f"{cell.name}: {name} departs from the template")
 
+    # signal pins centred on the Metal2 track grid
+    for pin in _region(cell, "Metal1.pin").each():
+        if pin.bbox().width() * um >= width - 1e-6:
+            continue
+        centre = pin.bbox().center().x * um
+        if not on_pin_grid(centre):
+            raise TemplateError(f"{cell.name}: a signal pin at x = {centre:.3f} um is off the {PIN_GRID} um grid")
+
     # bias tracks on Metal3, present in logic cells and absent in fill
     metal3 = _region(cell, "Metal3")
     if not bias and not metal3.is_empty():

@@ -273,3 +273,20 @@ def test_missing_tap_raises():
     activ.clear()
     with pytest.raises(template.TemplateError, match="tap under"):
         template.check_cell(cell)
+
+
+def test_signal_pin_off_grid_raises():
+    _, cell = hand_frame()
+    layout = cell.layout()
+    for name in ("Metal1", "Metal1.pin"):
+        cell.shapes(template.layer(layout, name)).insert(template.box(1.30, 1.5, 1.56, 2.0))
+    with pytest.raises(template.TemplateError, match="off the 0.48 um grid"):
+        template.check_cell(cell)
+
+
+def test_signal_pin_on_grid_passes():
+    _, cell = hand_frame()
+    layout = cell.layout()
+    for name in ("Metal1", "Metal1.pin"):
+        cell.shapes(template.layer(layout, name)).insert(template.box(1.31, 1.5, 1.57, 2.0))
+    assert template.check_cell(cell) == WIDTH

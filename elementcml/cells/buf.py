@@ -26,6 +26,7 @@ import klayout.db as db
 from elementcml import tech, template
 from elementcml.primitives import LIBRARY
 from elementcml.primitives.mos import STRIPE, MosGeometry
+from elementcml.primitives.via_stack import ViaStack
 
 NAME = "CML_BUF_X1"
 SITES = 22
@@ -70,6 +71,8 @@ def instance(cell, pcell, parameters, x, y):
 
 def via1(cell, x, y, grow="x"):
     """A Via1 whose plates grow to their least area along grow (one axis, or one for each metal)."""
+    # KLayout reports a PCell's parameter error and draws nothing, so check the parameters here first
+    ViaStack("Metal1", "Metal2", grow=grow)
     instance(cell, "via_stack", {"bottom": "Metal1", "top": "Metal2", "grow": grow}, x, y)
 
 
