@@ -275,18 +275,14 @@ def test_missing_tap_raises():
         template.check_cell(cell)
 
 
-def test_signal_pin_off_grid_raises():
+@pytest.mark.parametrize("left, passes", [(1.31, True), (1.30, False)])
+def test_signal_pin_grid(left, passes):
     _, cell = hand_frame()
     layout = cell.layout()
     for name in ("Metal1", "Metal1.pin"):
-        cell.shapes(template.layer(layout, name)).insert(template.box(1.30, 1.5, 1.56, 2.0))
-    with pytest.raises(template.TemplateError, match="off the 0.48 um grid"):
-        template.check_cell(cell)
-
-
-def test_signal_pin_on_grid_passes():
-    _, cell = hand_frame()
-    layout = cell.layout()
-    for name in ("Metal1", "Metal1.pin"):
-        cell.shapes(template.layer(layout, name)).insert(template.box(1.31, 1.5, 1.57, 2.0))
-    assert template.check_cell(cell) == WIDTH
+        cell.shapes(template.layer(layout, name)).insert(template.box(left, 1.5, left + 0.26, 2.0))
+    if passes:
+        assert template.check_cell(cell) == WIDTH
+    else:
+        with pytest.raises(template.TemplateError, match="off the 0.48 um grid"):
+            template.check_cell(cell)

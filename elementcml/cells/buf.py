@@ -61,6 +61,12 @@ def rect(cell, name, x1, y1, x2, y2):
     cell.shapes(template.layer(cell.layout(), name)).insert(template.box(x1, y1, x2, y2))
 
 
+def moved(rectangle, x, y):
+    """A device-local (x1, y1, x2, y2) moved to where the device is placed."""
+    x1, y1, x2, y2 = rectangle
+    return (x1 + x, y1 + y, x2 + x, y2 + y)
+
+
 def instance(cell, pcell, parameters, x, y):
     """Place a PCell of the elementcml library at x, y."""
     master = cell.layout().create_cell(pcell, LIBRARY, parameters)
@@ -113,13 +119,11 @@ def build(layout):
         rect(cell, "Metal1", x - half, pair_stripe[0], x + half, OUTPUT_ROW[1])
 
     # input pins above the end columns
-    for x, net in ((columns[0], "A_P"), (columns[-1], "A_N")):
-        gate = left.gate_metal()
-        y1 = nmos_low + gate[1]
-        x1, x2 = x + gate[0], x + gate[2]
+    for device, origin, net in ((left, PAIR_X, "A_P"), (right, middle, "A_N")):
+        x1, y1, x2, _ = moved(device.gate_metal(), origin, nmos_low)
         rect(cell, "Metal1", x1, y1, x2, PIN_TOP)
         rect(cell, "Metal1.pin", x1, y1, x2, PIN_TOP)
-        template.label(cell, "Metal1.text", net, x, (y1 + PIN_TOP) / 2)
+        template.label(cell, "Metal1.text", net, (x1 + x2) / 2, (y1 + PIN_TOP) / 2)
 
     # loads: MP1 drains Y_N on the left, MP2 drains Y_P on the right
     load = MosGeometry(**LOAD)
@@ -135,7 +139,7 @@ def build(layout):
         template.label(cell, "Metal1.text", net, drain, (load_stripe[0] + load_stripe[1]) / 2)
 
         # gate pad to VBP through Via1, Metal2 and Via2 onto the lower VBP track
-        pad = [pmos_low + v if k % 2 else origin + v for k, v in enumerate(load.gate_metal())]
+        pad = moved(load.gate_metal(), origin, pmos_low)
         rect(cell, "Metal1", min(pad[0], strap - CAP), pad[1], max(pad[2], strap + CAP), pad[3])
         via1(cell, strap, GATE_VIA_Y, grow="xy")
         track = template.BIAS_TRACKS["VBP"][0]
@@ -165,7 +169,7 @@ def build(layout):
     rect(cell, "Metal2", columns[2] - WIRE, SOURCE_VIA_Y - WIRE, columns[2] + WIRE, drain_via_y + WIRE)
 
     # tail gates onto the VBN strap
-    gate = [nmos_high + v if k % 2 else tail_x + v for k, v in enumerate(tail.gate_metal())]
+    gate = moved(tail.gate_metal(), tail_x, nmos_high)
     vbn = STRAPS["VBN"]
     rect(cell, "Metal1", vbn - CAP, gate[1], gate[2], gate[3])
     via1(cell, vbn, (gate[1] + gate[3]) / 2, grow="xy")

@@ -84,10 +84,6 @@ class MosGeometry:
 
     # device parts
     @property
-    def model(self):
-        return tech.MODELS[self.kind]
-
-    @property
     def active(self):
         """The channel strip, grown at its ends where it would fall below the least Activ area."""
         x1, x2 = -END, self.columns[-1] + END

@@ -6,12 +6,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from elementcml import template
 from elementcml.cells import CELLS
 from elementcml.tech import DBU, LAYERS, METALS
 
-SITE_NAME = "CMLSite"
-SITE_WIDTH = 0.48
-SITE_HEIGHT = 7.56
+SITE_NAME = template.SITE
+SITE_WIDTH = template.SITE_WIDTH
+SITE_HEIGHT = template.HEIGHT
 SITE_FILE = "elementcml_site.lef"
 DEFAULT_COMMAND = "python -m elementcml.views.lef"
 
