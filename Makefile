@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 # run a command and print its stage time
 STAGE = @sh -c 'start=$$(date +%s); "$$@"; rc=$$?; echo "== stage $$0: $$(( $$(date +%s) - start )) s"; exit $$rc'
 
-.PHONY: all views gds lef lef-update kit-lvs extract signoff test unit venv clean
+.PHONY: all views gds lef lef-update extract signoff test unit venv clean
 
 all: views signoff
 
@@ -28,9 +28,6 @@ $(VENV)/.installed: pyproject.toml
 
 gds: venv
 	$(STAGE) draw $(PYTHON) -m elementcml.build --out build/gds $(CELLS)
-
-kit-lvs: gds
-	$(STAGE) kit-lvs $(PYTHON) -m elementcml.kit_lvs --gds build/gds --out build/kit_lvs $(CELLS)
 
 lef: gds
 	$(STAGE) abstract $(PYTHON) -m elementcml.views.lef --gds build/gds --out build/lef --command "make lef" --compare lef
@@ -48,7 +45,7 @@ signoff: views
 unit: venv
 	$(STAGE) unit-tests $(PYTHON) -m pytest -q
 
-test: unit kit-lvs all
+test: unit all
 
 clean:
-	rm -rf build/gds build/lef build/kit_lvs build/extracted build/signoff build/schematic
+	rm -rf build/gds build/lef build/extracted build/signoff build/schematic

@@ -1,25 +1,4 @@
-"""CML_BUF_X1 layout
-
-An NMOS pair (MN1, MN2) steers the tail current of MN3 into one of two PMOS
-loads (MP1, MP2) whose gates sit on VBP. Y_P follows A_P. At I_SS = 25 uA the
-loads drop 400 mV, a differential swing of 800 mV by eq. 1 of "A Novel Very
-Low Voltage Topology to implement MCML XOR Gates" (section II.A).
-
-| Device | Role | W / L (um) | Fingers |
-| --- | --- | --- | --- |
-| MN1, MN2 | input pair | 1.92 / 0.13 | 2 |
-| MP1, MP2 | loads on VBP | 1.24 / 0.30 | 1 |
-| MN3 | tail on VBN | 3.84 / 2.00 | 4 |
-
-The tail is long (L = 2 um) so that its current holds within about 5 % over
-the V_DS that the pair leaves it, as the VBN diode of CML_BIAS will. The
-schematic results at tt and ss are in doc/reports/CML_BUF_X1_schematic.rst.
-
-Floor plan: the pair sits in the lower NMOS band with its gates contacted
-above it, the loads sit left and right of the pair in the lower PMOS band with
-their gates contacted below them, and the tail fills the upper NMOS band. The
-tail node runs up a Metal2 column at the pair's middle source.
-"""
+"""CML_BUF_X1 layout"""
 
 import klayout.db as db
 

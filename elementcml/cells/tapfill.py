@@ -1,9 +1,4 @@
-"""CML_TAPFILL layout
-
-One site of rails, substrate and well taps, NWell and pSD, with no Metal3.
-The flow places it after detailed routing, so it must not carry bias tracks
-that would land on the router's wires in a gap.
-"""
+"""CML_TAPFILL layout"""
 
 from elementcml import template
 

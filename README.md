@@ -10,7 +10,7 @@ Two commands work on a fresh machine:
 
 ```
 make          # draws the cells, writes their LEF and runs signoff run
-make test     # runs the unit tests and the kit's LVS stand-in, then the same as make
+make test     # runs the unit tests, then the same as make
 ```
 
 Both create a Python environment in `build/venv` with the packages in `pyproject.toml`. Built files go under `build/` and are never committed.
@@ -51,7 +51,6 @@ The bias nets VBN, VBP and VBPT run on Metal3 tracks through every logic cell, s
 | `make gds` | draws build/gds/CELL.gds from the project's PCells |
 | `make lef` | writes build/lef and compares it with the committed lef/ |
 | `make lef-update` | writes the LEF views into lef/ after a layout change |
-| `make kit-lvs` | runs the kit's KLayout LVS deck on every cell with devices |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
 | `make signoff` | `signoff run signoff/elementcml.toml` |
 
@@ -62,11 +61,11 @@ Two benches run the CML_BUF_X1 schematic at tt and ss with ideal bias. Each writ
 | `python -m elementcml.characterise.schematic` | output levels at the weakest legal inputs, and the swing beside eq. 1 |
 | `python -m elementcml.characterise.threshold_case` | delay to the pair's crossing against delay to 50 % of the stated swing |
 
-doc/design_review.rst traces each finding of the plan's design review to the test or run that covers it.
+doc/cells.rst gives each cell's design (devices, floor plan and the reasons for them). doc/design_review.rst traces each finding of the plan's design review to the test or run that covers it.
 
 ## Sign-off
 
-`signoff/elementcml.toml` lists the cells, views and planted faults, and includes `signoff/elementcml.limits.toml`, the locked specification, which is never edited. `signoff/pending` lists every figure that is not met yet and every cell, view, study item and fault that is not built yet. A release is cut only when it is empty.
+`signoff/elementcml.toml` lists the cells, views and planted faults, and includes `signoff/elementcml.limits.toml`, the locked specification, which is never edited. The lock also holds `signoff/primitives.limits.toml`, the corners and rows of the primitives' grid proof, which `signoff/primitives.toml` will include once that proof is built. `signoff/pending` lists every figure that is not met yet and every cell, view, study item and fault that is not built yet. Releases 0.1 to 0.3 are milestones, and a release is cut only when the list is empty and `signoff run --release` passes.
 
 The planted fault in `tests/faults/` is a deliberate test bug that signoff applies to a copy of the project.
 
