@@ -158,11 +158,16 @@ def test_replica_copies_cell_devices():
 
 # runs that cannot complete
 
-def fake_ngspice(folder, body):
+def fake_ngspice(tmp_path, monkeypatch, output, code):
+    """An ngspice on PATH that prints output and exits with code."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    printed = tmp_path / "output.txt"
+    printed.write_text(output)
     script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body)
+    script.write_text(f"#!/bin/sh\ncat {printed}\nexit {code}\n")
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    return folder
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
 def tt_corner():
@@ -176,23 +181,13 @@ def test_missing_ngspice_raises(tmp_path, monkeypatch):
 
 
 def test_nonzero_exit_raises(tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    output = tmp_path / "output.txt"
-    output.write_text(OUTPUT)
-    fake_ngspice(bin_folder, f"cat {output}\nexit 1\n")
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    fake_ngspice(tmp_path, monkeypatch, OUTPUT, 1)
     with pytest.raises(CharacterisationError, match="exited with 1"):
         schematic.run_corner(tt_corner(), tmp_path / "runs")
 
 
 def test_aborted_run_raises(tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    output = tmp_path / "output.txt"
-    output.write_text(OUTPUT.split("yp_a1")[0] + "op simulation(s) aborted\n")
-    fake_ngspice(bin_folder, f"cat {output}\nexit 0\n")
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    fake_ngspice(tmp_path, monkeypatch, OUTPUT.split("yp_a1")[0] + "op simulation(s) aborted\n", 0)
     with pytest.raises(CharacterisationError, match="aborted"):
         schematic.run_corner(tt_corner(), tmp_path / "runs")
 
