@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 # run a command and print its stage time
 STAGE = @sh -c 'start=$$(date +%s); "$$@"; rc=$$?; echo "== stage $$0: $$(( $$(date +%s) - start )) s"; exit $$rc'
 
-.PHONY: all views gds lef lef-update extract signoff test unit venv clean
+.PHONY: all views gds lef lef-update extract signoff test unit venv clean release-data
 
 all: views signoff
 
@@ -42,10 +42,15 @@ extract: gds
 signoff: views
 	$(STAGE) signoff signoff run signoff/elementcml.toml
 
+# PRBS7 at 1 and 2 Gb/s on the extracted CML_BUF_X1 for the datasheet's eye
+# diagrams, too long for CI; a missed figure is reported, not failed
+release-data: extract
+	$(STAGE) release-data $(PYTHON) -m elementcml.characterise.pattern_prbs7
+
 unit: venv
 	$(STAGE) unit-tests $(PYTHON) -m pytest -q
 
 test: unit all
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/signoff build/schematic
+	rm -rf build/gds build/lef build/extracted build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data

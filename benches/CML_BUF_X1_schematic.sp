@@ -1,30 +1,19 @@
 CML_BUF_X1 schematic levels and swing with ideal CML_BIAS
 
-* The runner writes corner.inc (model corner, .temp, supply and drop) and
+* The runner writes corner.inc (model corners, .temp and supply) and
 * CML_BUF_X1.spice (the CDL with its M instances renamed X, because the
-* kit's MOS models are subcircuits) beside this deck in each run folder.
+* kit's MOS models are subcircuits), and copies fixture.sp beside this deck
+* in each run folder.
 .include corner.inc
 .include CML_BUF_X1.spice
+.include fixture.sp
 
 * supplies
 Vsupply vdd 0 {supply}
-Vhigh high 0 {supply-0.05}
+Vbias_supply bias_vdd 0 {supply}
 
-* VBN from 25 uA into a diode of the tail's size
-Ireference vdd vbn 25u
-Xdiode vbn vbn 0 0 sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
-
-* VBP from a replica half buffer
-Xreplica_pair rout high rtail 0 sg13_lv_nmos m=1 w=1.92u l=130.00n ng=2
-Xreplica_load rout vbp vdd vdd sg13_lv_pmos m=1 w=1.24u l=300.00n ng=1
-Xreplica_tail rtail vbn 0 0 sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
-
-* The loop gain of 1200 V/V holds the replica output within a millivolt of
-* VDD - drop. The operating point needs gmin stepping to converge with it.
-Bloop vbp 0 v='0.6+0.6*tanh(2000*(v(rout)-(v(vdd)-drop)))'
-
-* VBPT unused
-Vvbpt vbpt 0 0
+* ideal CML_BIAS on its own supply
+Xbias vbn vbp vbpt bias_vdd 0 BIAS_FIXTURE
 
 * buffer at A = 1, weakest inputs
 Vone_supply one_vdd 0 {supply}
@@ -47,6 +36,13 @@ Vfull_p full_ap 0 {supply}
 Vfull_n full_an 0 {supply-0.40}
 Xfull full_ap full_an full_yp full_yn vbn vbp vbpt full_vdd full_vss CML_BUF_X1
 
+* the same with 0.5 uA fed into Y_N past its load, for the load's incremental resistance
+Vprobe_supply probe_vdd 0 {supply}
+Vprobe_p probe_ap 0 {supply}
+Vprobe_n probe_an 0 {supply-0.40}
+Iprobe probe_vdd probe_yn 0.5u
+Xprobe probe_ap probe_an probe_yp probe_yn vbn vbp vbpt probe_vdd 0 CML_BUF_X1
+
 .control
 op
 
@@ -54,8 +50,9 @@ op
 let vdd = v(vdd)
 let vbn = v(vbn)
 let vbp = v(vbp)
-let vreplica = v(rout)
-print vdd vbn vbp vreplica
+let vreplica = v(xbias.rout)
+let vreference = v(xbias.ref)
+print vdd vbn vbp vreplica vreference
 
 * levels at A = 1 and A = 0
 let yp_a1 = v(one_yp)
@@ -72,6 +69,12 @@ print itail_ua idd_ua
 * swing with full inputs
 let vsw_mv = 2000*(v(full_yp)-v(full_yn))
 print vsw_mv
+
+* Y_N's load at the low level with full inputs, where it carries the supply current
+let load_r_kohm = 1e-3*(v(full_vdd)-v(full_yn))/(-i(Vfull_supply))
+let load_rinc_kohm = 1e-3*(v(probe_yn)-v(full_yn))/0.5e-6
+let load_ratio = load_rinc_kohm/load_r_kohm
+print load_r_kohm load_rinc_kohm load_ratio
 .endc
 
 .end

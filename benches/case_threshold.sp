@@ -1,10 +1,12 @@
 CML_BUF_X1 delay at the pair crossing and at the single-ended midpoint with ideal CML_BIAS
 
-* The runner writes corner.inc (model corner, .temp, supply, drop, the
-* stated levels and their midpoint below VDD) and CML_BUF_X1.spice (the CDL
-* with its M instances renamed X) beside this deck in each run folder.
+* The runner writes corner.inc (model corners, .temp, supply, the stated
+* levels and their midpoint below VDD) and CML_BUF_X1.spice (the CDL with
+* its M instances renamed X), and copies fixture.sp beside this deck in each
+* run folder.
 .include corner.inc
 .include CML_BUF_X1.spice
+.include fixture.sp
 
 * input ramps, full 0 to 100 % transition
 .param transition=50p
@@ -13,33 +15,13 @@ CML_BUF_X1 delay at the pair crossing and at the single-ended midpoint with idea
 
 * supplies
 Vsupply vdd 0 {supply}
-Vhigh high 0 {supply-0.05}
+Vbias_supply bias_vdd 0 {supply}
 
-* VBN from 25 uA into a diode of the tail's size
-Ireference vdd vbn 25u
-Xdiode vbn vbn 0 0 sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
-
-* VBP from a replica half buffer
-Xreplica_pair rout high rtail 0 sg13_lv_nmos m=1 w=1.92u l=130.00n ng=2
-Xreplica_load rout vbp vdd vdd sg13_lv_pmos m=1 w=1.24u l=300.00n ng=1
-Xreplica_tail rtail vbn 0 0 sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
-
-* The loop gain of 1200 V/V holds the replica output within a millivolt of
-* VDD - drop. The operating point needs gmin stepping to converge with it.
-Bloop loop 0 v='0.6+0.6*tanh(2000*(v(rout)-(v(vdd)-drop)))'
-
-* Without dynamics the loop rings rail to rail once the cell kicks VBN, so
-* it drives VBP through a 16 kHz low-pass. VBN and VBP carry the
-* decoupling that CML_BIAS has. Neither changes the operating point.
-Rloop loop vbp 1meg
-Cvbp vbp 0 10p
-Cvbn vbn 0 10p
+* ideal CML_BIAS on its own supply
+Xbias vbn vbp vbpt bias_vdd 0 BIAS_FIXTURE
 
 * midpoint of the stated swing, for the control section
 .csparam threshold={supply-midpoint_below}
-
-* VBPT unused
-Vvbpt vbpt 0 0
 
 * differential ramp between the weakest legal levels, A = 0 then 1 then 0
 Va_p ap 0 pwl(0 {supply-zero_below} {rise_start} {supply-zero_below} {rise_start+transition} {supply-one_below}
@@ -60,8 +42,9 @@ op
 let vdd = v(vdd)
 let vbn = v(vbn)
 let vbp = v(vbp)
-let vreplica = v(rout)
-print vdd vbn vbp vreplica
+let vreplica = v(xbias.rout)
+let vreference = v(xbias.ref)
+print vdd vbn vbp vreplica vreference
 
 tran 1p 15n 0 1p
 

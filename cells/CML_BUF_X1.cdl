@@ -1,13 +1,15 @@
-* CML_BUF_X1: MCML buffer, NMOS pair with PMOS loads on VBP and an NMOS tail on VBN
+* CML_BUF_X1: MCML buffer, NMOS pair, loads of rhigh beside a PMOS on VBP, NMOS tail on VBN
 * Y_P follows A_P. I_SS = 25 uA sets a 400 mV single-ended swing through the loads.
 .SUBCKT CML_BUF_X1 A_P A_N Y_P Y_N VBN VBP VBPT VDD VSS
 *.PININFO A_P:I A_N:I Y_P:O Y_N:O VBN:I VBP:I VBPT:I VDD:B VSS:B
 * input pair
-MN1 Y_N A_P TAIL VSS sg13_lv_nmos m=1 w=1.92u l=130.00n ng=2
-MN2 Y_P A_N TAIL VSS sg13_lv_nmos m=1 w=1.92u l=130.00n ng=2
-* loads
-MP1 Y_N VBP VDD VDD sg13_lv_pmos m=1 w=1.24u l=300.00n ng=1
-MP2 Y_P VBP VDD VDD sg13_lv_pmos m=1 w=1.24u l=300.00n ng=1
+MN1 Y_N A_P TAIL VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
+MN2 Y_P A_N TAIL VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
+* loads: an rhigh resistor carries most of I_SS, a PMOS on VBP the rest
+XR1 Y_N VDD VDD rhigh w=0.50u l=8.00u
+XR2 Y_P VDD VDD rhigh w=0.50u l=8.00u
+MP1 Y_N VBP VDD VDD sg13_lv_pmos m=1 w=0.40u l=300.00n ng=1
+MP2 Y_P VBP VDD VDD sg13_lv_pmos m=1 w=0.40u l=300.00n ng=1
 * tail
 MN3 TAIL VBN VSS VSS sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
 .ENDS

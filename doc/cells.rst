@@ -10,9 +10,10 @@ CML_BUF_X1
 ----------
 
 CML_BUF_X1 is the library's reference stage. The NMOS pair MN1 and MN2 steers the tail current of
-MN3 into one of the two PMOS loads MP1 and MP2, whose gates sit on VBP. Y_P follows A_P. At
-I_SS = 25 uA each load drops 400 mV, which is a differential swing of 800 mV by eq. 1 of "A Novel
-Very Low Voltage Topology to implement MCML XOR Gates" (section II.A).
+MN3 into one of two loads, and Y_P follows A_P. Each load is an rhigh resistor (XR1, XR2) beside a
+PMOS whose gate sits on VBP (MP1, MP2). At I_SS = 25 uA each load drops 400 mV, which is a
+differential swing of 800 mV by eq. 1 of "A Novel Very Low Voltage Topology to implement MCML XOR
+Gates" (section II.A).
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +26,17 @@ Very Low Voltage Topology to implement MCML XOR Gates" (section II.A).
    * - MN1, MN2
      - input pair
      - sg13_lv_nmos
-     - 1.92 / 0.13
+     - 1.00 / 0.13
      - 2
+   * - XR1, XR2
+     - load resistors
+     - rhigh
+     - 0.50 / 8.00
+     - 1
    * - MP1, MP2
-     - loads on VBP
+     - load trim on VBP
      - sg13_lv_pmos
-     - 1.24 / 0.30
+     - 0.40 / 0.30
      - 1
    * - MN3
      - tail on VBN
@@ -40,9 +46,50 @@ Very Low Voltage Topology to implement MCML XOR Gates" (section II.A).
 
 The tail is long so that its current holds within about 5 % over the V_DS that the pair leaves
 it, as the VBN diode of CML_BIAS will. Each of its four fingers is 0.96 um by 2 um, the library's
-unit device, so the tail is four units of 6.25 uA on the shared VBN. The pair is short and wide,
-so that the weakest legal input (250 mV between A_P and A_N) steers nearly all of the tail current
-into one load, as the levels below show.
+unit device, so the tail is four units of 6.25 uA on the shared VBN.
+
+Loads
+~~~~~
+
+A PMOS alone on VBP has to drop 0.4 V at full current with an overdrive of about the same size, so
+at the low level it sits near saturation and its incremental resistance is several times its
+large-signal value. The falling output then settles slowly, and the first drawing of this cell
+spread its crossing delay over a bit pattern by several times the spread of ideal resistor loads.
+The load is therefore mostly resistor. Each rhigh resistor is about 26 kOhm at res_typ and 25 C
+(the kit's model in an ngspice DC run), so it carries about 15 uA of the 25 uA, and the PMOS carries
+the rest. The replica of CML_BIAS holds the same resistor and PMOS, and its loop sets VBP so that
+the load drops I_SS times the 16 kOhm rppd reference at every corner. The swing still follows the
+reference, and the PMOS trims away the rhigh spread, which is wider than rppd's.
+
+rhigh is used instead of rppd because of its area. At 1360 instead of 260 ohm per square, a 26 kOhm
+resistor is 8 um long at the least width of 0.5 um, where rppd would need about 50 um.
+
+The report "CML_BUF_X1 schematic levels" (``python -m elementcml.characterise.schematic``) gives the
+load's resistance at the low level, where it carries the full tail current. The incremental value
+stays close to the resistor's own, because the PMOS adds little conductance near saturation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Large-signal (kOhm)
+     - Incremental (kOhm)
+     - Incremental over large-signal
+   * - tt
+     - 16.06
+     - 23.52
+     - 1.47
+   * - ss
+     - 17.99
+     - 23.87
+     - 1.33
+
+The pair is narrow (two fingers of 0.5 um) because the four inputs of a fan-out of four and the
+pair's own drains are most of the output capacitance. The weakest legal input (250 mV between A_P
+and A_N) still steers the tail into one load, as the levels below show.
+
+Pins
+~~~~
 
 .. list-table::
    :header-rows: 1
@@ -77,11 +124,15 @@ covers 7.26 um2 (1.92 um by 3.78 um in its LEF).
 
 The pair sits in the lower NMOS band, with its gates contacted above it. A_P is taken up from the
 left device's gate and A_N from the right one's. The two pair devices share their middle source,
-and every source column drops to one Metal2 bar just above the VSS rail. The loads sit left and
-right of the pair in the lower PMOS band, with their gates contacted below them. Each load gate
-reaches the lower VBP track through a Via1, a Metal2 wire and a Via2. The drains of the pair run
-up to an output row of Metal1 that meets the load drains, where the pins Y_N (left) and Y_P
-(right) are drawn.
+and every source column drops to one Metal2 bar just above the VSS rail.
+
+The two resistors lie along the lower PMOS band, Y_N's below Y_P's, where the template's pSD band
+is left out because an rhigh resistor's pSD must be exactly its nSD. Their output ends are on the
+left and their VDD ends on the right, where one Metal1 strip joins both to the VDD rail. A Metal1
+row over each resistor carries its output end to the pair's drain, and the pins Y_N (x = 2.88 um)
+and Y_P (x = 1.92 um) are drawn on these rows. The PMOS trims sit in the upper PMOS band with their
+sources on the VDD rail. Their drains reach the output rows through Metal2, and their gates reach
+VBP through the VBP strap (left) and a stub onto the upper VBP track (right).
 
 The tail fills the upper NMOS band. Its sources go up to the top VSS rail, its drains are joined
 by a Metal2 bar, and a Metal2 column at the pair's middle source carries the tail node down to
@@ -91,26 +142,44 @@ The three bias nets cross the cell on Metal3, and a Metal2 strap at a fixed x jo
 pieces of each net inside the cell (VBN at x = 1.44 um, VBP at 2.40 um, VBPT at 8.64 um). Each bias
 net is therefore one LEF pin, and a router may land on either piece.
 
-Schematic results
-~~~~~~~~~~~~~~~~~
+Magic extracts each resistor body as a net of its own that floats, with about 1 fF to its
+neighbours. The kit's rhigh model carries the body's own capacitance, so this only drops a small
+coupling from the extracted netlist.
 
-The report "CML_BUF_X1 schematic levels" gives the levels of the schematic with ideal bias at tt
-and ss, from ``python -m elementcml.characterise.schematic``. With the weakest legal inputs the
-lowest 1 keeps 47.7 mV (tt) and 44.8 mV (ss) above VDD - 0.05 V, and the highest 0 keeps 70.5 mV
-(tt) and 83.3 mV (ss) below VDD - 0.30 V. The tail carries 24.97 uA at tt and 24.13 uA at ss.
+Results
+~~~~~~~
 
-The differential swing is 839.8 mV at tt, 5 % above eq. 1, because the cell's tail works at a
-higher V_DS than the replica's. The report "Delay threshold case on CML_BUF_X1" shows that the
-pair does not cross at the middle of the stated swing, so delays are taken at the pair's zero
-crossing.
+Every bench biases the cell with ``benches/fixture.sp``, an ideal stand-in for CML_BIAS with the
+same replica and rppd reference. The report "CML_BUF_X1 schematic levels" gives the schematic's
+levels at the weakest legal inputs. The lowest 1 keeps 40.9 mV (tt) and 33.4 mV (ss) above
+VDD - 0.05 V, and the highest 0 keeps 74.4 mV (tt) and 91.3 mV (ss) below VDD - 0.30 V. The tail
+carries 24.65 uA at tt and 23.55 uA at ss, and the differential swing at tt is 797.2 mV, against
+800 mV by eq. 1.
 
-Known weakness
-~~~~~~~~~~~~~~
+The signoff bench ``pattern`` drives a de Bruijn sequence of order 5 at 1 Gb/s through the extracted
+cell into four more, at the weakest legal levels. ``signoff run signoff/elementcml.toml`` gives these
+figures, with the bench's limits of 10 ps, 300 mV and 50 mV.
 
-At the low level each PMOS load has about 0.42 V across it with an overdrive of about the same
-size, so its incremental resistance is several times its large-signal value. The falling output
-therefore settles slowly, and on the extracted cell the crossing delay depends on the bits before.
-The load that settles like a resistor comes with its own work and is held in ``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spread of the crossing delay (ps)
+     - Highest 0 below VDD (mV)
+     - Lowest 1 below VDD (mV)
+   * - tt
+     - 4.22
+     - 366.95
+     - 9.10
+   * - ss
+     - 4.10
+     - 381.57
+     - 16.58
+
+Most of that spread is a difference of about 2.5 ps between rising and falling edges, because the
+two output nets are not drawn alike (Y_P's row is longer and its resistor lies higher). The
+schematic gives under 0.2 ps on the same bench. The report "CML_BUF_X1 PRBS7 pattern"
+(``make release-data``) gives PRBS7 at 1 and 2 Gb/s for the datasheet's eye diagrams.
 
 CML_TAPFILL
 -----------

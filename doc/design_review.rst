@@ -26,7 +26,7 @@ Findings R1 to R11
      - Each cell draws the three Metal3 bias tracks with an in-cell Metal2 strap that joins the two
        pieces of each net. Each bias net is one LEF pin with one port.
      - Signoff lef passes on CML_BUF_X1 (9 pins). Signoff lvs extracts the two pieces as one net,
-       and lvs:CML_BUF_X1 passes (5 devices and 9 ports match). The routed block with a flipped
+       and lvs:CML_BUF_X1 passes (7 devices and 9 ports match). The routed block with a flipped
        cell beside an unflipped one comes with "CML_BIAS with its replica loop, and the first
        routed block".
    * - R2
@@ -51,7 +51,8 @@ Findings R1 to R11
        its own 30 uW.
      - breaks every characterised cell
      - CML_BIAS and IREF hang on their own supply node at the corner's VDD.
-     - Not built yet. The fixture comes with "Characterise CML_BUF_X1 at tt and ss, timed at the
+     - The ideal bias fixture ``benches/fixture.sp`` hangs on its own supply node in every bench.
+       The characterisation fixture comes with "Characterise CML_BUF_X1 at tt and ss, timed at the
        differential crossing", and CML_BIAS enters it with the bias issue.
    * - R5
      - A search whose bracket does not straddle the edge returns its bracket end, for example
@@ -194,17 +195,19 @@ Findings R17 to R21
      - hides a bias fault
      - ``pattern`` is biased through the characterisation fixture, so the bias work that swaps
        the fixture to CML_BIAS swaps it too.
-     - Not built yet. The bench comes with "CML_BUF_X1 loads that settle like a resistor, so
-       levels and delay do not depend on the bit pattern", and the pending row ``bench:pattern``
-       holds it.
+     - ``pattern`` instantiates ``BIAS_FIXTURE`` from ``benches/fixture.sp``, the fixture of every
+       bench, whose replica loop sets VBP at each corner. Signoff's spec rows ``pattern_ddj``,
+       ``pattern_high0`` and ``pattern_low1`` pass at tt and ss. The rows judge CML_BIAS once the
+       bias issue puts it in the fixture.
    * - R18
      - A PMOS load cannot stay well inside triode at ss, so its low level settles slowly and the
        delay depends on the bit pattern.
      - breaks a cell
      - The load is judged by how it settles, its incremental to large-signal ratio is recorded,
        and a symmetric load or a PMOS beside an rppd resistor is allowed.
-     - Not built yet. The load issue redraws CML_BUF_X1, and the pending row ``load:settling``
-       holds it.
+     - CML_BUF_X1's load is an rhigh resistor beside a PMOS on VBP. The report "CML_BUF_X1
+       schematic levels" records an incremental to large-signal ratio of 1.47 (tt) and 1.33 (ss),
+       and the ``pattern`` rows pass on the extracted cell with 4.22 ps (tt) and 4.10 ps (ss).
    * - R19
      - Tails of different sizes on one VBN carry different current densities, so a cell misses its
        swing or doubles its current.
@@ -227,8 +230,9 @@ Findings R17 to R21
      - wastes budget
      - In CI ``pattern`` runs a de Bruijn sequence of order 5 at 1 Gb/s only. PRBS7 and 2 Gb/s
        run in ``make release-data``, and the budget table has lines for both runs.
-     - Not built yet. ``.ci/run``'s stage times will show both runs. The pending rows
-       ``release_data:prbs7`` and ``budget:ci`` hold them.
+     - ``pattern`` runs in the signoff stage of ``.ci/run``, and PRBS7 at 1 and 2 Gb/s runs in
+       ``make release-data``. The primitives' run is not built, and the pending rows
+       ``primitives:grid_proof`` and ``budget:ci`` hold it.
 
 Demonstrator checker
 --------------------

@@ -17,7 +17,7 @@ def draw(name):
     layout.dbu = tech.DBU
     cell = CELLS[name].build(layout)
     cell.flatten(True)
-    template.check_cell(cell, bias="VBN" in CELLS[name].PINS)
+    template.check_cell(cell, bias="VBN" in CELLS[name].PINS, psd_bands=CELLS[name].PSD_BANDS)
     return layout, cell
 
 

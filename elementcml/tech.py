@@ -8,7 +8,9 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
+    "nSD": (7, 0),
     "pSD": (14, 0),
+    "SalBlock": (28, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
@@ -18,6 +20,8 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
     "prBoundary": (189, 4),
 }
 
@@ -73,6 +77,17 @@ RULES = {
     "pSD.d1": 0.03,   # pSD space to N+Activ in NWell
     "pSD.i": 0.30,    # pSD enclosure of a PFET gate
     "pSD.j": 0.30,    # pSD space to an NFET gate
+    "pSD.b": 0.31,    # pSD space or notch
+    "EXTB.b": 0.31,   # EXTBlock space or notch
+    "EXTB.c": 0.31,   # EXTBlock space to pSD
+    "Sal.b": 0.42,    # SalBlock space or notch
+    "Sal.c": 0.20,    # SalBlock extension over GatPoly
+    "Sal.d": 0.20,    # SalBlock space to unrelated Activ or GatPoly
+    "Rhi.a": 0.50,    # rhigh GatPoly width
+    "Rhi.c": 0.18,    # pSD and nSD enclosure of rhigh GatPoly
+    "Rhi.d": 0.20,    # SalBlock space to rhigh Cont, exact
+    "Rhi.e": 0.18,    # EXTBlock enclosure of rhigh GatPoly
+    "Rhi.f": 0.50,    # rhigh SalBlock length
 }
 
 # the least drawn device, from the kit's model card ranges for sg13_lv_nmos and sg13_lv_pmos

@@ -93,11 +93,11 @@ def draw_rails(cell, width):
                     box(-PSD_OVERHANG, y - TAP_PSD_HALF, width + PSD_OVERHANG, y + TAP_PSD_HALF))
 
 
-def draw_wells(cell, width):
+def draw_wells(cell, width, psd_bands=PSD_PMOS):
     layout = cell.layout()
     cell.shapes(layer(layout, "NWell")).insert(
         box(-NWELL_OVERHANG, NWELL[0], width + NWELL_OVERHANG, NWELL[1]))
-    for y1, y2 in PSD_PMOS:
+    for y1, y2 in psd_bands:
         cell.shapes(layer(layout, "pSD")).insert(box(-PSD_OVERHANG, y1, width + PSD_OVERHANG, y2))
 
 
@@ -121,12 +121,18 @@ def draw_bias_tracks(cell, width, straps):
             box(x - strap_width / 2, y_low - via / 2 - cap, x + strap_width / 2, y_high + via / 2 + cap))
 
 
-def draw_frame(cell, width, straps=None):
-    """Boundary, rails, taps, wells and implants; bias tracks where straps are given."""
+def draw_frame(cell, width, straps=None, psd_bands=PSD_PMOS):
+    """Boundary, rails, taps, wells and implants; bias tracks where straps are given.
+
+    A cell that holds rhigh resistors in a PMOS band leaves that band's pSD out,
+    because a resistor's pSD must be exactly its nSD.
+    """
     check_width(width)
+    if not set(psd_bands) <= set(PSD_PMOS):
+        raise TemplateError(f"pSD bands {psd_bands} are not bands of the template")
     cell.shapes(layer(cell.layout(), "prBoundary")).insert(box(0, 0, width, HEIGHT))
     draw_rails(cell, width)
-    draw_wells(cell, width)
+    draw_wells(cell, width, psd_bands)
     if straps is not None:
         draw_bias_tracks(cell, width, straps)
 
@@ -135,7 +141,7 @@ def _region(cell, name):
     return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).merged()
 
 
-def check_cell(cell, bias=True):
+def check_cell(cell, bias=True, psd_bands=PSD_PMOS):
     """Raise TemplateError where a drawn cell departs from the template."""
     boundary = _region(cell, "prBoundary")
     if boundary.count() != 1 or not boundary[0].is_box():
@@ -174,9 +180,13 @@ def check_cell(cell, bias=True):
     expected.dbu = tech.DBU
     frame = expected.create_cell("FRAME")
     draw_rails(frame, width)
-    draw_wells(frame, width)
-    for name in ("NWell", "pSD"):
-        if not (_region(cell, name) ^ _region(frame, name)).is_empty():
+    draw_wells(frame, width, psd_bands)
+    resistors = _region(cell, "nSD")
+    if not (resistors - _region(cell, "pSD")).is_empty():
+        raise TemplateError(f"{cell.name}: nSD drawn outside pSD")
+    drawn = {"NWell": _region(cell, "NWell"), "pSD": _region(cell, "pSD") - resistors}
+    for name, region in drawn.items():
+        if not (region ^ _region(frame, name)).is_empty():
             raise TemplateError(f"{cell.name}: {name} departs from the template")
 
     # signal pins centred on the Metal2 track grid

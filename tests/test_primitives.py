@@ -292,15 +292,13 @@ def read_report(path):
     return counts
 
 
-def test_kit_drc_on_grid_points(tmp_path):
+def assert_kit_drc_clean(gds, run_dir):
+    """Run the kit's KLayout DRC deck on gds's cell TOP and fail on any violation."""
     pdk_root = os.environ.get("PDK_ROOT")
     python = os.environ.get("PYTHON_EXE")
     assert pdk_root and python, "PDK_ROOT and PYTHON_EXE must name the kit and the Python that runs its deck"
     runner = pathlib.Path(pdk_root) / DRC_RUNNER
     assert runner.is_file(), f"no DRC runner at $PDK_ROOT/{DRC_RUNNER}"
-
-    gds = write_grid_points(tmp_path / "points.gds")
-    run_dir = tmp_path / "drc"
 
     # Density is turned off with the deck's own --no_density switch, because a few lone devices can
     # never meet the chip fill densities. No rule is ignored in the report.
@@ -310,13 +308,17 @@ def test_kit_drc_on_grid_points(tmp_path):
     start = time.monotonic()
     result = subprocess.run(command, capture_output=True, text=True)
     print(f"kit DRC took {time.monotonic() - start:.1f} s, exit {result.returncode}")
-    (tmp_path / "runner.log").write_text(result.stdout + result.stderr)
+    (run_dir.parent / "runner.log").write_text(result.stdout + result.stderr)
 
-    report = run_dir / "points_TOP_full.lyrdb"
+    report = run_dir / f"{pathlib.Path(gds).stem}_TOP_full.lyrdb"
     assert report.is_file(), f"no result database; runner said:\n{(result.stdout + result.stderr)[-3000:]}"
     counts = read_report(report)
     assert not counts, f"kit DRC violations by rule: {counts}"
     assert result.returncode == 0, f"the runner failed with a clean report:\n{result.stderr[-3000:]}"
+
+
+def test_kit_drc_on_grid_points(tmp_path):
+    assert_kit_drc_clean(write_grid_points(tmp_path / "points.gds"), tmp_path / "drc")
 
 
 # via stacks

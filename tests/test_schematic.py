@@ -5,7 +5,7 @@ import stat
 
 import pytest
 
-from elementcml.characterise import schematic
+from elementcml.characterise import fixture, schematic
 from elementcml.characterise.schematic import CharacterisationError, Levels
 
 STATED = Levels(zero_below_vdd=0.30, one_below_vdd=0.05)
@@ -17,16 +17,20 @@ Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 
 No. of Data Rows : 1
 vdd = 1.200000e+00
-vbn = 5.117547e-01
-vbp = 4.269273e-01
-vreplica = 7.998516e-01
-yp_a1 = 1.197712e+00
-yn_a1 = 8.295231e-01
-yp_a0 = 8.295231e-01
-yn_a0 = 1.197712e+00
-itail_ua = 2.496849e+01
-idd_ua = 2.496848e+01
-vsw_mv = 8.397749e+02
+vbn = 5.117546e-01
+vbp = 4.022418e-01
+vreplica = 8.058913e-01
+vreference = 8.060625e-01
+yp_a1 = 1.190899e+00
+yn_a1 = 8.255684e-01
+yp_a0 = 8.255684e-01
+yn_a0 = 1.190899e+00
+itail_ua = 2.464743e+01
+idd_ua = 2.464741e+01
+vsw_mv = 7.971644e+02
+load_r_kohm = 1.601000e+01
+load_rinc_kohm = 2.402000e+01
+load_ratio = 1.500312e+00
 Note: Simulation executed from .control section
 """
 
@@ -97,19 +101,19 @@ def test_one_bad_one_fails_in_either_output(first, second):
 def test_good_output_parses():
     figures = schematic.parse_figures(OUTPUT)
     assert set(figures) == set(schematic.FIGURES)
-    assert figures["vsw_mv"] == pytest.approx(839.7749)
+    assert figures["vsw_mv"] == pytest.approx(797.1644)
     assert schematic.parse_temperature(OUTPUT) == 25.0
 
 
 def test_missing_figure_raises():
-    text = OUTPUT.replace("vsw_mv = 8.397749e+02\n", "")
+    text = OUTPUT.replace("vsw_mv = 7.971644e+02\n", "")
     with pytest.raises(CharacterisationError, match="vsw_mv"):
         schematic.parse_figures(text)
 
 
-@pytest.mark.parametrize("value", ["8.39x749e+02", "nan", "inf", "-"])
+@pytest.mark.parametrize("value", ["7.97x644e+02", "nan", "inf", "-"])
 def test_garbled_number_raises(value):
-    text = OUTPUT.replace("8.397749e+02", value)
+    text = OUTPUT.replace("7.971644e+02", value)
     with pytest.raises(CharacterisationError, match="vsw_mv"):
         schematic.parse_figures(text)
 
@@ -136,24 +140,58 @@ def test_wrong_corner_raises():
     with pytest.raises(CharacterisationError, match="ran at 125"):
         schematic.check_run(figures, 125.0, corners["tt"])
     with pytest.raises(CharacterisationError, match="replica"):
-        schematic.check_run(dict(figures, vreplica=0.79), 25.0, corners["tt"])
+        schematic.check_run(dict(figures, vreplica=0.8085), 25.0, corners["tt"])
+
+
+@pytest.mark.parametrize("name", ["load_r_kohm", "load_rinc_kohm"])
+@pytest.mark.parametrize("value", [0.0, -24.02])
+def test_load_resistance_not_positive_raises(name, value):
+    corners = schematic.read_corners(schematic.LIMITS.read_text())
+    figures = dict(schematic.parse_figures(OUTPUT), **{name: value})
+    with pytest.raises(CharacterisationError, match=name):
+        schematic.check_run(figures, 25.0, corners["tt"])
 
 
 # netlists
 
 def test_cdl_instances_become_subcircuit_calls():
-    text = schematic.cdl_to_ngspice(schematic.CDL.read_text())
-    devices = [line for line in text.splitlines() if line[:1] in "MX"]
-    assert devices and all(line.startswith("XM") for line in devices)
+    cdl = schematic.CDL.read_text()
+    text = schematic.cdl_to_ngspice(cdl)
+    transistors = [line for line in cdl.splitlines() if line[:1] == "M"]
+    resistors = [line for line in cdl.splitlines() if " rhigh " in line]
+    assert transistors and resistors
+    assert [line for line in text.splitlines() if line[:1] == "M"] == []
+    assert all("X" + line in text for line in transistors)
+    assert all(line in text.splitlines() for line in resistors)
 
 
 def test_replica_copies_cell_devices():
-    deck = schematic.DECK.read_text()
+    fixture = schematic.FIXTURE.read_text()
     cdl = schematic.CDL.read_text()
-    schematic.check_replica(deck, cdl)
+    schematic.check_replica(fixture, cdl)
     with pytest.raises(CharacterisationError, match="Xdiode"):
-        schematic.check_replica(deck.replace("Xdiode vbn vbn 0 0 sg13_lv_nmos m=1 w=3.84u l=2.00u",
-                                             "Xdiode vbn vbn 0 0 sg13_lv_nmos m=1 w=3.84u l=1.00u"), cdl)
+        schematic.check_replica(fixture.replace("Xdiode VBN VBN VSS VSS sg13_lv_nmos m=1 w=3.84u l=2.00u",
+                                                "Xdiode VBN VBN VSS VSS sg13_lv_nmos m=1 w=3.84u l=1.00u"), cdl)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("rout VDD VDD rhigh w=0.50u l=8.00u", "rout VDD VDD rhigh w=0.50u l=7.00u"),
+    ("rout VDD VDD rhigh", "rout VDD VDD rppd"),
+    ("Xreference_tail", "Xreference_sink"),
+])
+def test_replica_load_and_reference_checked(old, new):
+    fixture = schematic.FIXTURE.read_text()
+    assert old in fixture
+    with pytest.raises(CharacterisationError):
+        schematic.check_replica(fixture.replace(old, new), schematic.CDL.read_text())
+
+
+def test_decks_use_the_fixture_on_its_own_supply():
+    for deck in (schematic.DECK, schematic.REPOSITORY / "benches" / "case_threshold.sp"):
+        text = deck.read_text()
+        assert ".include fixture.sp" in text
+        assert "\n".join(fixture.supply_lines("supply")) in text
+        assert "sg13_lv" not in text and "Bloop" not in text
 
 
 # runs that cannot complete

@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from elementcml import build, tech, template
+from elementcml.cells import CELLS
 from elementcml.template import TemplateError
 
 METAL3_PITCH = 0.42
@@ -166,7 +167,7 @@ def test_draw_frame_off_grid_width_raises():
 def test_built_cells_pass(name, bias, width):
     _, cell = build.draw(name)
     print(f"checking {name}")
-    assert near(template.check_cell(cell, bias=bias), width)
+    assert near(template.check_cell(cell, bias=bias, psd_bands=CELLS[name].PSD_BANDS), width)
 
 
 @pytest.mark.parametrize("name, bias", [("CML_BUF_X1", True), ("CML_TAPFILL", False)])
@@ -177,7 +178,7 @@ def test_wider_boundary_raises(name, bias):
     shapes.clear()
     shapes.insert(kdb.Box(outline.left, outline.bottom, outline.right + tech.dbu(0.02), outline.top))
     with pytest.raises(TemplateError, match="multiple of"):
-        template.check_cell(cell, bias=bias)
+        template.check_cell(cell, bias=bias, psd_bands=CELLS[name].PSD_BANDS)
 
 
 def test_fill_with_metal3_raises():
@@ -286,3 +287,56 @@ def test_signal_pin_grid(left, passes):
     else:
         with pytest.raises(template.TemplateError, match="off the 0.48 um grid"):
             template.check_cell(cell)
+
+
+# pSD bands left out for resistors
+LOWER, UPPER = template.PSD_PMOS
+
+
+def frame_with_bands(bands):
+    layout = fresh_layout()
+    cell = layout.create_cell("FRAME")
+    template.draw_frame(cell, WIDTH, STRAPS, bands)
+    return layout, cell
+
+
+def add_implant(cell, names, box):
+    for name in names:
+        cell.shapes(template.layer(cell.layout(), name)).insert(template.box(*box))
+
+
+def test_band_left_out_passes_with_its_bands():
+    _, cell = frame_with_bands((UPPER,))
+    assert template.check_cell(cell, psd_bands=(UPPER,)) == WIDTH
+
+
+@pytest.mark.parametrize("drawn, declared", [((UPPER,), template.PSD_PMOS), (template.PSD_PMOS, (UPPER,))])
+def test_bands_unlike_the_declared_raise(drawn, declared):
+    _, cell = frame_with_bands(drawn)
+    with pytest.raises(TemplateError, match="pSD departs"):
+        template.check_cell(cell, psd_bands=declared)
+
+
+def test_band_not_of_the_template_raises():
+    with pytest.raises(TemplateError, match="not bands of the template"):
+        frame_with_bands(((1.70, 3.60),))
+
+
+def test_resistor_implant_in_a_left_out_band_passes():
+    _, cell = frame_with_bands((UPPER,))
+    add_implant(cell, ("pSD", "nSD"), (0.63, 1.75, 9.85, 2.65))
+    assert template.check_cell(cell, psd_bands=(UPPER,)) == WIDTH
+
+
+def test_nsd_outside_psd_raises():
+    _, cell = frame_with_bands((UPPER,))
+    add_implant(cell, ("nSD",), (0.63, 1.75, 9.85, 2.65))
+    with pytest.raises(TemplateError, match="nSD drawn outside pSD"):
+        template.check_cell(cell, psd_bands=(UPPER,))
+
+
+def test_resistor_implant_over_a_kept_band_raises():
+    _, cell = frame_with_bands(template.PSD_PMOS)
+    add_implant(cell, ("pSD", "nSD"), (0.63, 1.75, 9.85, 2.65))
+    with pytest.raises(TemplateError, match="pSD departs"):
+        template.check_cell(cell)

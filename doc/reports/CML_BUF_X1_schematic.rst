@@ -10,10 +10,12 @@ Testbench
 
 The buffer netlist is ``cells/CML_BUF_X1.cdl``. The runner copies it into each run folder with
 its M instances renamed to X instances, because the kit's MOS models are subcircuits.
-Ideal sources stand for CML_BIAS. VBN is set by 25 uA into a diode-connected NMOS of the tail's size.
-VBP is set by a replica half buffer (one pair device with its gate at VDD - 0.05 V, one load and one
-tail on VBN) whose load gate is driven by an ideal high-gain loop, so the replica output sits at
-VDD - I_SS R. VBPT is not used by this cell and is tied to 0 V.
+The bias fixture ``benches/fixture.sp`` stands for CML_BIAS on a supply of its own. VBN is set by
+25 uA into a diode-connected NMOS of the tail's size. VBP is set by a replica half buffer (one pair
+device with its gate at VDD - 0.05 V, one load and one tail on VBN) whose PMOS gate is driven by an
+ideal high-gain loop, so the replica output sits at the reference VDD - I_SS R. The reference is a
+16 kOhm rppd resistor (at res_typ and 25 C) over a copy of the replica's pair device and tail. VBPT
+is not used by this cell and is held at VDD.
 
 The n-type inputs are driven at the weakest legal levels. For A = 1, A_P is at VDD - 0.05 V and A_N
 at VDD - 0.30 V, and for A = 0 the two are swapped. The differential swing is taken with full inputs
@@ -25,38 +27,40 @@ Devices
 ======  ====  ============  ======  ======  =======
 Device  Role  Model         W (um)  L (um)  Fingers
 ======  ====  ============  ======  ======  =======
-MN1     pair  sg13_lv_nmos  1.92    0.13    2
-MN2     pair  sg13_lv_nmos  1.92    0.13    2
-MP1     load  sg13_lv_pmos  1.24    0.30    1
-MP2     load  sg13_lv_pmos  1.24    0.30    1
+MN1     pair  sg13_lv_nmos  1.00    0.13    2
+MN2     pair  sg13_lv_nmos  1.00    0.13    2
+XR1     load  rhigh         0.50    8.00    1
+XR2     load  rhigh         0.50    8.00    1
+MP1     load  sg13_lv_pmos  0.40    0.30    1
+MP2     load  sg13_lv_pmos  0.40    0.30    1
 MN3     tail  sg13_lv_nmos  3.84    2.00    4
 ======  ====  ============  ======  ======  =======
 
 Corners
 -------
 
-I_SS R is the drop that the replica loop holds across the load. At ss it is 10 % above tt,
-because rppd at res_wcs is about 10 % above its typical sheet resistance.
+The reference drop is I_SS R across the rppd resistor, which the replica loop holds across the
+load. It follows the resistor corner and the temperature.
 
-======  ======  =======  ===============  ==========  ========
-Corner  Models  VDD (V)  Temperature (C)  I_SS R (V)  R (kOhm)
-======  ======  =======  ===============  ==========  ========
-tt      mos_tt  1.20     25               0.40        16.0
-ss      mos_ss  1.08     125              0.44        17.6
-======  ======  =======  ===============  ==========  ========
+======  ===============  =======  ===============  ==================
+Corner  Models           VDD (V)  Temperature (C)  Reference drop (V)
+======  ===============  =======  ===============  ==================
+tt      mos_tt, res_typ  1.20     25               0.3939
+ss      mos_ss, res_wcs  1.08     125              0.4206
+======  ===============  =======  ===============  ==================
 
 Bias
 ----
 
-Replica error is the replica output less VDD - I_SS R. Tail and supply currents are those of the
+Replica error is the replica output less the reference. Tail and supply currents are those of the
 buffer at A = 1 with the weakest inputs.
 
-======  =======  =======  ===========  ==================  =========  ===========
-Corner  VBN (V)  VBP (V)  Replica (V)  Replica error (mV)  Tail (uA)  Supply (uA)
-======  =======  =======  ===========  ==================  =========  ===========
-tt      0.5118   0.4269   0.7999       -0.15               24.97      24.97
-ss      0.5742   0.2718   0.6397       -0.31               24.13      24.13
-======  =======  =======  ===========  ==================  =========  ===========
+======  =======  =======  =============  ===========  ==================  =========  ===========
+Corner  VBN (V)  VBP (V)  Reference (V)  Replica (V)  Replica error (mV)  Tail (uA)  Supply (uA)
+======  =======  =======  =============  ===========  ==================  =========  ===========
+tt      0.5118   0.4022   0.8061         0.8059       -0.17               24.65      24.65
+ss      0.5742   0.2982   0.6594         0.6592       -0.24               23.55      23.55
+======  =======  =======  =============  ===========  ==================  =========  ===========
 
 Levels
 ------
@@ -67,14 +71,14 @@ VDD - 0.05 V (the stated levels). A positive margin passes.
 ======  =====  ======  =====  =========  =========  ===========  ======
 Corner  Input  Output  Logic  Level (V)  Limit (V)  Margin (mV)  Result
 ======  =====  ======  =====  =========  =========  ===========  ======
-tt      A=1    Y_P     1      1.1977     >= 1.1500  +47.7        pass
-tt      A=1    Y_N     0      0.8295     <= 0.9000  +70.5        pass
-tt      A=0    Y_P     0      0.8295     <= 0.9000  +70.5        pass
-tt      A=0    Y_N     1      1.1977     >= 1.1500  +47.7        pass
-ss      A=1    Y_P     1      1.0748     >= 1.0300  +44.8        pass
-ss      A=1    Y_N     0      0.6967     <= 0.7800  +83.3        pass
-ss      A=0    Y_P     0      0.6967     <= 0.7800  +83.3        pass
-ss      A=0    Y_N     1      1.0748     >= 1.0300  +44.8        pass
+tt      A=1    Y_P     1      1.1909     >= 1.1500  +40.9        pass
+tt      A=1    Y_N     0      0.8256     <= 0.9000  +74.4        pass
+tt      A=0    Y_P     0      0.8256     <= 0.9000  +74.4        pass
+tt      A=0    Y_N     1      1.1909     >= 1.1500  +40.9        pass
+ss      A=1    Y_P     1      1.0634     >= 1.0300  +33.4        pass
+ss      A=1    Y_N     0      0.6887     <= 0.7800  +91.3        pass
+ss      A=0    Y_P     0      0.6887     <= 0.7800  +91.3        pass
+ss      A=0    Y_N     1      1.0634     >= 1.0300  +33.4        pass
 ======  =====  ======  =====  =========  =========  ===========  ======
 
 The worst levels at each corner are the highest 0 and the lowest 1 of both outputs and both inputs.
@@ -82,8 +86,8 @@ The worst levels at each corner are the highest 0 and the lowest 1 of both outpu
 ======  =============  ===========  ============  ===========  ===============
 Corner  Highest 0 (V)  Margin (mV)  Lowest 1 (V)  Margin (mV)  Full swing (mV)
 ======  =============  ===========  ============  ===========  ===============
-tt      0.8295         +70.5        1.1977        +47.7        839.8
-ss      0.6967         +83.3        1.0748        +44.8        925.8
+tt      0.8256         +74.4        1.1909        +40.9        797.2
+ss      0.6887         +91.3        1.0634        +33.4        857.0
 ======  =============  ===========  ============  ===========  ===============
 
 Swing against eq. 1
@@ -97,8 +101,22 @@ schematic's differential swing at tt.
 Quantity                             Value
 ===================================  =============
 eq. 1 by hand (2 x 25 uA x 16 kOhm)  800.0 mV
-schematic at tt, full inputs         839.8 mV
-schematic over eq. 1                 1.050
+schematic at tt, full inputs         797.2 mV
+schematic over eq. 1                 0.996
 locked window at tt                  720 to 880 mV
 result                               pass
 ===================================  =============
+
+Load at the low level
+---------------------
+
+With full inputs Y_N is low and its load carries the supply current. The large-signal resistance
+is the load's drop over that current. The incremental resistance is the rise of Y_N when a second
+buffer, alike in every other way, has 0.5 uA fed into Y_N past its load.
+
+======  ===================  ==================  =============================
+Corner  Large-signal (kOhm)  Incremental (kOhm)  Incremental over large-signal
+======  ===================  ==================  =============================
+tt      16.06                23.52               1.47
+ss      17.99                23.87               1.33
+======  ===================  ==================  =============================

@@ -8,11 +8,12 @@ Run the command again to refresh it after you change the cell or the deck.
 Testbench
 ---------
 
-The cell is the CML_BUF_X1 schematic with the ideal bias of the schematic level bench (VBN from
-25 uA into a diode of the tail's size, VBP from a replica half buffer in a high-gain loop).
-For the transient the loop drives VBP through a 16 kHz low-pass, and VBN and VBP carry 10 pF of
-decoupling, because the bare loop rings once the cell switches. Neither changes the operating
-point, and the runner fails the run if either bias net moves by more than 1 mV.
+The cell is the CML_BUF_X1 schematic biased by the fixture ``benches/fixture.sp`` on a supply of its
+own (VBN from 25 uA into a diode of the tail's size, VBP from a replica half buffer in a high-gain
+loop against a 16 kOhm rppd reference). The loop drives VBP through a 16 kHz low-pass, and VBN and
+VBP carry 10 pF of decoupling, because the bare loop rings once the cell switches. Neither changes
+the operating point, and the runner fails the run if either bias net moves by more than
+1 mV.
 
 A_P and A_N are driven as a differential ramp between VDD - 0.30 V and
 VDD - 0.05 V (the weakest legal levels) with a 50 ps transition from 0 to
@@ -30,8 +31,8 @@ four levels, and the last column gives the output voltage at which the pair cros
 ======  ============  ===========  ============  ===========  =================  ===================  =================
 Corner  Y_P high (V)  Y_P low (V)  Y_N high (V)  Y_N low (V)  Real midpoint (V)  Stated midpoint (V)  Pair crossing (V)
 ======  ============  ===========  ============  ===========  =================  ===================  =================
-tt      1.1977        0.8295       1.1977        0.8295       1.0136             1.0250               1.050
-ss      1.0748        0.6967       1.0748        0.6967       0.8857             0.9050               0.918
+tt      1.1909        0.8256       1.1909        0.8256       1.0082             1.0250               1.020
+ss      1.0634        0.6887       1.0634        0.6887       0.8761             0.9050               0.883
 ======  ============  ===========  ============  ===========  =================  ===================  =================
 
 Delays at tt (mos_tt, VDD 1.20 V, 25 C)
@@ -40,12 +41,12 @@ Delays at tt (mos_tt, VDD 1.20 V, 25 C)
 ========  =========================  ==========  =========
 Event     Measured where             Delay (ps)  Error (%)
 ========  =========================  ==========  =========
-A 0 to 1  Y_P crosses Y_N            84.8        reference
-A 0 to 1  Y_N falls through 1.025 V  115.0       +35.6
-A 0 to 1  Y_P rises through 1.025 V  73.2        -13.7
-A 1 to 0  Y_P crosses Y_N            84.8        reference
-A 1 to 0  Y_P falls through 1.025 V  115.0       +35.6
-A 1 to 0  Y_N rises through 1.025 V  73.2        -13.7
+A 0 to 1  Y_P crosses Y_N            72.7        reference
+A 0 to 1  Y_N falls through 1.025 V  69.5        -4.4
+A 0 to 1  Y_P rises through 1.025 V  75.2        +3.4
+A 1 to 0  Y_P crosses Y_N            72.7        reference
+A 1 to 0  Y_P falls through 1.025 V  69.5        -4.4
+A 1 to 0  Y_N rises through 1.025 V  75.2        +3.4
 ========  =========================  ==========  =========
 
 Delays at ss (mos_ss, VDD 1.08 V, 125 C)
@@ -54,20 +55,20 @@ Delays at ss (mos_ss, VDD 1.08 V, 125 C)
 ========  =========================  ==========  =========
 Event     Measured where             Delay (ps)  Error (%)
 ========  =========================  ==========  =========
-A 0 to 1  Y_P crosses Y_N            91.8        reference
-A 0 to 1  Y_N falls through 0.905 V  106.2       +15.7
-A 0 to 1  Y_P rises through 0.905 V  85.2        -7.2
-A 1 to 0  Y_P crosses Y_N            91.8        reference
-A 1 to 0  Y_P falls through 0.905 V  106.2       +15.7
-A 1 to 0  Y_N rises through 0.905 V  85.2        -7.2
+A 0 to 1  Y_P crosses Y_N            79.3        reference
+A 0 to 1  Y_N falls through 0.905 V  66.3        -16.4
+A 0 to 1  Y_P rises through 0.905 V  91.6        +15.6
+A 1 to 0  Y_P crosses Y_N            79.3        reference
+A 1 to 0  Y_P falls through 0.905 V  66.3        -16.4
+A 1 to 0  Y_N rises through 0.905 V  91.6        +15.6
 ========  =========================  ==========  =========
 
 Result
 ------
 
-At tt the pair crosses at 1.050 V, above the stated midpoint of 1.025 V, and a single-ended delay
-differs from the crossing delay by up to 35.6 %.
-At ss the pair crosses at 0.918 V, above the stated midpoint of 0.905 V, and a single-ended delay
-differs from the crossing delay by up to 15.7 %.
-For each event the falling output gives a later delay than the pair crossing and the rising output
-an earlier one, so the single-ended midpoint gives two delays for one event.
+At tt the pair crosses at 1.020 V, below the stated midpoint of 1.025 V, and a single-ended delay
+differs from the crossing delay by up to 4.4 %.
+At ss the pair crosses at 0.883 V, below the stated midpoint of 0.905 V, and a single-ended delay
+differs from the crossing delay by up to 16.4 %.
+For each event the falling output gives an earlier delay than the pair crossing and the rising
+output a later one, so the single-ended midpoint gives two delays for one event.

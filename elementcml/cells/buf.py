@@ -5,6 +5,7 @@ import klayout.db as db
 from elementcml import tech, template
 from elementcml.primitives import LIBRARY
 from elementcml.primitives.mos import STRIPE, MosGeometry
+from elementcml.primitives.resistor import RhighGeometry
 from elementcml.primitives.via_stack import ViaStack
 
 NAME = "CML_BUF_X1"
@@ -12,28 +13,42 @@ SITES = 22
 PINS = {"A_P": "INPUT", "A_N": "INPUT", "Y_P": "OUTPUT", "Y_N": "OUTPUT",
         "VBN": "INPUT", "VBP": "INPUT", "VBPT": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
+# the resistors take the upper PMOS band, so its pSD is left out
+PSD_BANDS = template.PSD_PMOS[:1]
+
 # device sizes
-PAIR = dict(kind="nmos", w=1.92, l=0.13, fingers=2, pitch=0.72)
-LOAD = dict(kind="pmos", w=1.24, l=0.30, fingers=1, pitch=0.72, gate_side="bottom", implants=False)
+PAIR = dict(kind="nmos", w=1.00, l=0.13, fingers=2, pitch=0.72)
+LOAD = dict(kind="pmos", w=0.40, l=0.30, fingers=1, pitch=0.72, implants=False)
+RESISTOR = dict(w=0.50, l=8.00)
 TAIL = dict(kind="nmos", w=3.84, l=2.00, fingers=4, gate_side="bottom")
 
-# x of the pair's first column, the loads' columns and the straps, on the 0.48 um grid
+# the resistors take the lower PMOS band, so its pSD is left out
+PSD_BANDS = template.PSD_PMOS[1:]
+
+# x of the pair's first column, the PMOS loads' first columns, the resistor bodies and the straps,
+# on the 0.48 um grid where a router or strap meets them
 PAIR_X = 3.36
-LOAD_N_X = 2.16
-LOAD_P_X = 6.72
+LOAD_X = {"Y_N": 2.64, "Y_P": 5.28}
+RESISTOR_X = 1.24
 STRAPS = {"VBN": 1.44, "VBP": 2.40, "VBPT": 8.64}
-VBP_RIGHT = 7.20
+VBP_RIGHT = 6.72
+
+# y of the pair's and PMOS loads' channels, clear of the rails' Metal1, and of each resistor body
+PAIR_Y = 0.49
+RESISTOR_Y = {"Y_N": 1.95, "Y_P": 2.65}
+LOAD_Y = 4.32
+
+# x of the output pins, and of the Metal2 drops from the PMOS load drains
+PIN_X = {"Y_N": 2.88, "Y_P": 1.92}
 
 # half a Metal2 wire, half a bar as tall as the Via1 plates on it, and a Via1's reach with its end cap
 WIRE = tech.RULES["Mn.a"] / 2
 BAR = tech.RULES["V1.a"] / 2 + tech.RULES["V1.c"]
 CAP = tech.RULES["V1.a"] / 2 + tech.RULES["V1.c1"]
 
-# y of the wiring rows
+# y of the pair's source bar and the top of the input pins
 SOURCE_VIA_Y = 0.545
-OUTPUT_ROW = (2.20, 2.46)
-PIN_TOP = 2.00
-GATE_VIA_Y = 1.81
+PIN_TOP = 1.85
 
 
 def rect(cell, name, x1, y1, x2, y2):
@@ -72,64 +87,77 @@ def place(cell, geometry, x, y):
 def build(layout):
     cell = layout.create_cell(NAME)
     width = SITES * template.SITE_WIDTH
-    template.draw_frame(cell, width, STRAPS)
-    nmos_low = template.NMOS_BANDS[0][0]
+    template.draw_frame(cell, width, STRAPS, PSD_BANDS)
     nmos_high = template.NMOS_BANDS[1][0]
-    pmos_low = template.PMOS_BANDS[0][0]
     space = tech.RULES["M1.b"]
     half = STRIPE / 2
+    rail_edge = template.RAIL_WIDTH / 2
 
     # input pair, MN1 on A_P and MN2 on A_N sharing the middle source
     left = MosGeometry(gate_contact="first", **PAIR)
     right = MosGeometry(gate_contact="last", **PAIR)
-    place(cell, left, PAIR_X, nmos_low)
+    place(cell, left, PAIR_X, PAIR_Y)
     middle = PAIR_X + left.columns[-1]
-    place(cell, right, middle, nmos_low)
+    place(cell, right, middle, PAIR_Y)
     columns = [PAIR_X + x for x in left.columns] + [middle + x for x in right.columns[1:]]
-    pair_stripe = [nmos_low + y for y in left.stripe()]
+    pair_stripe = [PAIR_Y + y for y in left.stripe()]
 
-    # sources down to one Metal2 bar, drains up to the output row
-    rail_edge = template.RAIL_WIDTH / 2
+    # sources down to one Metal2 bar
     for x in columns[0::2]:
         rect(cell, "Metal1", x - half, rail_edge + space, x + half, pair_stripe[1])
         via1(cell, x, SOURCE_VIA_Y)
     rect(cell, "Metal2", columns[0] - CAP, SOURCE_VIA_Y - BAR, columns[-1] + CAP, SOURCE_VIA_Y + BAR)
-    for x in columns[1::2]:
-        rect(cell, "Metal1", x - half, pair_stripe[0], x + half, OUTPUT_ROW[1])
 
     # input pins above the end columns
     for device, origin, net in ((left, PAIR_X, "A_P"), (right, middle, "A_N")):
-        x1, y1, x2, _ = moved(device.gate_metal(), origin, nmos_low)
+        x1, y1, x2, _ = moved(device.gate_metal(), origin, PAIR_Y)
         rect(cell, "Metal1", x1, y1, x2, PIN_TOP)
         rect(cell, "Metal1.pin", x1, y1, x2, PIN_TOP)
         template.label(cell, "Metal1.text", net, (x1 + x2) / 2, (y1 + PIN_TOP) / 2)
 
-    # loads: MP1 drains Y_N on the left, MP2 drains Y_P on the right
-    load = MosGeometry(**LOAD)
-    load_stripe = [pmos_low + y for y in load.stripe()]
-    outputs = {"Y_N": (LOAD_N_X, LOAD_N_X + load.columns[1], STRAPS["VBP"]),
-               "Y_P": (LOAD_P_X, LOAD_P_X, VBP_RIGHT)}
-    for net, (origin, drain, strap) in outputs.items():
-        place(cell, load, origin, pmos_low)
-        source = origin + load.columns[1] if drain == origin else origin
-        rect(cell, "Metal1", source - half, load_stripe[0], source + half,
-             template.ROW_HEIGHT - rail_edge + space)
-        rect(cell, "Metal1.pin", drain - half, load_stripe[0], drain + half, load_stripe[1])
-        template.label(cell, "Metal1.text", net, drain, (load_stripe[0] + load_stripe[1]) / 2)
+    # resistors in the lower PMOS band, output end on the left, VDD end on the right
+    resistor = RhighGeometry(**RESISTOR)
+    rows = {}
+    for net, y in RESISTOR_Y.items():
+        instance(cell, "rhigh", RESISTOR, RESISTOR_X, y)
+        rows[net] = moved(resistor.terminal_metal(0), RESISTOR_X, y)
+    vdd_end = moved(resistor.terminal_metal(1), RESISTOR_X, RESISTOR_Y["Y_N"])
+    rect(cell, "Metal1", vdd_end[0], vdd_end[1], vdd_end[2], template.ROW_HEIGHT)
 
-        # gate pad to VBP through Via1, Metal2 and Via2 onto the lower VBP track
-        pad = moved(load.gate_metal(), origin, pmos_low)
+    # output rows over the resistors from their output ends to the pair's drains, with the pins
+    drains = {"Y_N": columns[1], "Y_P": columns[3]}
+    for net, (x1, y1, _, y2) in rows.items():
+        bottom, top = tech.snap((y1 + y2) / 2 - 0.13), tech.snap((y1 + y2) / 2 + 0.13)
+        rect(cell, "Metal1", x1, bottom, drains[net] + half, top)
+        rect(cell, "Metal1", drains[net] - half, pair_stripe[0], drains[net] + half, top)
+        pin = PIN_X[net]
+        rect(cell, "Metal1.pin", pin - half, bottom, pin + half, top)
+        template.label(cell, "Metal1.text", net, pin, (bottom + top) / 2)
+        rows[net] = (bottom + top) / 2
+
+    # PMOS loads in the upper PMOS band: sources down to VDD, drains down to the rows in Metal2,
+    # gates onto VBP through the strap on the left and a stub on the right
+    load = MosGeometry(**LOAD)
+    load_stripe = [LOAD_Y + y for y in load.stripe()]
+    track = template.BIAS_TRACKS["VBP"][1]
+    for net, origin in LOAD_X.items():
+        place(cell, load, origin, LOAD_Y)
+        drain, source = (origin + load.columns[1], origin) if net == "Y_N" else (origin, origin + load.columns[1])
+        rect(cell, "Metal1", source - half, template.ROW_HEIGHT, source + half, load_stripe[1])
+        via_y = (load_stripe[0] + load_stripe[1]) / 2
+        via1(cell, drain, via_y, grow="y")
+        rect(cell, "Metal2", drain - WIRE, rows[net] - CAP, drain + WIRE, via_y + CAP)
+        via1(cell, drain, rows[net], grow="xy")
+
+        strap = STRAPS["VBP"] if net == "Y_N" else VBP_RIGHT
+        pad = moved(load.gate_metal(), origin, LOAD_Y)
         rect(cell, "Metal1", min(pad[0], strap - CAP), pad[1], max(pad[2], strap + CAP), pad[3])
-        via1(cell, strap, GATE_VIA_Y, grow="xy")
-        track = template.BIAS_TRACKS["VBP"][0]
-        rect(cell, "Metal2", strap - WIRE, GATE_VIA_Y - CAP, strap + WIRE, track + CAP)
+        gate_y = (pad[1] + pad[3]) / 2
+        via1(cell, strap, gate_y, grow="xy")
+        rect(cell, "Metal2", strap - WIRE, track - CAP, strap + WIRE, gate_y + CAP)
         if strap != STRAPS["VBP"]:
             cut = tech.RULES["Vn.a"] / 2
             rect(cell, "Via2", strap - cut, track - cut, strap + cut, track + cut)
-
-    # output rows from the pair's drains to the load drains
-    rect(cell, "Metal1", outputs["Y_N"][1] - half, OUTPUT_ROW[0], columns[1] + half, OUTPUT_ROW[1])
-    rect(cell, "Metal1", columns[3] - half, OUTPUT_ROW[0], outputs["Y_P"][1] + half, OUTPUT_ROW[1])
 
     # tail in the upper NMOS band, gates on VBN, drains to the pair's sources
     tail = MosGeometry(**TAIL)

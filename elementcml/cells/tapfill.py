@@ -5,6 +5,7 @@ from elementcml import template
 NAME = "CML_TAPFILL"
 SITES = 1
 PINS = {"VDD": "INOUT", "VSS": "INOUT"}
+PSD_BANDS = template.PSD_PMOS
 
 
 def build(layout):

@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from elementcml.characterise.fixture import FIXTURE, REPLICA
+
 REPOSITORY = Path(__file__).resolve().parents[2]
 DECK = REPOSITORY / "benches" / "CML_BUF_X1_schematic.sp"
 CDL = REPOSITORY / "cells" / "CML_BUF_X1.cdl"
@@ -23,10 +25,9 @@ SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
 I_SS = 25e-6
 R_P = 16e3
 
-# I_SS R that the replica loop holds, 10 % higher at ss for rppd at res_wcs
-DROP = {"tt": 0.40, "ss": 0.44}
+CORNERS = ("tt", "ss")
 
-# the replica output must settle this close to VDD - I_SS R
+# the replica output must settle this close to the rppd reference
 REPLICA_TOLERANCE = 0.002
 
 FIGURES = (
@@ -34,6 +35,7 @@ FIGURES = (
     "vbn",
     "vbp",
     "vreplica",
+    "vreference",
     "yp_a1",
     "yn_a1",
     "yp_a0",
@@ -41,6 +43,9 @@ FIGURES = (
     "itail_ua",
     "idd_ua",
     "vsw_mv",
+    "load_r_kohm",
+    "load_rinc_kohm",
+    "load_ratio",
 )
 
 # figure, input state, output, logic value
@@ -51,15 +56,15 @@ LEVELS = (
     ("yn_a0", "A=0", "Y_N", 1),
 )
 
-# bias devices in the deck and the CDL device each one copies
-REPLICA = {
-    "Xdiode": "MN3",
-    "Xreplica_tail": "MN3",
-    "Xreplica_pair": "MN1",
-    "Xreplica_load": "MP1",
+ROLES = {
+    "MN1": "pair",
+    "MN2": "pair",
+    "XR1": "load",
+    "XR2": "load",
+    "MP1": "load",
+    "MP2": "load",
+    "MN3": "tail",
 }
-
-ROLES = {"MN1": "pair", "MN2": "pair", "MP1": "load", "MP2": "load", "MN3": "tail"}
 
 ERROR_LINE = re.compile(
     r"\berror\b|\bfatal\b|\babort|\binterrupted\b|could not find|singular matrix"
@@ -78,9 +83,9 @@ class CharacterisationError(RuntimeError):
 class Corner:
     name: str
     models: str
+    resistors: str
     vdd: float
     temperature: float
-    drop: float
 
 
 @dataclass(frozen=True)
@@ -128,16 +133,16 @@ def read_corners(limits_text):
     corners = {}
     for entry in limits.get("corner", []):
         name = entry["name"]
-        if name not in DROP:
+        if name not in CORNERS:
             continue
         corners[name] = Corner(
             name=name,
             models=f"mos_{entry['process']}",
+            resistors=f"res_{entry.get('res', 'typ')}",
             vdd=float(entry["vdd"]),
             temperature=float(entry["temp"]),
-            drop=DROP[name],
         )
-    missing = sorted(set(DROP) - set(corners))
+    missing = sorted(set(CORNERS) - set(corners))
     if missing:
         raise CharacterisationError(f"limits name no corner {', '.join(missing)}")
     return corners
@@ -212,8 +217,8 @@ def parse_devices(netlist_text):
     return devices
 
 
-def check_replica(deck_text, cdl_text):
-    bias = parse_devices(deck_text)
+def check_replica(fixture_text, cdl_text):
+    bias = parse_devices(fixture_text)
     cell = parse_devices(cdl_text)
     for name, source in REPLICA.items():
         if name not in bias or source not in cell:
@@ -226,16 +231,16 @@ def check_replica(deck_text, cdl_text):
             and copy.fingers == original.fingers
         )
         if not same:
-            raise CharacterisationError(f"{name} in the deck does not match {source} in the CDL")
+            raise CharacterisationError(f"{name} in the fixture does not match {source} in the CDL")
 
 
 def corner_include(corner):
     return (
         f"* corner {corner.name}\n"
         f".lib cornerMOSlv.lib {corner.models}\n"
+        f".lib cornerRES.lib {corner.resistors}\n"
         f".temp {corner.temperature:g}\n"
         f".param supply={corner.vdd:g}\n"
-        f".param drop={corner.drop:g}\n"
     )
 
 
@@ -307,8 +312,8 @@ def eq1_swing(i_ss=I_SS, r_p=R_P):
     return 2.0 * i_ss * r_p
 
 
-def replica_error(figures, corner):
-    return figures["vreplica"] - (corner.vdd - corner.drop)
+def replica_error(figures):
+    return figures["vreplica"] - figures["vreference"]
 
 
 def check_run(figures, temperature, corner):
@@ -316,17 +321,27 @@ def check_run(figures, temperature, corner):
         raise CharacterisationError(f"{corner.name}: ngspice ran at VDD {figures['vdd']} V, not {corner.vdd} V")
     if not math.isclose(temperature, corner.temperature, abs_tol=1e-6):
         raise CharacterisationError(f"{corner.name}: ngspice ran at {temperature} C, not {corner.temperature} C")
-    error = replica_error(figures, corner)
+    error = replica_error(figures)
     if abs(error) > REPLICA_TOLERANCE:
         raise CharacterisationError(
-            f"{corner.name}: replica output is {1e3 * error:+.1f} mV off VDD - I_SS R, so VBP is not valid"
+            f"{corner.name}: replica output is {1e3 * error:+.1f} mV off the rppd reference, so VBP is not valid"
         )
+    for name in ("load_r_kohm", "load_rinc_kohm"):
+        if figures[name] <= 0:
+            raise CharacterisationError(f"{corner.name}: the load's {name} is {figures[name]}, not positive")
 
 
 # runs
 
 def run_deck(deck, corner, include, root):
-    """Run one ngspice deck in a fresh folder root/CORNER and return the folder and its output."""
+    """Run one ngspice deck on the CDL in a fresh folder root/CORNER and return the folder and its output."""
+    deck = Path(deck)
+    netlist = cdl_to_ngspice(CDL.read_text())
+    return run_text(deck.name, deck.read_text(), corner, include, Path(root) / corner.name, netlist)
+
+
+def run_text(name, deck_text, corner, include, folder, netlist):
+    """Run deck_text as NAME in a fresh folder beside the fixture, corner.inc and CML_BUF_X1.spice."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CharacterisationError("ngspice is not on PATH")
@@ -336,27 +351,26 @@ def run_deck(deck, corner, include, root):
     spiceinit = Path(pdk_root) / SPICEINIT
     if not spiceinit.is_file():
         raise CharacterisationError(f"the kit's .spiceinit is missing under PDK_ROOT ({SPICEINIT})")
-
-    deck = Path(deck)
-    cdl_text = CDL.read_text()
-    check_replica(deck.read_text(), cdl_text)
+    fixture_text = FIXTURE.read_text()
+    check_replica(fixture_text, CDL.read_text())
 
     # lay out the run folder
-    folder = Path(root) / corner.name
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(deck, folder / deck.name)
+    (folder / name).write_text(deck_text)
     # ngspice runs two OpenMP threads whatever OMP_NUM_THREADS says, and
     # only its own num_threads variable brings it down to one
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    (folder / "CML_BUF_X1.spice").write_text(cdl_to_ngspice(cdl_text))
+    (folder / "CML_BUF_X1.spice").write_text(netlist)
+    (folder / FIXTURE.name).write_text(fixture_text)
     (folder / "corner.inc").write_text(include)
 
     # run ngspice on one thread
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
     process = subprocess.run(
-        [ngspice, "-b", deck.name],
+        [ngspice, "-b", name],
         cwd=folder,
         env=environment,
         capture_output=True,
@@ -434,14 +448,14 @@ def render_report(results, levels, window, devices):
         for device in devices.values()
     ]
     corner_rows = [
-        [r.corner.name, r.corner.models, f"{r.corner.vdd:.2f}", f"{r.corner.temperature:g}",
-         f"{r.corner.drop:.2f}", f"{r.corner.drop / I_SS / 1e3:.1f}"]
+        [r.corner.name, f"{r.corner.models}, {r.corner.resistors}", f"{r.corner.vdd:.2f}",
+         f"{r.corner.temperature:g}", f"{r.figures['vdd'] - r.figures['vreference']:.4f}"]
         for r in results
     ]
     bias_rows = [
         [r.corner.name, f"{r.figures['vbn']:.4f}", f"{r.figures['vbp']:.4f}",
-         f"{r.figures['vreplica']:.4f}", f"{1e3 * replica_error(r.figures, r.corner):+.2f}",
-         f"{r.figures['itail_ua']:.2f}", f"{r.figures['idd_ua']:.2f}"]
+         f"{r.figures['vreference']:.4f}", f"{r.figures['vreplica']:.4f}",
+         f"{1e3 * replica_error(r.figures):+.2f}", f"{r.figures['itail_ua']:.2f}", f"{r.figures['idd_ua']:.2f}"]
         for r in results
     ]
     worst_rows = []
@@ -456,6 +470,11 @@ def render_report(results, levels, window, devices):
             f"{1e3 * judge_level(worst[1][1], 1, vdd, levels):+.1f}",
             f"{r.figures['vsw_mv']:.1f}",
         ])
+    load_rows = [
+        [r.corner.name, f"{r.figures['load_r_kohm']:.2f}", f"{r.figures['load_rinc_kohm']:.2f}",
+         f"{r.figures['load_ratio']:.2f}"]
+        for r in results
+    ]
     low, high = window
     swing = typical.figures["vsw_mv"]
     swing_rows = [
@@ -479,10 +498,12 @@ def render_report(results, levels, window, devices):
         "",
         "The buffer netlist is ``cells/CML_BUF_X1.cdl``. The runner copies it into each run folder with",
         "its M instances renamed to X instances, because the kit's MOS models are subcircuits.",
-        "Ideal sources stand for CML_BIAS. VBN is set by 25 uA into a diode-connected NMOS of the tail's size.",
-        "VBP is set by a replica half buffer (one pair device with its gate at VDD - 0.05 V, one load and one",
-        "tail on VBN) whose load gate is driven by an ideal high-gain loop, so the replica output sits at",
-        "VDD - I_SS R. VBPT is not used by this cell and is tied to 0 V.",
+        "The bias fixture ``benches/fixture.sp`` stands for CML_BIAS on a supply of its own. VBN is set by",
+        "25 uA into a diode-connected NMOS of the tail's size. VBP is set by a replica half buffer (one pair",
+        "device with its gate at VDD - 0.05 V, one load and one tail on VBN) whose PMOS gate is driven by an",
+        "ideal high-gain loop, so the replica output sits at the reference VDD - I_SS R. The reference is a",
+        "16 kOhm rppd resistor (at res_typ and 25 C) over a copy of the replica's pair device and tail. VBPT",
+        "is not used by this cell and is held at VDD.",
         "",
         "The n-type inputs are driven at the weakest legal levels. For A = 1, A_P is at VDD - 0.05 V and A_N",
         "at VDD - 0.30 V, and for A = 0 the two are swapped. The differential swing is taken with full inputs",
@@ -496,19 +517,19 @@ def render_report(results, levels, window, devices):
         "Corners",
         "-------",
         "",
-        "I_SS R is the drop that the replica loop holds across the load. At ss it is 10 % above tt,",
-        "because rppd at res_wcs is about 10 % above its typical sheet resistance.",
+        "The reference drop is I_SS R across the rppd resistor, which the replica loop holds across the",
+        "load. It follows the resistor corner and the temperature.",
         "",
-        rst_table(["Corner", "Models", "VDD (V)", "Temperature (C)", "I_SS R (V)", "R (kOhm)"], corner_rows),
+        rst_table(["Corner", "Models", "VDD (V)", "Temperature (C)", "Reference drop (V)"], corner_rows),
         "",
         "Bias",
         "----",
         "",
-        "Replica error is the replica output less VDD - I_SS R. Tail and supply currents are those of the",
+        "Replica error is the replica output less the reference. Tail and supply currents are those of the",
         "buffer at A = 1 with the weakest inputs.",
         "",
-        rst_table(["Corner", "VBN (V)", "VBP (V)", "Replica (V)", "Replica error (mV)", "Tail (uA)",
-                   "Supply (uA)"], bias_rows),
+        rst_table(["Corner", "VBN (V)", "VBP (V)", "Reference (V)", "Replica (V)", "Replica error (mV)",
+                   "Tail (uA)", "Supply (uA)"], bias_rows),
         "",
         "Levels",
         "------",
@@ -531,6 +552,16 @@ def render_report(results, levels, window, devices):
         "schematic's differential swing at tt.",
         "",
         rst_table(["Quantity", "Value"], swing_rows),
+        "",
+        "Load at the low level",
+        "---------------------",
+        "",
+        "With full inputs Y_N is low and its load carries the supply current. The large-signal resistance",
+        "is the load's drop over that current. The incremental resistance is the rise of Y_N when a second",
+        "buffer, alike in every other way, has 0.5 uA fed into Y_N past its load.",
+        "",
+        rst_table(["Corner", "Large-signal (kOhm)", "Incremental (kOhm)", "Incremental over large-signal"],
+                  load_rows),
         "",
     ]
     return "\n".join(lines)

@@ -21,7 +21,7 @@ BIAS_TOLERANCE = 0.001
 SETTLE_TOLERANCE = 0.002
 
 LEVELS = ("yp_low", "yn_high", "yp_high", "yn_low", "yp_low_end", "yn_high_end")
-BIAS = ("vdd", "vbn", "vbp", "vreplica", "vbn_drift", "vbp_drift")
+BIAS = ("vdd", "vbn", "vbp", "vreplica", "vreference", "vbn_drift", "vbp_drift")
 
 # event, input step, output that rises, output that falls
 EVENTS = (
@@ -201,11 +201,12 @@ def render_report(outcomes, levels):
         "Testbench",
         "---------",
         "",
-        "The cell is the CML_BUF_X1 schematic with the ideal bias of the schematic level bench (VBN from",
-        "25 uA into a diode of the tail's size, VBP from a replica half buffer in a high-gain loop).",
-        "For the transient the loop drives VBP through a 16 kHz low-pass, and VBN and VBP carry 10 pF of",
-        "decoupling, because the bare loop rings once the cell switches. Neither changes the operating",
-        f"point, and the runner fails the run if either bias net moves by more than {1e3 * BIAS_TOLERANCE:g} mV.",
+        "The cell is the CML_BUF_X1 schematic biased by the fixture ``benches/fixture.sp`` on a supply of its",
+        "own (VBN from 25 uA into a diode of the tail's size, VBP from a replica half buffer in a high-gain",
+        "loop against a 16 kOhm rppd reference). The loop drives VBP through a 16 kHz low-pass, and VBN and",
+        "VBP carry 10 pF of decoupling, because the bare loop rings once the cell switches. Neither changes",
+        "the operating point, and the runner fails the run if either bias net moves by more than",
+        f"{1e3 * BIAS_TOLERANCE:g} mV.",
         "",
         f"A_P and A_N are driven as a differential ramp between VDD - {levels.zero_below_vdd:.2f} V and",
         f"VDD - {levels.one_below_vdd:.2f} V (the weakest legal levels) with a 50 ps transition from 0 to",
@@ -247,11 +248,15 @@ def render_report(outcomes, levels):
             f"At {outcome.corner.name} the pair crosses at {crossing_range(outcome)} V, {side} the stated "
             f"midpoint of {outcome.threshold:.3f} V, and a single-ended delay differs from the crossing delay "
             f"by up to {worst_error(outcome):.1f} %.", 100)
-    lines += textwrap.wrap(
-        "For each event the falling output gives a later delay than the pair crossing and the rising output "
-        "an earlier one, so the single-ended midpoint gives two delays for one event." if all(
-            event.fall_error > 0 > event.rise_error for outcome in outcomes for event in outcome.events)
-        else "For each event the two outputs give two different delays for one event.", 100)
+    events = [event for outcome in outcomes for event in outcome.events]
+    if all(event.fall_error > 0 > event.rise_error for event in events):
+        order = "the falling output gives a later delay than the pair crossing and the rising output an earlier one"
+    elif all(event.fall_error < 0 < event.rise_error for event in events):
+        order = "the falling output gives an earlier delay than the pair crossing and the rising output a later one"
+    else:
+        order = "the two outputs give delays on either side of the pair crossing, in no fixed order"
+    lines += textwrap.wrap(f"For each event {order}, so the single-ended midpoint gives two delays for one event.",
+                           100)
     lines.append("")
     return "\n".join(lines)
 

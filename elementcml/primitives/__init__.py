@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from elementcml.primitives.mos import Mos, MosGeometry
+from elementcml.primitives.resistor import Rhigh, RhighGeometry
 from elementcml.primitives.via_stack import Via, ViaStack
 
 LIBRARY = "elementcml"
@@ -14,6 +15,7 @@ class ElementcmlLibrary(db.Library):
         self.description = "MOS current-mode logic primitives for SG13G2"
         self.layout().register_pcell("mos", Mos())
         self.layout().register_pcell("via_stack", Via())
+        self.layout().register_pcell("rhigh", Rhigh())
         self.register(LIBRARY)
 
 

@@ -53,13 +53,16 @@ The bias nets VBN, VBP and VBPT run on Metal3 tracks through every logic cell, s
 | `make lef-update` | writes the LEF views into lef/ after a layout change |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
 | `make signoff` | `signoff run signoff/elementcml.toml` |
+| `make release-data` | runs that are too long for CI, today PRBS7 on CML_BUF_X1 |
 
-Two benches run the CML_BUF_X1 schematic at tt and ss with ideal bias. Each writes a short report under doc/reports/.
+Every bench biases its cells with `benches/fixture.sp`, an ideal stand-in for CML_BIAS (IREF, the VBN diode and a replica loop against a 16 kOhm rppd reference) on a supply node of its own, so that a measured cell supply carries the cells alone. The signoff bench `pattern` (`benches/pattern.sp`, written by `python -m elementcml.characterise.pattern deck`) drives a de Bruijn sequence of order 5 at 1 Gb/s through the extracted CML_BUF_X1 into four more, and its spec rows hold the spread of the crossing delay and the end-of-bit levels at tt and ss. These commands write short reports under doc/reports/.
 
 | Command | Report |
 | --- | --- |
-| `python -m elementcml.characterise.schematic` | output levels at the weakest legal inputs, and the swing beside eq. 1 |
+| `python -m elementcml.characterise.schematic` | schematic levels at the weakest legal inputs, the swing beside eq. 1, and the load's resistance at the low level |
 | `python -m elementcml.characterise.threshold_case` | delay to the pair's crossing against delay to 50 % of the stated swing |
+| `python -m elementcml.characterise.pattern_hand_check` | crossing advance after a single bit with ideal 16 kOhm loads, against -tau ln(1 - e^(-UI/tau)) |
+| `make release-data` | PRBS7 at 1 and 2 Gb/s on the extracted CML_BUF_X1 at tt and ss, with eye data kept in build/release-data |
 
 doc/cells.rst gives each cell's design (devices, floor plan and the reasons for them). doc/design_review.rst traces each finding of the plan's design review to the test or run that covers it.
 
