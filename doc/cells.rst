@@ -154,7 +154,9 @@ same replica and rppd reference. The report "CML_BUF_X1 schematic levels" gives 
 levels at the weakest legal inputs. The lowest 1 keeps 40.9 mV (tt) and 33.4 mV (ss) above
 VDD - 0.05 V, and the highest 0 keeps 74.4 mV (tt) and 91.3 mV (ss) below VDD - 0.30 V. The tail
 carries 24.65 uA at tt and 23.55 uA at ss, and the differential swing at tt is 797.2 mV, against
-800 mV by eq. 1.
+800 mV by eq. 1. The report "Delay threshold case on CML_BUF_X1" shows that the pair crosses at
+1.020 V (tt) and 0.883 V (ss), off the middle of the stated swing, so delays are taken at the
+pair's zero crossing.
 
 The signoff bench ``pattern`` drives a de Bruijn sequence of order 5 at 1 Gb/s through the extracted
 cell into four more, at the weakest legal levels. ``signoff run signoff/elementcml.toml`` gives these
