@@ -54,10 +54,22 @@ def shape_count(cell):
     return sum(cell.shapes(layout.layer(*layer)).size() for layer in tech.LAYERS.values())
 
 
-def regions(cell):
+MOS_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
+
+
+def regions(cell, names=MOS_LAYERS):
     layout = cell.layout()
-    return {name: kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
-            for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")}
+    return {name: kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged() for name in names}
+
+
+def layers_unlike(cell, shapes, names):
+    """Layers among names where cell departs from shapes, a list of (layer, (x1, y1, x2, y2)) in um."""
+    expected = fresh_layout()
+    reference = expected.create_cell("REFERENCE")
+    for name, (x1, y1, x2, y2) in shapes:
+        reference.shapes(expected.layer(*tech.LAYERS[name])).insert(kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    drawn, wanted = regions(cell, names), regions(reference, names)
+    return [name for name in names if not (drawn[name] ^ wanted[name]).is_empty()]
 
 
 @pytest.fixture(params=list(POINTS))
@@ -78,14 +90,9 @@ def test_library_registered():
 
 
 def test_pcell_matches_geometry(device):
-    layout, cell, point = device
-    expected = fresh_layout()
-    reference = expected.create_cell("REFERENCE")
-    for name, (x1, y1, x2, y2) in geometry(point).shapes():
-        reference.shapes(expected.layer(*tech.LAYERS[name])).insert(kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
-    drawn, wanted = regions(cell), regions(reference)
-    for name in drawn:
-        assert (drawn[name] ^ wanted[name]).is_empty(), f"{name} differs from MosGeometry"
+    _, cell, point = device
+    differing = layers_unlike(cell, geometry(point).shapes(), MOS_LAYERS)
+    assert not differing, f"{', '.join(differing)} differ from MosGeometry"
 
 
 # device dimensions

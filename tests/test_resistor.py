@@ -9,7 +9,8 @@ from elementcml.primitives import LIBRARY
 from elementcml.primitives.mos import MosGeometry
 from elementcml.primitives.resistor import ResistorError, RhighGeometry
 from elementcml.primitives.via_stack import ViaStack
-from test_primitives import add_tap, assert_kit_drc_clean, fresh_layout, nm, shape_count
+from test_primitives import add_tap, assert_kit_drc_clean, fresh_layout, layers_unlike, nm, shape_count
+from test_primitives import regions as primitive_regions
 
 RULES = tech.RULES
 LAYERS = ("GatPoly", "PolyRes", "SalBlock", "pSD", "nSD", "EXTBlock", "Cont", "Metal1")
@@ -35,8 +36,7 @@ TAP_HEIGHT = 2 * RULES["Cnt.a"] + RULES["Cnt.b"] + 2 * RULES["Cnt.c"]
 
 
 def regions(cell):
-    layout = cell.layout()
-    return {name: kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged() for name in LAYERS}
+    return primitive_regions(cell, LAYERS)
 
 
 def box(rect):
@@ -61,13 +61,8 @@ def test_library_registered():
 
 def test_pcell_matches_geometry(resistor):
     _, cell, geometry = resistor
-    expected = fresh_layout()
-    reference = expected.create_cell("REFERENCE")
-    for name, rect in geometry.shapes():
-        reference.shapes(expected.layer(*tech.LAYERS[name])).insert(box(rect))
-    drawn, wanted = regions(cell), regions(reference)
-    for name in LAYERS:
-        assert (drawn[name] ^ wanted[name]).is_empty(), f"{name} differs from RhighGeometry"
+    differing = layers_unlike(cell, geometry.shapes(), LAYERS)
+    assert not differing, f"{', '.join(differing)} differ from RhighGeometry"
 
 
 def test_extents_match_drawing(resistor):

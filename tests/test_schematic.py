@@ -143,13 +143,30 @@ def test_wrong_corner_raises():
         schematic.check_run(dict(figures, vreplica=0.8085), 25.0, corners["tt"])
 
 
+def test_check_run_needs_no_load_figures():
+    # the threshold case shares check_run and prints no load figures
+    corners = schematic.read_corners(schematic.LIMITS.read_text())
+    figures = {name: value for name, value in schematic.parse_figures(OUTPUT).items() if not name.startswith("load_")}
+    schematic.check_run(figures, 25.0, corners["tt"])
+
+
+def test_run_command_fails_with_one_line(capsys):
+    def failing():
+        raise CharacterisationError("no ngspice output")
+
+    assert schematic.run_command(failing) == 1
+    assert capsys.readouterr().err == "FAIL: no ngspice output\n"
+    assert schematic.run_command(lambda value: value, 0) == 0
+
+
 @pytest.mark.parametrize("name", ["load_r_kohm", "load_rinc_kohm"])
 @pytest.mark.parametrize("value", [0.0, -24.02])
 def test_load_resistance_not_positive_raises(name, value):
     corners = schematic.read_corners(schematic.LIMITS.read_text())
     figures = dict(schematic.parse_figures(OUTPUT), **{name: value})
+    schematic.check_run(figures, 25.0, corners["tt"])
     with pytest.raises(CharacterisationError, match=name):
-        schematic.check_run(figures, 25.0, corners["tt"])
+        schematic.check_load(figures, corners["tt"])
 
 
 # netlists

@@ -334,12 +334,7 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in commands:
         print(f"usage: {COMMAND} {{{','.join(commands)}}}", file=sys.stderr)
         return 2
-    try:
-        commands[arguments[0]]()
-    except CharacterisationError as error:
-        print(f"FAIL: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return schematic.run_command(commands[arguments[0]]) or 0
 
 
 if __name__ == "__main__":

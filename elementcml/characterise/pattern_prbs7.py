@@ -207,8 +207,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except CharacterisationError as error:
-        print(f"FAIL: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(schematic.run_command(main, sys.argv[1:]))

@@ -326,6 +326,9 @@ def check_run(figures, temperature, corner):
         raise CharacterisationError(
             f"{corner.name}: replica output is {1e3 * error:+.1f} mV off the rppd reference, so VBP is not valid"
         )
+
+
+def check_load(figures, corner):
     for name in ("load_r_kohm", "load_rinc_kohm"):
         if figures[name] <= 0:
             raise CharacterisationError(f"{corner.name}: the load's {name} is {figures[name]}, not positive")
@@ -390,6 +393,7 @@ def run_corner(corner, root=RUNS):
     figures = parse_figures(stdout)
     temperature = parse_temperature(stdout)
     check_run(figures, temperature, corner)
+    check_load(figures, corner)
     return Result(corner, figures, temperature, folder)
 
 
@@ -603,5 +607,14 @@ def main():
     return 0
 
 
+def run_command(main, *arguments):
+    """Exit status of a command's main, with one FAIL line where a run cannot be judged."""
+    try:
+        return main(*arguments)
+    except CharacterisationError as error:
+        print(f"FAIL: {error}", file=sys.stderr)
+        return 1
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_command(main))

@@ -290,8 +290,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except CharacterisationError as error:
-        print(f"FAIL: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(schematic.run_command(main))
