@@ -12,11 +12,11 @@ export OMP_NUM_THREADS := 1
 # run a command and print its stage time
 STAGE = @sh -c 'start=$$(date +%s); "$$@"; rc=$$?; echo "== stage $$0: $$(( $$(date +%s) - start )) s"; exit $$rc'
 
-.PHONY: all views gds lef lef-update extract signoff test unit venv clean release-data
+.PHONY: all views gds lef lef-update extract lib verilog views-update signoff test unit venv clean release-data
 
 all: views signoff
 
-views: lef
+views: lef lib verilog
 
 venv: $(VENV)/.installed
 
@@ -37,15 +37,31 @@ lef-update: gds
 	$(PYTHON) -m elementcml.views.lef --gds build/gds --out lef --command "make lef"
 
 extract: gds
-	signoff extract signoff/elementcml.toml
+	$(STAGE) extract signoff extract signoff/elementcml.toml
+
+# Liberty at tt and ss from the extracted netlists, and Verilog from the tt Liberty
+lib: extract
+	$(STAGE) characterise $(PYTHON) -m elementcml.characterise.library
+	$(PYTHON) -m elementcml.views.liberty --command "make lib"
+
+verilog: lib
+	$(PYTHON) -m elementcml.views.verilog --command "make verilog"
+
+# copy freshly built Liberty and Verilog over the committed views
+views-update: verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 signoff: views
 	$(STAGE) signoff signoff run signoff/elementcml.toml
 
 # PRBS7 at 1 and 2 Gb/s on the extracted CML_BUF_X1 for the datasheet's eye
-# diagrams, too long for CI; a missed figure is reported, not failed
+# diagrams, too long for CI, and its FO4 delay beside the kit's sg13g2_buf_1;
+# a missed figure is reported, not failed
 release-data: extract
+	signoff extract signoff/elementcml.toml sg13g2_buf_1
 	$(STAGE) release-data $(PYTHON) -m elementcml.characterise.pattern_prbs7
+	$(STAGE) fo4-kit $(PYTHON) -m elementcml.characterise.fo4_kit
 
 unit: venv
 	$(STAGE) unit-tests $(PYTHON) -m pytest -q
@@ -53,4 +69,4 @@ unit: venv
 test: unit all
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data
+	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data build/fo4_kit

@@ -183,11 +183,78 @@ two output nets are not drawn alike (Y_P's row is longer and its resistor lies h
 schematic gives under 0.2 ps on the same bench. The report "CML_BUF_X1 PRBS7 pattern"
 (``make release-data``) gives PRBS7 at 1 and 2 Gb/s for the datasheet's eye diagrams.
 
+Timing and power
+~~~~~~~~~~~~~~~~
+
+``make lib`` characterises the netlist that ``signoff extract`` writes, at tt and ss, and writes
+``lib/elementcml_tt.lib`` and ``lib/elementcml_ss.lib``. Each transient drives A with the weakest
+legal levels as a straight ramp, A_P and A_N moving together, and loads each output with the same
+capacitance to ground. One run measures the rising and the falling edge. Delays run from the zero
+crossing of the input pair to the zero crossing of the output pair, and slews from 20 % to 80 % of
+the differential swing. The tables are 3 by 3, with input slews of 20, 100 and 400 ps and loads of
+1, 6 and 24 fF on each output.
+
+The transients bias the cell with ideal sources at the voltages that the fixture's bias settles to
+at that corner, taken from its operating point in the same characterisation (VBN 0.5118 V and VBP
+0.4022 V at tt, 0.5742 V and 0.2982 V at ss). Those sources hang on no supply of the cell, so the
+measured supply carries the cell alone. Leakage is the cell's own static supply current times VDD in
+each legal state, taken from the fixture's operating point with the cell on a supply of its own.
+Energy is the supply's energy over an edge less the static draw and less one full-rail C VDD^2 for
+the output load that the supply charges. A timing tool adds half of C VDD^2 for each pin that
+switches, and the two pins of a pair switch on every edge, so its total is the supply's energy,
+which is close to zero for a current-mode cell. The Liberty's energies are therefore negative.
+
+These figures come from ``make lib`` at the middle of the tables (slew 100 ps, 6 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay rise / fall (ps)
+     - Slew rise / fall (ps)
+     - A_P / A_N capacitance (fF)
+     - Leakage (uW)
+     - Energy rise / fall (fJ)
+   * - tt
+     - 106.3 / 105.0
+     - 218.8 / 213.9
+     - 2.571 / 2.452
+     - 29.58
+     - -8.75 / -8.55
+   * - ss
+     - 116.6 / 115.4
+     - 234.6 / 229.6
+     - 2.533 / 2.412
+     - 25.43
+     - -7.10 / -6.92
+
+The leakage agrees with I_SS times VDD by hand. The schematic's tail current of 24.65 uA times
+1.2 V is 29.58 uW at tt. ``signoff run`` judges the Liberty's pins, senses, capacitance, leakage and
+energy, and finds them within its bounds. It times every pin single-ended, so it cannot judge the
+delays and slews at the crossing (report "Where signoff times a differential cell"). The bench
+``crossing`` measures them again at one grid point in a plain deck, and its rows hold the Liberty
+within 5 % of it.
+
+The report "FO4 delay of CML_BUF_X1 beside sg13g2_buf_1" (``make release-data``) puts each cell
+between a driver and four loads of its own kind, on extracted netlists. CML_BUF_X1 takes 159.4 ps
+at tt and 176.9 ps at ss (mean of both edges, pair crossing to pair crossing), and the kit's
+sg13g2_buf_1 takes 83.8 ps and 134.6 ps at 50 % of VDD. CML_BUF_X1 slows by 11 % from tt to ss,
+because the replica holds its load drop, where the kit's buffer slows by 61 %.
+
+``make verilog`` writes ``verilog/CML_BUF_X1.v`` from the tt Liberty. Y_P follows A_P and Y_N
+follows A_N, and the specify delays are the Liberty's at slew 100 ps and 6 fF. The model has no
+bias or supply ports.
+
 CML_TAPFILL
 -----------
 
 CML_TAPFILL is one site of rails, substrate and well taps, NWell and pSD. It has no devices and no
 Metal3, and its only pins are VDD and VSS.
+
+It has no logic, so the signoff bench ``tapfill`` stands in for its logic and arcs. The bench
+measures the static supply power at each corner, and its row holds it at 1 nW. Magic extracts
+only the rails' 54 aF, with no well junction, so the figure is 0 pW at tt and ss, and the row
+catches a device or a short drawn into the cell. The Liberty gives the same zero.
 
 The flow places fill after detailed routing. A Metal3 bias track in a fill cell would land on the
 via stacks that the router put in the gap and short them to a bias net, so the fill carries no

@@ -43,17 +43,20 @@ Findings R1 to R11
      - blocks a release
      - 3 by 3 delay and slew tables, 2 by 2 constraint tables with 6 steps, the study, searches and
        block transient under ``make release-data``, and each fault rebuilds only its own cell.
-     - ``.ci/run`` prints each stage's time and ``signoff/pending``. Characterisation and the
-       routed block are not built yet, so the 60-minute budget is not yet measured in full
-       (pending row ``budget:ci``).
+     - ``.ci/run`` prints each stage's time, the number of characterisation runs and
+       ``signoff/pending``. Characterisation of CML_BUF_X1 is 22 ngspice runs for both corners.
+       Constraint tables and the routed block are not built yet, so the 60-minute budget is not
+       yet measured in full (pending row ``budget:ci``).
    * - R4
      - CML_BIAS and IREF on the measured VDD make CML_BUF_X1 read about 180 uW of leakage against
        its own 30 uW.
      - breaks every characterised cell
      - CML_BIAS and IREF hang on their own supply node at the corner's VDD.
-     - The ideal bias fixture ``benches/fixture.sp`` hangs on its own supply node in every bench.
-       The characterisation fixture comes with "Characterise CML_BUF_X1 at tt and ss, timed at the
-       differential crossing", and CML_BIAS enters it with the bias issue.
+     - The ideal bias fixture ``benches/fixture.sp`` hangs on its own supply node in every bench
+       and in signoff's ``fixture`` of CML_BUF_X1, and the characteriser's ideal sources load no
+       supply of the cell. Signoff's ``arcs`` leakage items pass at tt and ss, and the Liberty's
+       leakage agrees with the schematic's tail current times VDD by hand (29.58 uW at tt).
+       CML_BIAS enters the fixture with the bias issue.
    * - R5
      - A search whose bracket does not straddle the edge returns its bracket end, for example
        1.198 V as the stacked XOR's VDD,min.
@@ -85,8 +88,10 @@ Findings R1 to R11
      - R12 moves the delay point to the pair's crossing. How signoff reads thresholds is found
        with ``signoff run --only logic,liberty,arcs``, and arcs that it cannot time at the
        crossing stay in ``tool:`` rows with a second simulation standing in.
-     - Not built yet. It comes with the characterisation of CML_BUF_X1 and then with CML_PBUF_X1,
-       the first two-domain cell.
+     - On CML_BUF_X1 signoff times each pin single-ended, an input at 50 % of its stated levels
+       and an output at 50 % of its own settled levels (report "Where signoff times a
+       differential cell"). Its delay and slew items stay in ``tool:`` rows, and the bench
+       ``crossing`` stands in. The run on CML_PBUF_X1 comes with that cell.
    * - R9
      - With short tails the replica and the cells work at different V_DS, so CML_BUF_X1 swings
        0.90 V instead of 0.80 V.
@@ -138,8 +143,8 @@ on the CML_BUF_X1 schematic with ideal bias.
      - The threshold case report shows the error. The pair crosses at 1.050 V at tt and 0.918 V
        at ss, against 1.025 V and 0.905 V. Against the crossing delay (84.8 ps at tt, 91.8 ps at
        ss) the falling output is 35.6 % and 15.7 % late and the rising output 13.7 % and 7.2 %
-       early. The characteriser comes with "Characterise CML_BUF_X1 at tt and ss, timed at the
-       differential crossing", and the pending row ``characterise:zero_crossing`` holds it.
+       early. ``make lib`` times every arc at the crossings, and the bench ``crossing`` measures
+       one grid point again with ``meas`` in a plain deck.
    * - R13
      - The stacked XOR's expected miss stays in ``signoff/pending``, which must be empty for a
        release, so no release can be cut.

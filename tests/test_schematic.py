@@ -1,7 +1,5 @@
 """CML_BUF_X1 schematic runner"""
 
-import os
-import stat
 
 import pytest
 
@@ -213,18 +211,6 @@ def test_decks_use_the_fixture_on_its_own_supply():
 
 # runs that cannot complete
 
-def fake_ngspice(tmp_path, monkeypatch, output, code):
-    """An ngspice on PATH that prints output and exits with code."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    printed = tmp_path / "output.txt"
-    printed.write_text(output)
-    script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat {printed}\nexit {code}\n")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-
 def tt_corner():
     return schematic.read_corners(schematic.LIMITS.read_text())["tt"]
 
@@ -235,14 +221,14 @@ def test_missing_ngspice_raises(tmp_path, monkeypatch):
         schematic.run_corner(tt_corner(), tmp_path / "runs")
 
 
-def test_nonzero_exit_raises(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, OUTPUT, 1)
+def test_nonzero_exit_raises(tmp_path, fake_ngspice):
+    fake_ngspice(OUTPUT, 1)
     with pytest.raises(CharacterisationError, match="exited with 1"):
         schematic.run_corner(tt_corner(), tmp_path / "runs")
 
 
-def test_aborted_run_raises(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, OUTPUT.split("yp_a1")[0] + "op simulation(s) aborted\n", 0)
+def test_aborted_run_raises(tmp_path, fake_ngspice):
+    fake_ngspice(OUTPUT.split("yp_a1")[0] + "op simulation(s) aborted\n", 0)
     with pytest.raises(CharacterisationError, match="aborted"):
         schematic.run_corner(tt_corner(), tmp_path / "runs")
 

@@ -1,7 +1,6 @@
 """CML_BUF_X1 PRBS7 release data"""
 
 import argparse
-import os
 import sys
 import textwrap
 import tomllib
@@ -9,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from elementcml.characterise import pattern, schematic
+from elementcml.characterise import library, pattern, schematic
 from elementcml.characterise.schematic import CharacterisationError
 
 REPOSITORY = schematic.REPOSITORY
@@ -190,7 +189,7 @@ def main(arguments):
 
     # one ngspice run on each worker
     print(f"running {len(cases)} cases on {netlist_name} in {RUNS.relative_to(REPOSITORY)}", flush=True)
-    with ProcessPoolExecutor(max_workers=min(len(cases), os.cpu_count() or 1)) as pool:
+    with ProcessPoolExecutor(max_workers=min(len(cases), library.workers())) as pool:
         futures = [pool.submit(run_case, case, netlist, RUNS) for case in cases]
         outcomes = []
         for future in futures:

@@ -343,8 +343,8 @@ def run_deck(deck, corner, include, root):
     return run_text(deck.name, deck.read_text(), corner, include, Path(root) / corner.name, netlist)
 
 
-def run_text(name, deck_text, corner, include, folder, netlist):
-    """Run deck_text as NAME in a fresh folder beside the fixture, corner.inc and CML_BUF_X1.spice."""
+def run_text(name, deck_text, corner, include, folder, netlist, netlist_name="CML_BUF_X1.spice"):
+    """Run deck_text as NAME in a fresh folder beside the fixture, corner.inc and the netlist."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CharacterisationError("ngspice is not on PATH")
@@ -366,7 +366,7 @@ def run_text(name, deck_text, corner, include, folder, netlist):
     # ngspice runs two OpenMP threads whatever OMP_NUM_THREADS says, and
     # only its own num_threads variable brings it down to one
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    (folder / "CML_BUF_X1.spice").write_text(netlist)
+    (folder / netlist_name).write_text(netlist)
     (folder / FIXTURE.name).write_text(fixture_text)
     (folder / "corner.inc").write_text(include)
 

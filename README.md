@@ -9,7 +9,7 @@ You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Ne
 Two commands work on a fresh machine:
 
 ```
-make          # draws the cells, writes their LEF and runs signoff run
+make          # draws the cells, writes their LEF, Liberty and Verilog, and runs signoff run
 make test     # runs the unit tests, then the same as make
 ```
 
@@ -52,10 +52,15 @@ The bias nets VBN, VBP and VBPT run on Metal3 tracks through every logic cell, s
 | `make lef` | writes build/lef and compares it with the committed lef/ |
 | `make lef-update` | writes the LEF views into lef/ after a layout change |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
+| `make lib` | characterises the extracted cells at tt and ss and writes build/lib/elementcml_tt.lib and _ss.lib |
+| `make verilog` | writes build/verilog/CELL.v, with specify delays read from the tt Liberty |
+| `make views-update` | copies the built Liberty and Verilog into lib/ and verilog/ after a change |
 | `make signoff` | `signoff run signoff/elementcml.toml` |
-| `make release-data` | runs that are too long for CI, today PRBS7 on CML_BUF_X1 |
+| `make release-data` | runs kept out of CI, today PRBS7 on CML_BUF_X1 and its FO4 delay beside sg13g2_buf_1 |
 
-Every bench biases its cells with `benches/fixture.sp`, an ideal stand-in for CML_BIAS (IREF, the VBN diode and a replica loop against a 16 kOhm rppd reference) on a supply node of its own, so that a measured cell supply carries the cells alone. The signoff bench `pattern` (`benches/pattern.sp`, written by `python -m elementcml.characterise.pattern deck`) drives a de Bruijn sequence of order 5 at 1 Gb/s through the extracted CML_BUF_X1 into four more, and its spec rows hold the spread of the crossing delay and the end-of-bit levels at tt and ss. These commands write short reports under doc/reports/.
+`make lib` runs ngspice on the netlists of `signoff extract` with the kit's models, one folder and one thread a run, on as many workers as the machine gives the process. It prints the number of runs and the time they took. Delays run from the zero crossing of the input pair to the zero crossing of the output pair, and slews from 20 % to 80 % of the differential swing. The transients bias each cell with ideal sources at the voltages that the bias fixture settles to at that corner. `signoff run` compares the committed lib/ and verilog/ with the ones just built.
+
+Every bench biases its cells with `benches/fixture.sp`, an ideal stand-in for CML_BIAS (IREF, the VBN diode and a replica loop against a 16 kOhm rppd reference) on a supply node of its own, so that a measured cell supply carries the cells alone. The signoff bench `pattern` (`benches/pattern.sp`, written by `python -m elementcml.characterise.pattern deck`) drives a de Bruijn sequence of order 5 at 1 Gb/s through the extracted CML_BUF_X1 into four more, and its spec rows hold the spread of the crossing delay and the end-of-bit levels at tt and ss. The signoff bench `crossing` (`benches/crossing_check.sp`) simulates the extracted CML_BUF_X1 again at one grid point (20 ps and 6 fF), measuring with `meas` in a plain deck. Its post, `python -m elementcml.characterise.crossing_check post`, holds every delay and slew table of Y_P and Y_N at that point within 1 % of it. These commands write short reports under doc/reports/.
 
 | Command | Report |
 | --- | --- |
@@ -63,6 +68,9 @@ Every bench biases its cells with `benches/fixture.sp`, an ideal stand-in for CM
 | `python -m elementcml.characterise.threshold_case` | delay to the pair's crossing against delay to 50 % of the stated swing |
 | `python -m elementcml.characterise.pattern_hand_check` | crossing advance after a single bit with ideal 16 kOhm loads, against -tau ln(1 - e^(-UI/tau)) |
 | `make release-data` | PRBS7 at 1 and 2 Gb/s on the extracted CML_BUF_X1 at tt and ss, with eye data kept in build/release-data |
+| `python -m elementcml.characterise.fo4_kit` | FO4 rise, fall and mean delay of CML_BUF_X1 and the kit's sg13g2_buf_1 on the same bench at tt and ss, beside the kit's Liberty and a 0.69 R C hand check (run `signoff extract signoff/elementcml.toml sg13g2_buf_1` first) |
+
+The report "Where signoff times a differential cell" (doc/reports/signoff_thresholds.rst) was written from one run of `signoff run --only logic,liberty,arcs` and the decks it left. It explains why the delay and slew items of `arcs` stay open in `tool:` rows, and which bench stands in.
 
 doc/cells.rst gives each cell's design (devices, floor plan and the reasons for them). doc/design_review.rst traces each finding of the plan's design review to the test or run that covers it.
 
