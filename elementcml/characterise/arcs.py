@@ -254,8 +254,8 @@ def measure_edge(wave, edge, load):
     crossing_out = one_crossing(time, differential, 0.0, edge.start, edge.settling, "output pair")
 
     # settled levels of the output pair before and after
-    before = level_at({"time": time, "d": differential}, "d", edge.start)
-    after = level_at({"time": time, "d": differential}, "d", edge.end)
+    before = float(numpy.interp(edge.start, time, differential))
+    after = float(numpy.interp(edge.end, time, differential))
     swing = after - before
     if swing * edge.direction <= 0:
         raise CharacterisationError(f"output pair moves {1e3 * swing:+.1f} mV on an input edge of sense "
@@ -268,7 +268,7 @@ def measure_edge(wave, edge, load):
 
     # supply energy over the window less the static draw of the new state
     power = -wave["v(vdd)"] * wave["i(vsupply)"]
-    static = level_at({"time": time, "p": power}, "p", edge.end)
+    static = float(numpy.interp(edge.end, time, power))
     supply_energy = integral(wave, power - static, edge.start, edge.end)
 
     # Timing tools add half of C VDD^2 for each output pin that switches, so

@@ -448,11 +448,7 @@ def post():
 
 
 def main(arguments):
-    commands = {"post": post}
-    if len(arguments) != 1 or arguments[0] not in commands:
-        print(f"usage: {COMMAND} {{{','.join(commands)}}}", file=sys.stderr)
-        return 2
-    return schematic.run_command(commands[arguments[0]]) or 0
+    return schematic.dispatch(COMMAND, {"post": post}, arguments)
 
 
 if __name__ == "__main__":

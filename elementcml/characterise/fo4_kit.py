@@ -377,18 +377,8 @@ def grid_cell(index, value, what):
     return max(0, min(int(numpy.searchsorted(index, value, side="right")) - 1, len(index) - 2))
 
 
-def kit_file(relative):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CharacterisationError("PDK_ROOT is not set")
-    path = Path(pdk_root) / relative
-    if not path.is_file():
-        raise CharacterisationError(f"the kit's {relative} is missing under PDK_ROOT")
-    return path
-
-
 def kit_liberty(corner):
-    path = kit_file(STDCELL_LIBERTY / LIBERTY[corner.name])
+    path = schematic.kit_file(STDCELL_LIBERTY / LIBERTY[corner.name])
     liberty = read_liberty(path.read_text(), LIBERTY[corner.name])
     if not (math.isclose(liberty.voltage, corner.vdd) and math.isclose(liberty.temperature, corner.temperature)):
         raise CharacterisationError(f"{liberty.name} is not at {corner.vdd} V and {corner.temperature} C")
@@ -599,7 +589,7 @@ def main():
 
     # Liberty and hand check
     liberties = {name: kit_liberty(corners[name]) for name in CORNERS}
-    parts, constants = hand_check(netlists[CML.name], kit_file(MOS_PARAMETERS).read_text())
+    parts, constants = hand_check(netlists[CML.name], schematic.kit_file(MOS_PARAMETERS).read_text())
     typical = next(o for o in outcomes if o.case.cell == CML and o.case.corner.name == "tt").measurement.mean
     estimate = hand_delay(sum(parts.values()))
     print(f"hand check: 0.69 R C = {ps_text(estimate)} ps against {ps_text(typical)} ps at tt", flush=True)

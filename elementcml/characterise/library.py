@@ -180,7 +180,7 @@ def worst_edge(rise, fall):
 
 
 def corner_data(corner, bias, statics, results, fill_power, levels):
-    swing = corner.vdd - levels.one_below_vdd - (corner.vdd - levels.zero_below_vdd)
+    swing = levels.zero_below_vdd - levels.one_below_vdd
     rows, columns = arcs.SLEWS, arcs.LOADS
 
     def table(edge, field):

@@ -330,11 +330,7 @@ def write_deck():
 
 
 def main(arguments):
-    commands = {"deck": write_deck, "post": post}
-    if len(arguments) != 1 or arguments[0] not in commands:
-        print(f"usage: {COMMAND} {{{','.join(commands)}}}", file=sys.stderr)
-        return 2
-    return schematic.run_command(commands[arguments[0]]) or 0
+    return schematic.dispatch(COMMAND, {"deck": write_deck, "post": post}, arguments)
 
 
 if __name__ == "__main__":

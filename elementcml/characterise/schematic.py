@@ -343,17 +343,24 @@ def run_deck(deck, corner, include, root):
     return run_text(deck.name, deck.read_text(), corner, include, Path(root) / corner.name, netlist)
 
 
+def kit_file(relative):
+    """A file of the kit under PDK_ROOT."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacterisationError("PDK_ROOT is not set")
+    path = Path(pdk_root) / relative
+    if not path.is_file():
+        raise CharacterisationError(f"the kit's {relative} is missing under PDK_ROOT")
+    return path
+
+
 def run_text(name, deck_text, corner, include, folder, netlist, netlist_name="CML_BUF_X1.spice"):
     """Run deck_text as NAME in a fresh folder beside the fixture, corner.inc and the netlist."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CharacterisationError("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CharacterisationError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / SPICEINIT
-    if not spiceinit.is_file():
-        raise CharacterisationError(f"the kit's .spiceinit is missing under PDK_ROOT ({SPICEINIT})")
+    spiceinit = kit_file(SPICEINIT)
+    pdk_root = os.environ["PDK_ROOT"]
     fixture_text = FIXTURE.read_text()
     check_replica(fixture_text, CDL.read_text())
 
@@ -605,6 +612,14 @@ def main():
               file=sys.stderr)
         return 1
     return 0
+
+
+def dispatch(command, commands, arguments):
+    """Run the one of COMMANDS that ARGUMENTS name, with its exit status."""
+    if len(arguments) != 1 or arguments[0] not in commands:
+        print(f"usage: {command} {{{','.join(commands)}}}", file=sys.stderr)
+        return 2
+    return run_command(commands[arguments[0]]) or 0
 
 
 def run_command(main, *arguments):

@@ -80,7 +80,7 @@ def header_lines(corner, command, slews, loads):
         "  delay_model : table_lookup;",
         "  capacitive_load_unit (1,pf);",
         '  current_unit : "1uA";',
-        f'  leakage_power_unit : "1nW";',
+        '  leakage_power_unit : "1nW";',
         '  pulling_resistance_unit : "1kohm";',
         '  time_unit : "1ns";',
         '  voltage_unit : "1V";',
