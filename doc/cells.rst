@@ -218,9 +218,9 @@ These figures come from ``make lib`` at the middle of the tables (slew 100 ps, 6
    * - tt
      - 106.3 / 105.0
      - 218.8 / 213.9
-     - 2.571 / 2.452
+     - 2.572 / 2.452
      - 29.58
-     - -8.75 / -8.55
+     - -8.75 / -8.54
    * - ss
      - 116.6 / 115.4
      - 234.6 / 229.6
@@ -232,8 +232,8 @@ The leakage agrees with I_SS times VDD by hand. The schematic's tail current of 
 1.2 V is 29.58 uW at tt. ``signoff run`` judges the Liberty's pins, senses, capacitance, leakage and
 energy, and finds them within its bounds. It times every pin single-ended, so it cannot judge the
 delays and slews at the crossing (report "Where signoff times a differential cell"). The bench
-``crossing`` measures them again at one grid point in a plain deck, and its rows hold the Liberty
-within 5 % of it.
+``crossing`` measures them again at one grid point (20 ps, 6 fF) in a plain deck, and its rows hold
+the Liberty within 1 % of it (report "CML_BUF_X1 crossing check").
 
 The report "FO4 delay of CML_BUF_X1 beside sg13g2_buf_1" (``make release-data``) puts each cell
 between a driver and four loads of its own kind, on extracted netlists. CML_BUF_X1 takes 159.4 ps

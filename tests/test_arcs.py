@@ -102,7 +102,7 @@ def test_crossing_just_outside_the_window_fails():
 
 def test_output_still_moving_fails():
     with pytest.raises(CharacterisationError, match="still moves"):
-        arcs.measure(waveform(fall=(50e-12, 600e-12)), POINT)
+        arcs.measure(waveform(fall=(50e-12, arcs.WINDOW / 4)), POINT)
 
 
 def test_output_of_wrong_sense_fails():

@@ -72,8 +72,8 @@ up to 52.7 %, and every single-ended slew failed by about 20 %.
 Energy is compared as the supply's energy less leakage and one full-rail
 C VDD^2 for the load that the supply charges. The characteriser takes the
 same term off, so that a timing tool, which adds half of C VDD^2 for each
-switching pin, sums to the supply's energy. Signoff and the Liberty agree
-exactly at its point (-2.871 fJ at tt, slew 20 ps, 1 fF).
+switching pin, sums to the supply's energy. At its point (tt, slew 20 ps,
+1 fF) signoff found -2.871 fJ against the Liberty's -2.873 fJ.
 
 What stands in
 --------------
@@ -82,6 +82,6 @@ The delay and slew items of ``arcs`` on CML_BUF_X1 stay open in
 ``signoff/pending`` under rows that start with ``tool:``. The bench
 ``crossing`` stands in for them. It is a plain ngspice deck that measures the
 delay and slew of both edges at the pair's crossing with ``meas`` at one grid
-point, and its spec rows hold the Liberty within 5 % of it (report "Second
-simulation at the crossing"). Capacitance, leakage and energy are judged by
+point (20 ps, 6 fF), and its spec rows hold the Liberty within 1 % of it
+(report "CML_BUF_X1 crossing check"). Capacitance, leakage and energy are judged by
 signoff itself and need no stand-in.

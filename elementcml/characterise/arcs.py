@@ -17,14 +17,15 @@ SLEW_SHARE = 0.6
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
-# each edge has its own window, long enough to settle 24 fF at ss
+# Each edge has its own window. At 24 fF the output still creeps by half a
+# millivolt 4 ns after an edge, so the window is twice that long.
 START = 100e-12
-WINDOW = 4e-9
+WINDOW = 8e-9
 MAX_STEP = 2e-12
 
 # the output must move less than this share of its swing in the last SETTLE_SHARE of a window
 SETTLE_SHARE = 0.2
-SETTLE_TOLERANCE = 0.005
+SETTLE_TOLERANCE = 0.001
 
 DATA = "arcs.txt"
 COLUMNS = ("time", "v(vdd)", "v(a_p)", "v(a_n)", "v(y_p)", "v(y_n)", "i(vsupply)", "i(va_p)", "i(va_n)")
