@@ -248,3 +248,15 @@ def test_node_capacitance_counts_the_pair_twice():
     load = fo4_kit.node_capacitance(netlist, "A_N", "A_P", constants)
     assert load["wiring"] == pytest.approx(3e-15)
     assert load["gate"] == pytest.approx(0.01 * 0.5e-6 * 0.13e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('related_pin : "A";', 'related_pin : "B";'),
+    ("cell_fall (delay) {", "cell_fell (delay) {"),
+    ("nom_voltage : 1.2;", ""),
+    ("  }\n}\n", "  }\n"),
+])
+def test_unreadable_liberty_fails(old, new):
+    assert old in LIBERTY
+    with pytest.raises(CharacterisationError, match="small|not related"):
+        fo4_kit.read_liberty(LIBERTY.replace(old, new, 1), "small")

@@ -14,6 +14,8 @@ import numpy
 
 from elementcml.characterise import fixture, library, pattern, schematic
 from elementcml.characterise.schematic import CharacterisationError
+from elementcml.views import liberty
+from elementcml.views.liberty import LibertyError
 
 REPOSITORY = schematic.REPOSITORY
 EXTRACTED = REPOSITORY / "build" / "extracted"
@@ -289,12 +291,7 @@ def read_run(folder, cell, vdd):
 
 def read_netlist(cell, path=None):
     path = Path(path or cell.netlist)
-    if not path.is_file():
-        raise CharacterisationError(f"{path} is missing: run `{cell.extract}` first")
-    text = path.read_text()
-    if not re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s", text, re.IGNORECASE | re.MULTILINE):
-        raise CharacterisationError(f"{path} holds no subcircuit {cell.name}")
-    return text
+    return library.read_netlist(path.parent, cell.name, cell.extract)
 
 
 def run_case(case, netlist, root):
@@ -312,60 +309,26 @@ def run_case(case, netlist, root):
 
 # Liberty
 
-def group(text, pattern_text, name):
-    """Body of the first Liberty group whose head matches PATTERN_TEXT."""
-    match = re.search(pattern_text + r"\s*\{", text)
-    if not match:
-        raise CharacterisationError(f"Liberty has no {name}")
-    depth, start = 1, match.end()
-    for position in range(start, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start:position]
-    raise CharacterisationError(f"Liberty group {name} is not closed")
-
-
-def attribute(text, name):
-    match = re.search(rf"^\s*{name}\s*:\s*([-+0-9.eE]+)\s*;", text, re.MULTILINE)
-    if not match:
-        raise CharacterisationError(f"Liberty has no {name}")
-    return float(match.group(1))
-
-
-def numbers(text):
-    return tuple(float(value) for value in text.replace("\\", " ").replace('"', " ").replace(",", " ").split())
-
-
 def read_table(timing, kind):
-    body = group(timing, rf"\b{kind}\s*\([^)]*\)", kind)
-    slews = re.search(r'index_1\s*\(\s*"([^"]*)"\s*\)', body)
-    loads = re.search(r'index_2\s*\(\s*"([^"]*)"\s*\)', body)
-    values = re.search(r"values\s*\((.*?)\)\s*;", body, re.DOTALL)
-    if not (slews and loads and values):
-        raise CharacterisationError(f"Liberty table {kind} is not a 2D delay table")
-    slews, loads = numbers(slews.group(1)), numbers(loads.group(1))
-    flat = numbers(values.group(1))
-    if len(flat) != len(slews) * len(loads):
-        raise CharacterisationError(f"Liberty table {kind} holds {len(flat)} values for a "
-                                    f"{len(slews)} by {len(loads)} grid")
-    # the kit's tables are in ns and pF
-    rows = tuple(tuple(1e-9 * v for v in flat[k * len(loads):(k + 1) * len(loads)]) for k in range(len(slews)))
-    return Table(tuple(1e-9 * s for s in slews), tuple(1e-12 * c for c in loads), rows)
+    """A delay table of the kit, from ns and pF to seconds and farads."""
+    slews, loads, rows = liberty.table(liberty.find(timing, kind))
+    return Table(tuple(1e-9 * s for s in slews), tuple(1e-12 * c for c in loads),
+                 tuple(tuple(1e-9 * v for v in row) for row in rows))
 
 
 def read_liberty(text, name, cell="sg13g2_buf_1", output="X", related="A"):
-    body = group(text, rf'\bcell\s*\(\s*"?{cell}"?\s*\)', f"cell {cell}")
-    pin = group(body, rf'\bpin\s*\(\s*"?{related}"?\s*\)', f"pin {related}")
-    out = group(body, rf'\bpin\s*\(\s*"?{output}"?\s*\)', f"pin {output}")
-    timing = group(out, r"\btiming\s*\(\s*\)", f"timing of {output}")
-    if not re.search(rf'related_pin\s*:\s*"{related}"', timing):
-        raise CharacterisationError(f"the first timing group of {cell}/{output} is not related to {related}")
-    return Liberty(name, attribute(text, "nom_voltage"), attribute(text, "nom_temperature"),
-                   1e-12 * attribute(pin, "capacitance"), read_table(timing, "cell_rise"),
-                   read_table(timing, "cell_fall"))
+    try:
+        library = liberty.parse(text)
+        body = liberty.find(library, "cell", cell)
+        timing = liberty.find(liberty.find(body, "pin", output), "timing")
+        if timing["attributes"].get("related_pin") != related:
+            raise CharacterisationError(f"the timing group of {cell}/{output} is not related to {related}")
+        return Liberty(name, float(library["attributes"]["nom_voltage"]),
+                       float(library["attributes"]["nom_temperature"]),
+                       1e-12 * float(liberty.find(body, "pin", related)["attributes"]["capacitance"]),
+                       read_table(timing, "cell_rise"), read_table(timing, "cell_fall"))
+    except (LibertyError, KeyError, ValueError) as error:
+        raise CharacterisationError(f"Liberty {name}: {error}") from None
 
 
 def grid_cell(index, value, what):
@@ -379,10 +342,10 @@ def grid_cell(index, value, what):
 
 def kit_liberty(corner):
     path = schematic.kit_file(STDCELL_LIBERTY / LIBERTY[corner.name])
-    liberty = read_liberty(path.read_text(), LIBERTY[corner.name])
-    if not (math.isclose(liberty.voltage, corner.vdd) and math.isclose(liberty.temperature, corner.temperature)):
-        raise CharacterisationError(f"{liberty.name} is not at {corner.vdd} V and {corner.temperature} C")
-    return liberty
+    kit = read_liberty(path.read_text(), LIBERTY[corner.name])
+    if not (math.isclose(kit.voltage, corner.vdd) and math.isclose(kit.temperature, corner.temperature)):
+        raise CharacterisationError(f"{kit.name} is not at {corner.vdd} V and {corner.temperature} C")
+    return kit
 
 
 # hand check
@@ -465,10 +428,10 @@ def render_report(outcomes, liberties, parts, constants, netlists, levels):
 
     liberty_rows = []
     for name in CORNERS:
-        liberty = liberties[name]
+        kit = liberties[name]
         m = by_case[(KIT.name, name)].measurement
-        load = FANOUT * liberty.input_capacitance
-        for kind, table, edge in (("cell_rise", liberty.rise, m.rise), ("cell_fall", liberty.fall, m.fall)):
+        load = FANOUT * kit.input_capacitance
+        for kind, table, edge in (("cell_rise", kit.rise, m.rise), ("cell_fall", kit.fall, m.fall)):
             value, i, j = table.lookup(edge.transition, load)
             liberty_rows.append([
                 name, kind, f"{i + 1}, {i + 2}", f"{1e12 * table.slews[i]:g} to {1e12 * table.slews[i + 1]:g}",

@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -51,12 +52,13 @@ def corner_include(corner):
     return schematic.corner_include(corner) + f".param vdd={corner.vdd:g}\n"
 
 
-def read_netlist(folder, cell):
+def read_netlist(folder, cell, extract="make extract"):
+    """The extracted netlist FOLDER/CELL.spice, which EXTRACT writes."""
     path = Path(folder) / f"{cell}.spice"
     if not path.is_file():
-        raise CharacterisationError(f"no extracted netlist {path}: run `make extract` first")
+        raise CharacterisationError(f"{path} is missing: run `{extract}` first")
     text = path.read_text()
-    if f".subckt {cell.lower()} " not in text.lower():
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.IGNORECASE | re.MULTILINE):
         raise CharacterisationError(f"{path} holds no subcircuit {cell}")
     return text
 
