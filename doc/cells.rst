@@ -242,8 +242,14 @@ sg13g2_buf_1 takes 83.8 ps and 134.6 ps at 50 % of VDD. CML_BUF_X1 slows by 11 %
 because the replica holds its load drop, where the kit's buffer slows by 61 %.
 
 ``make verilog`` writes ``verilog/CML_BUF_X1.v`` from the tt Liberty. Y_P follows A_P and Y_N
-follows A_N, and the specify delays are the Liberty's at slew 100 ps and 6 fF. The model has no
-bias or supply ports.
+follows A_N while the pair holds two unlike known levels, and both outputs are x otherwise. The
+specify delays are the Liberty's at slew 100 ps and 6 fF. VBN, VBP and VBPT follow the outputs as
+inputs that the function ignores, so you can tie them to 1'bz or to any level. The model has no
+supply ports, like the kit's models.
+
+Drive both phases of a pair in the same simulation step. Icarus times each output from its own
+input alone, so when the phases move in different steps (1.3 ps apart, say), the x reaches every
+later stage at once and clears stage by stage as the new level arrives.
 
 CML_TAPFILL
 -----------

@@ -2,6 +2,8 @@
 
 import copy
 import json
+import re
+import subprocess
 
 import pytest
 
@@ -161,15 +163,146 @@ def test_specify_delays_are_the_middle_entry(rise_base, fall_base):
     rise, fall = 1e9 * rise_base + 0.011, 1e9 * fall_base + 0.011
     assert f"(A_P => Y_P) = ({rise:.4f}, {fall:.4f});" in text
     assert f"(A_N => Y_N) = ({fall:.4f}, {rise:.4f});" in text
-    assert "module CML_BUF_X1 (A_P, A_N, Y_P, Y_N);" in text
-    assert "VBN" not in text and "VDD" not in text
-    assert "assign Y_P = A_P;" in text
+    assert "module CML_BUF_X1 (A_P, A_N, Y_P, Y_N, VBN, VBP, VBPT);" in text
+    assert "assign Y_P = legal ? A_P : 1'bx;" in text
 
 
 def test_specify_needs_the_grid_point():
     library = liberty.parse(liberty.render(data(), "make lib").replace("0.006", "0.005"))
     with pytest.raises(LibertyError, match="no entry"):
         verilog.cell_model(liberty.find(library, "cell", "CML_BUF_X1"), "elementcml_tt.lib", "make verilog")
+
+
+def buffer_model(text=None):
+    library = liberty.parse(text or liberty.render(data(), "make lib"))
+    return verilog.cell_model(liberty.find(library, "cell", "CML_BUF_X1"), "elementcml_tt.lib", "make verilog")
+
+
+def test_bias_pins_are_inputs_that_no_output_reads():
+    text = buffer_model()
+    print(text.splitlines()[4])
+    for pin in ("VBN", "VBP", "VBPT"):
+        assert f"  input {pin};" in text
+        assert not any(pin in line for line in text.splitlines() if "assign" in line or "=>" in line)
+    assert "VDD" not in text and "VSS" not in text
+
+
+def test_supply_pins_stay_out():
+    print("VDD as a pin and VSS as a pg_pin")
+    rendered = liberty.render(data(), "make lib")
+    supplies = ('    pin (VDD) {\n      direction : input;\n    }\n'
+                '    pg_pin (VSS) {\n      pg_type : primary_ground;\n    }\n')
+    text = buffer_model(rendered.replace("    pin (VBN) {", supplies + "    pin (VBN) {", 1))
+    print(text.splitlines()[4])
+    assert "module CML_BUF_X1 (A_P, A_N, Y_P, Y_N, VBN, VBP, VBPT);" in text
+    assert "VDD" not in text and "VSS" not in text
+
+
+def test_pair_gates_every_output():
+    text = buffer_model()
+    print(text.split("wire legal")[1].splitlines()[0])
+    assert "  wire legal = (A_P ^ A_N) === 1'b1;" in text
+    assert "  assign Y_N = legal ? A_N : 1'bx;" in text
+
+
+AND_LIBERTY = """library (test) {
+  cell (CML_AND_TEST) {
+    pg_pin (VDD) {
+      pg_type : primary_power;
+    }
+    pin (A_P) {
+      direction : input;
+    }
+    pin (A_N) {
+      direction : input;
+    }
+    pin (B_P) {
+      direction : input;
+    }
+    pin (B_N) {
+      direction : input;
+    }
+    pin (S) {
+      direction : input;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (Y_P) {
+      direction : output;
+      function : "A_P&B_P&S";
+    }
+    pin (Y_N) {
+      direction : output;
+      function : "!(A_P&B_P&S)";
+    }
+  }
+}
+"""
+
+
+def test_single_input_is_no_pair():
+    print("two pairs and a single-ended S")
+    cell = liberty.find(liberty.parse(AND_LIBERTY), "cell", "CML_AND_TEST")
+    text = verilog.cell_model(cell, "test.lib", "make verilog")
+    assert "module CML_AND_TEST (A_P, A_N, B_P, B_N, S, Y_P, Y_N, VBN);" in text
+    assert "  wire legal = ((A_P ^ A_N) & (B_P ^ B_N)) === 1'b1;" in text
+    assert "  assign Y_P = legal ? (A_P & B_P & S) : 1'bx;" in text
+    assert "  assign Y_N = legal ? (~(A_P & B_P & S)) : 1'bx;" in text
+    assert "specify" not in text
+
+
+def test_cell_without_pairs_has_no_gate():
+    print("S alone")
+    text = """library (test) {
+  cell (CML_INV_TEST) {
+    pin (S) {
+      direction : input;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!S";
+    }
+  }
+}
+"""
+    text = verilog.cell_model(liberty.find(liberty.parse(text), "cell", "CML_INV_TEST"), "test.lib", "make verilog")
+    assert "module CML_INV_TEST (S, Y, VBN);" in text
+    assert "legal" not in text
+    assert "  assign Y = ~S;" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    pin (A_N) {\n      direction : input;", "    pin (A_M) {\n      direction : input;", "reads A_N"),
+    ("    pin (A_N) {\n      direction : input;", "    pin (A_N) {\n      direction : inptu;", "direction inptu"),
+    ("    pin (VBP) {\n      direction : input;\n", "    pin (VBP) {\n", "direction None"),
+    ('function : "A_P";', 'function : "A_P&B_P";', "reads B_P"),
+    ('related_pin : "A_N";', 'related_pin : "A_M";', "timed from A_M"),
+])
+def test_garbled_or_missing_input_fails(old, new, message):
+    rendered = liberty.render(data(), "make lib")
+    assert old in rendered
+    print(f"{old.split(chr(10))[-1].strip()} as {new.split(chr(10))[-1].strip()}")
+    with pytest.raises(LibertyError, match=message):
+        buffer_model(rendered.replace(old, new, 1))
+
+
+def test_model_gives_x_on_a_pair_of_like_levels(tmp_path):
+    print("Icarus on tests/cases/verilog_model/pair_tb.v")
+    (tmp_path / "CML_BUF_X1.v").write_text(buffer_model())
+    bench = liberty.REPOSITORY / "tests" / "cases" / "verilog_model" / "pair_tb.v"
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", tmp_path / "pair.vvp", bench, tmp_path / "CML_BUF_X1.v"],
+                   check=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", tmp_path / "pair.vvp"], check=True, capture_output=True, text=True, timeout=60)
+    steps = re.findall(r"^A (\w\w) bias (\w) Y (\w\w)$", run.stdout, re.M)
+    assert len(steps) == 11
+    for pair, bias, found in steps:
+        print(f"A {pair} bias {bias}: Y {found}")
+        assert found == (pair if pair in ("10", "01") else "xx")
+    assert {bias for _, bias, _ in steps} == {"0", "1", "x", "z"}
 
 
 def test_fill_has_no_ports():

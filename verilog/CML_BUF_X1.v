@@ -2,14 +2,22 @@
 `timescale 1ns / 1ps
 
 `celldefine
-module CML_BUF_X1 (A_P, A_N, Y_P, Y_N);
+module CML_BUF_X1 (A_P, A_N, Y_P, Y_N, VBN, VBP, VBPT);
   input A_P;
   input A_N;
   output Y_P;
   output Y_N;
 
-  assign Y_P = A_P;
-  assign Y_N = A_N;
+  // bias, which the function ignores
+  input VBN;
+  input VBP;
+  input VBPT;
+
+  // x unless every pair holds two unlike known levels
+  wire legal = (A_P ^ A_N) === 1'b1;
+
+  assign Y_P = legal ? A_P : 1'bx;
+  assign Y_N = legal ? A_N : 1'bx;
 
   // delays of the Liberty at slew 0.1 ns into 6 fF
   specify
