@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 # run a command and print its stage time
 STAGE = @sh -c 'start=$$(date +%s); "$$@"; rc=$$?; echo "== stage $$0: $$(( $$(date +%s) - start )) s"; exit $$rc'
 
-.PHONY: all views gds lef lef-update extract lib verilog views-update signoff test unit venv clean release-data
+.PHONY: all views gds lef lef-update extract lib verilog views-update signoff block-sim test unit venv clean release-data
 
 all: views signoff
 
@@ -55,6 +55,20 @@ views-update: verilog
 signoff: views
 	$(STAGE) signoff signoff run signoff/elementcml.toml
 
+# the block's netlist in Icarus on the committed CML models and the kit's;
+# Icarus's notes on the kit's specify blocks go to the log
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+BLOCK_NETLIST ?= block/cml_block.v
+BLOCK_SIM ?= build/block-sim
+
+block-sim:
+	mkdir -p $(BLOCK_SIM)
+	iverilog -g2012 -gspecify -o $(BLOCK_SIM)/cml_block_tb.vvp block/cml_block_tb.v $(BLOCK_NETLIST) verilog/*.v \
+		-l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v > $(BLOCK_SIM)/iverilog.log 2>&1 \
+		|| { cat $(BLOCK_SIM)/iverilog.log; exit 1; }
+	vvp -n $(BLOCK_SIM)/cml_block_tb.vvp > $(BLOCK_SIM)/cml_block_tb.log; status=$$?; cat $(BLOCK_SIM)/cml_block_tb.log; exit $$status
+	grep -q '^cml_block_tb: [0-9]* passed, 0 failed$$' $(BLOCK_SIM)/cml_block_tb.log
+
 # PRBS7 at 1 and 2 Gb/s on the extracted CML_BUF_X1 for the datasheet's eye
 # diagrams, too long for CI, and its FO4 delay beside the kit's sg13g2_buf_1;
 # a missed figure is reported, not failed
@@ -69,4 +83,4 @@ unit: venv
 test: unit all
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data build/fo4_kit
+	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data build/fo4_kit build/block-sim

@@ -1,0 +1,37 @@
+"""Block netlist in Icarus"""
+
+import re
+import subprocess
+
+from elementcml.views.liberty import REPOSITORY
+
+NETLIST = REPOSITORY / "block" / "cml_block.v"
+PASS_LINE = re.compile(r"^cml_block_tb: (\d+) passed, (\d+) failed$", re.M)
+
+
+def simulate(netlist, folder):
+    print(f"make block-sim on {netlist.name} into {folder}")
+    return subprocess.run(["make", "--no-print-directory", "block-sim", f"BLOCK_NETLIST={netlist}", f"BLOCK_SIM={folder}"],
+                          cwd=REPOSITORY, capture_output=True, text=True, timeout=300)
+
+
+def test_block_follows_its_inputs(tmp_path):
+    run = simulate(NETLIST, tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    counts = PASS_LINE.findall(run.stdout)
+    print(f"passed {counts[0][0]}, failed {counts[0][1]}" if counts else "no pass line")
+    assert counts == [("40", "0")]
+
+
+def test_swapped_outputs_fail(tmp_path):
+    text = NETLIST.read_text()
+    swapped = text.replace(".Y_P(YA_P), .Y_N(YA_N)", ".Y_P(YA_N), .Y_N(YA_P)")
+    assert swapped != text
+    broken = tmp_path / "cml_block_swapped.v"
+    broken.write_text(swapped)
+
+    run = simulate(broken, tmp_path)
+    counts = PASS_LINE.findall(run.stdout)
+    print(f"return code {run.returncode}, counts {counts}")
+    assert run.returncode != 0
+    assert counts == [("24", "16")]

@@ -56,6 +56,7 @@ The bias nets VBN, VBP and VBPT run on Metal3 tracks through every logic cell, s
 | `make verilog` | writes build/verilog/CELL.v, with specify delays read from the tt Liberty |
 | `make views-update` | copies the built Liberty and Verilog into lib/ and verilog/ after a change |
 | `make signoff` | `signoff run signoff/elementcml.toml` |
+| `make block-sim` | runs block/cml_block_tb.v on block/cml_block.v in Icarus with the committed models and the kit's, in build/block-sim |
 | `make release-data` | runs kept out of CI, today PRBS7 on CML_BUF_X1 and its FO4 delay beside sg13g2_buf_1 |
 
 `make lib` runs ngspice on the netlists of `signoff extract` with the kit's models, one folder and one thread a run, on as many workers as the machine gives the process. It prints the number of runs and the time they took. Delays run from the zero crossing of the input pair to the zero crossing of the output pair, and slews from 20 % to 80 % of the differential swing. The transients bias each cell with ideal sources at the voltages that the bias fixture settles to at that corner. `signoff run` compares the committed lib/ and verilog/ with the ones just built.
