@@ -35,6 +35,13 @@ PMOS_BANDS = ((2.06, 3.30), (4.26, 5.50))
 TRACK_WIDTH = 0.20
 BIAS_TRACKS = {"VBN": (0.84, 6.72), "VBPT": (2.52, 5.04), "VBP": (2.94, 4.62)}
 
+# Each bias pin is a piece of its track centred on the strap, over three Metal4 tracks, while the drawn
+# track runs on to both sides and joins by abutment. OpenROAD's detailed router takes touching pins of
+# one net as joined and its own connectivity check then fails, so a pin keeps BIAS_PIN_INSET from each
+# side; and its pin access took 120 s on pins that ran across CML_BUF_X1 against 5 s on these.
+BIAS_PIN_HALF = 0.72
+BIAS_PIN_INSET = 0.24
+
 # the longest run of Metal1 that may touch a rail's edge (M1.e parallel run)
 RAIL_RUN = 1.0
 
@@ -109,12 +116,13 @@ def draw_bias_tracks(cell, width, straps):
     strap_width = tech.RULES["Mn.a"]
     for net, (y_low, y_high) in BIAS_TRACKS.items():
         x = straps[net]
-        if not on_pin_grid(x) or not 0 < x < width:
-            raise TemplateError(f"{net} strap at x = {x} um is off the {PIN_GRID} um grid or outside the cell")
+        if not on_pin_grid(x) or not BIAS_PIN_INSET < x < width - BIAS_PIN_INSET:
+            raise TemplateError(f"{net} strap at x = {x} um is off the {PIN_GRID} um grid or outside its pin")
         for y in (y_low, y_high):
-            track = box(0, y - TRACK_WIDTH / 2, width, y + TRACK_WIDTH / 2)
-            cell.shapes(layer(layout, "Metal3")).insert(track)
-            cell.shapes(layer(layout, "Metal3.pin")).insert(track)
+            cell.shapes(layer(layout, "Metal3")).insert(box(0, y - TRACK_WIDTH / 2, width, y + TRACK_WIDTH / 2))
+            left = max(BIAS_PIN_INSET, x - BIAS_PIN_HALF)
+            right = min(width - BIAS_PIN_INSET, x + BIAS_PIN_HALF)
+            cell.shapes(layer(layout, "Metal3.pin")).insert(box(left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2))
             label(cell, "Metal3.text", net, x, y)
             cell.shapes(layer(layout, "Via2")).insert(box(x - via / 2, y - via / 2, x + via / 2, y + via / 2))
         cell.shapes(layer(layout, "Metal2")).insert(
@@ -211,4 +219,11 @@ def check_cell(cell, bias=True, psd_bands=PSD_PMOS):
                 tracks += track
         if not (metal3 - tracks).is_empty():
             raise TemplateError(f"{cell.name}: Metal3 outside the bias tracks, or a track wider than {TRACK_WIDTH} um")
+
+        # bias pins clear of both sides
+        inset = round(BIAS_PIN_INSET / um)
+        for pin in _region(cell, "Metal3.pin").each():
+            if pin.bbox().left < inset or pin.bbox().right > outline.right - inset:
+                raise TemplateError(f"{cell.name}: a bias pin at y = {pin.bbox().center().y * um:.2f} um comes "
+                                    f"closer than {BIAS_PIN_INSET} um to a side")
     return width

@@ -144,6 +144,26 @@ def test_drawn_bias_tracks():
     assert len(boxes(cell, "Via2")) == 6
 
 
+def test_drawn_bias_pins_centre_on_the_straps():
+    _, cell = drawn_frame()
+    half = template.TRACK_WIDTH / 2
+    reach = template.BIAS_PIN_HALF
+    expected = [nm(STRAPS[net] - reach, y - half, STRAPS[net] + reach, y + half)
+                for net, pair in template.BIAS_TRACKS.items() for y in pair]
+    assert boxes(cell, "Metal3.pin") == sorted(expected)
+    assert template.check_cell(cell) == WIDTH
+
+
+def test_bias_pin_of_a_strap_near_a_side_is_clipped():
+    layout = fresh_layout()
+    cell = layout.create_cell("FRAME")
+    template.draw_frame(cell, WIDTH, dict(STRAPS, VBN=0.48, VBP=WIDTH - 0.48))
+    pins = boxes(cell, "Metal3.pin")
+    assert min(left for left, _, _, _ in pins) == tech.dbu(template.BIAS_PIN_INSET)
+    assert max(right for _, _, right, _ in pins) == tech.dbu(WIDTH - template.BIAS_PIN_INSET)
+    assert template.check_cell(cell) == WIDTH
+
+
 # site width
 @pytest.mark.parametrize("width, sites", [(0.48, 1), (10.56, 22)])
 def test_width_on_site_grid(width, sites):
@@ -218,11 +238,34 @@ def test_missing_bias_track_raises(net, y):
 
 
 # straps
-@pytest.mark.parametrize("x", [1.45, 1.68, 0.0, WIDTH, 11.04])
+@pytest.mark.parametrize("x", [1.45, 1.68, 0.0, template.BIAS_PIN_INSET, WIDTH, 11.04])
 def test_strap_off_grid_raises(x):
     layout = fresh_layout()
     with pytest.raises(TemplateError, match="VBN strap"):
         template.draw_frame(layout.create_cell("FRAME"), WIDTH, dict(STRAPS, VBN=x))
+
+
+# bias pins clear of the sides, at the inset and 10 nm past it on either side
+def bias_pin(cell, left, right):
+    y = template.BIAS_TRACKS["VBN"][0]
+    half = template.TRACK_WIDTH / 2
+    cell.shapes(template.layer(cell.layout(), "Metal3.pin")).insert(template.box(left, y - half, right, y + half))
+
+
+def test_bias_pin_at_the_inset_passes():
+    _, cell = hand_frame()
+    bias_pin(cell, template.BIAS_PIN_INSET, WIDTH - template.BIAS_PIN_INSET)
+    assert template.check_cell(cell) == WIDTH
+
+
+@pytest.mark.parametrize("left, right", [(template.BIAS_PIN_INSET - 0.01, WIDTH - template.BIAS_PIN_INSET),
+                                         (template.BIAS_PIN_INSET, WIDTH - template.BIAS_PIN_INSET + 0.01),
+                                         (0, WIDTH)])
+def test_bias_pin_near_a_side_raises(left, right):
+    _, cell = hand_frame()
+    bias_pin(cell, left, right)
+    with pytest.raises(TemplateError, match="bias pin"):
+        template.check_cell(cell)
 
 
 # gaps the template check closes
