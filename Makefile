@@ -12,9 +12,9 @@ export OMP_NUM_THREADS := 1
 # run a command and print its stage time
 STAGE = @sh -c 'start=$$(date +%s); "$$@"; rc=$$?; echo "== stage $$0: $$(( $$(date +%s) - start )) s"; exit $$rc'
 
-.PHONY: all views gds lef lef-update extract lib verilog views-update signoff block-sim test unit venv clean release-data
+.PHONY: all views gds lef lef-update extract lib verilog views-update signoff block block-sim test unit venv clean release-data
 
-all: views signoff
+all: views block signoff
 
 views: lef lib verilog
 
@@ -52,8 +52,25 @@ views-update: verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-signoff: views
+signoff: views block
 	$(STAGE) signoff signoff run signoff/elementcml.toml
+
+# block/ placed and routed by OpenROAD-flow-scripts from FLOW_HOME on the committed LEF and
+# Liberty and the drawn GDS, each time from the netlist
+BLOCK := build/block
+BLOCK_FLOW := $(BLOCK)/orfs
+BLOCK_RESULTS := $(BLOCK_FLOW)/results/ihp-sg13g2/cml_block/base
+NPROC := $(shell nproc)
+
+block: gds
+	rm -rf $(BLOCK_FLOW) $(BLOCK)/6_final.*
+	mkdir -p $(BLOCK)
+	$(STAGE) place-and-route $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK_FLOW) NUM_CORES=$(NPROC) > $(BLOCK)/flow.log 2>&1 \
+		|| { tail -40 $(BLOCK)/flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def \
+		$(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef $(BLOCK_RESULTS)/6_final.sdc $(BLOCK)/
+	tail -23 $(BLOCK)/flow.log
 
 # the block's netlist in Icarus on the committed CML models and the kit's;
 # Icarus's notes on the kit's specify blocks go to the log
@@ -83,4 +100,4 @@ unit: venv
 test: unit all
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data build/fo4_kit build/block-sim
+	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data build/fo4_kit build/block-sim build/block
