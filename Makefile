@@ -58,6 +58,7 @@ signoff: views block
 # block/ placed and routed by OpenROAD-flow-scripts from FLOW_HOME on the committed LEF and
 # Liberty and the drawn GDS, each time from the netlist
 BLOCK := build/block
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 BLOCK_FLOW := $(BLOCK)/orfs
 BLOCK_RESULTS := $(BLOCK_FLOW)/results/ihp-sg13g2/cml_block/base
 NPROC := $(shell nproc)
@@ -71,6 +72,7 @@ block: gds
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def \
 		$(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef $(BLOCK_RESULTS)/6_final.sdc $(BLOCK)/
 	tail -23 $(BLOCK)/flow.log
+	$(PYTHON) -m elementcml.placement --lef lef/*.lef $(KIT_LEF) --command "make block"
 
 # the block's netlist in Icarus on the committed CML models and the kit's;
 # Icarus's notes on the kit's specify blocks go to the log

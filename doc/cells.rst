@@ -140,7 +140,12 @@ the pair. The tail gates meet the VBN strap.
 
 The three bias nets cross the cell on Metal3, and a Metal2 strap at a fixed x joins the two
 pieces of each net inside the cell (VBN at x = 1.44 um, VBP at 2.40 um, VBPT at 8.64 um). Each bias
-net is therefore one LEF pin, and a router may land on either piece.
+net is therefore one LEF pin, and a router may land on either piece. The pin shapes are 1.44 um of
+each track centred on its strap, and the rest of the track is an obstruction in the LEF. The drawn
+tracks still run to both sides, so abutted cells join their bias nets in metal. OpenROAD's detailed
+router takes pins of one net that touch as joined, and its own connectivity check then fails, so
+the pins of two abutted cells must not touch, and every cell's bias pins are routed. Pins that ran
+across the whole cell also made OpenROAD's pin access take 120 s for this cell, against 5 s now.
 
 Magic extracts each resistor body as a net of its own that floats, with about 1 fF to its
 neighbours. The kit's rhigh model carries the body's own capacitance, so this only drops a small
@@ -266,3 +271,7 @@ The flow places fill after detailed routing. A Metal3 bias track in a fill cell 
 via stacks that the router put in the gap and short them to a bias net, so the fill carries no
 tracks. Across a gap the router joins the bias pins of the cells on both sides, as it does where a
 CML cell meets a kit cell.
+
+OpenROAD's ``filler_placement`` fills single-height rows only. The block's flow therefore places a
+CML_TAPFILL in every CMLSite site that no cell covers (``block/cml_fill.tcl``), and the kit's
+sg13g2_fill_1 and sg13g2_fill_2 then take the single-height gaps beside kit cells.
