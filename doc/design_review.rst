@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-"Design review of the plan" lists 21 findings against the plan "elementcml architecture". R1 to
-R11 came from the first review, R12 to R16 from the second and R17 to R21 from the third, and the
-plan now carries a fix for each. Each finding is traced here to the test or run that covers it in
-this repository, or to the issue with which that test comes. An open item is held by its row in
+"Design review of the plan" lists 26 findings against the plan "elementcml architecture". R1 to
+R11 came from the first review, R12 to R16 from the second, R17 to R21 from the third and R22 to
+R26 from the fourth, and the plan now carries a fix for each. The fourth review gives no severity
+for its findings. Each finding is traced here to the test or run that covers it in this
+repository, or to the issue with which that test comes. An open item is held by its row in
 ``signoff/pending``.
 
 Findings R1 to R11
@@ -26,17 +27,19 @@ Findings R1 to R11
      - Each cell draws the three Metal3 bias tracks with an in-cell Metal2 strap that joins the two
        pieces of each net. Each bias net is one LEF pin with one port.
      - Signoff lef passes on CML_BUF_X1 (9 pins). Signoff lvs extracts the two pieces as one net,
-       and lvs:CML_BUF_X1 passes (7 devices and 9 ports match). The routed block with a flipped
-       cell beside an unflipped one comes with "CML_BIAS with its replica loop, and the first
-       routed block".
+       and lvs:CML_BUF_X1 passes (7 devices and 9 ports match). In the routed block cml_block,
+       rows alternate R0 and MX, and the placement report of ``make block`` lists 15 pairs of
+       CML_BUF_X1 stacked on a shared VSS rail with one mirrored about x (it fails when there is
+       none). Signoff ``routed`` passes its LVS on that block (108 devices match) and its DRC.
    * - R2
      - Fill placed after routing lands its Metal3 tracks on the router's via stacks in a gap and
        shorts a signal net to a bias net.
      - blocks a release
      - CML_TAPFILL has rails, taps, wells and implants only, with no Metal3.
      - The template check in ``tests/test_template.py`` fails a fill cell that carries Metal3.
-       Signoff drc, lef and lvs pass on CML_TAPFILL (0 devices and 2 ports match). Routed coverage
-       comes with the routed block.
+       Signoff drc, lef and lvs pass on CML_TAPFILL (0 devices and 2 ports match). The flow of
+       cml_block places 281 CML_TAPFILL after detailed routing (``block/cml_fill.tcl``), and
+       signoff ``routed`` passes its DRC and LVS on that block.
    * - R3
      - About 2,400 characterisation transients take 30 to 60 minutes on 2 cores before signoff
        starts, and the study and the block transient ran in CI as well.
@@ -238,6 +241,141 @@ Findings R17 to R21
      - ``pattern`` runs in the signoff stage of ``.ci/run``, and PRBS7 at 1 and 2 Gb/s runs in
        ``make release-data``. The primitives' run is not built, and the pending rows
        ``primitives:grid_proof`` and ``budget:ci`` hold it.
+
+Demonstrator checker" below).
+     - Not built yet. The pending row ``demonstrator`` holds the rule. The block's bench at tt
+       and ss with one bit forced wrong and with an all-zero start covers it.
+   * - R15
+     - With ideal bias in every fixture no row checks the VBPT that CML_BIAS makes, so a resized
+       VBPT would starve CML_PBUF_X1 unseen.
+     - hides a bias fault
+     - Every DC level check keeps the real CML_BIAS in its fixture. Ideal bias is used only in
+       transients, with values read from CML_BIAS of the same build.
+     - Not built yet. The fault ``vbpt_weak`` comes with CML_PBUF_X1 and must fail its logic
+       check. The pending row ``bias:vbpt_level_check`` holds the rule until then.
+   * - R16
+     - R6 took 2 um pairs, whose V_GS of about 0.59 V puts eq. 7 at 1.57 V. A stacked gate sized
+       for headroom meets the swing.
+     - changes a cell and the target
+     - The stacked XOR is sized for headroom (64 um pairs in weak inversion on the library's VBN
+       meet by 23 mV at ss and 75 mV at tt), and its headroom sets the unit's current density or
+       its miss stays listed. Its area, input capacitance and delay go into the study.
+     - Not built yet, and no issue names the cell yet. The schematic level run at ss on the
+       library's VBN comes before layout, then signoff logic at ss and the study's VDD sweep. The
+       pending row ``elementcml:logic:CML_XOR2_STK_X1/*`` holds it.
+
+Findings R17 to R21
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 10 24 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by now, or where
+   * - R17
+     - The ``pattern`` bench was biased at a stored VBP, so a replica error could pass the DC
+       check and still miss the end-of-bit level.
+     - hides a bias fault
+     - ``pattern`` is biased through the characterisation fixture, so the bias work that swaps
+       the fixture to CML_BIAS swaps it too.
+     - ``pattern`` instantiates ``BIAS_FIXTURE`` from ``benches/fixture.sp``, the fixture of every
+       bench, whose replica loop sets VBP at each corner. Signoff's spec rows ``pattern_ddj``,
+       ``pattern_high0`` and ``pattern_low1`` pass at tt and ss. The rows judge CML_BIAS once the
+       bias issue puts it in the fixture.
+   * - R18
+     - A PMOS load cannot stay well inside triode at ss, so its low level settles slowly and the
+       delay depends on the bit pattern.
+     - breaks a cell
+     - The load is judged by how it settles, its incremental to large-signal ratio is recorded,
+       and a symmetric load or a PMOS beside an rppd resistor is allowed.
+     - CML_BUF_X1's load is an rhigh resistor beside a PMOS on VBP. The report "CML_BUF_X1
+       schematic levels" records an incremental to large-signal ratio of 1.47 (tt) and 1.33 (ss),
+       and the ``pattern`` rows pass on the extracted cell with 4.22 ps (tt) and 4.10 ps (ss).
+   * - R19
+     - Tails of different sizes on one VBN carry different current densities, so a cell misses its
+       swing or doubles its current.
+     - breaks a cell
+     - One unit device, every tail and sink a whole number of units, and a ``tail`` PCell that
+       takes a unit count.
+     - CML_BUF_X1's tail is already four fingers of 0.96 um / 2 um. The ``tail`` PCell and the
+       locked rows tail_copy_low and tail_copy_high come with "The primitives of milestone 0.1:
+       pair, mirror and tail PCells with their grid proof under signoff" (pending rows
+       ``primitives:tail`` and ``primitives:tail_copy``).
+   * - R20
+     - Two CML_BIAS halves short where their cells abut, because abutted bias tracks join in every
+       flip.
+     - blocks a release
+     - Both CML_BIAS cells drive one set of bias nets, each fed by its own IREF.
+     - Not built yet. The bias bench's case of two cells with 46 loads from either rail is held by
+       the pending row ``bias:two_cells``, and ``routed`` on the demonstrator covers the block.
+   * - R21
+     - The ``pattern`` bench and the primitives' signoff run had no budget.
+     - wastes budget
+     - In CI ``pattern`` runs a de Bruijn sequence of order 5 at 1 Gb/s only. PRBS7 and 2 Gb/s
+       run in ``make release-data``, and the budget table has lines for both runs.
+     - ``pattern`` runs in the signoff stage of ``.ci/run``, and PRBS7 at 1 and 2 Gb/s runs in
+       ``make release-data``. The primitives' run is not built, and the pending rows
+       ``primitives:grid_proof`` and ``budget:ci`` hold it.
+
+Findings R22 to R26
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 10 24 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by now, or where
+   * - R22
+     - A single-stage NMOS-input OTA cannot drive VBP as low as a 0.40 / 0.30 um trim needs at ss
+       and -40 C, so the replica's drop comes out too large and the swing exceeds its limit.
+     - breaks a cell
+     - CML_BIAS runs with its real OTA at tt, ss, ss at 25 C and ss at -40 C on the schematic
+       before layout, and the trim is widened or the OTA gets a second stage.
+     - Not built yet. It comes with "CML_BIAS with its replica loop: schematic at the corners,
+       layout and its benches", and the pending rows ``elementcml:spec:swing_eq1`` and the
+       CML_BIAS rows hold it.
+   * - R23
+     - rhigh's temperature coefficient cancels its corner shift at both signed-off corners, so the
+       trim's widest and narrowest cases are never run.
+     - degrades figures
+     - The ``pattern`` rows and the bias bench's rows also run at -40 C and 25 C.
+     - Not built yet. The ``pattern`` rows run at tt and ss only, and the extra temperatures come
+       with "Every bench biased by CML_BIAS, and CML_BIAS in the routed block".
+   * - R24
+     - NMOS loads with their gates at VDD carry half the current at ss, so the p-type levels of
+       CML_PBUF_X1 miss.
+     - breaks a cell
+     - Each p-type load is an NMOS beside an rppd resistor that carries most of the current.
+     - Not built yet. It comes with CML_PBUF_X1's level bench and its signoff ``logic`` items,
+       held by the CML_PBUF_X1 rows of ``signoff/pending``.
+   * - R25
+     - A single-pole hand check at two time constants magnifies an error in tau, and a cell with
+       ideal resistor loads is not single-pole.
+     - degrades figures
+     - The ``pattern`` bench's measurement is checked on a behavioural stage of one exact pole,
+       and the ideal-load cell stays a second simulation of the trend only.
+     - Not built yet. The pending row ``pattern:hand_check_1g`` holds the present hand check's
+       miss, and the one-pole stage comes with "Every bench biased by CML_BIAS, and CML_BIAS in
+       the routed block".
+   * - R26
+     - No primitive draws or proves the rhigh and rppd resistors that every logic cell and
+       CML_BIAS hold.
+     - blocks a release
+     - A ``resistor`` PCell joins the grid proof, and the template lets a cell leave a PMOS band's
+       pSD out where resistors lie.
+     - The ``rhigh`` PCell draws CML_BUF_X1's loads, and its unit tests run the kit's DRC on its
+       grid points. The template check accepts a cell without the upper or lower PMOS pSD band.
+       The rppd PCell and the proof under signoff come with "The primitives of milestone 0.1:
+       pair, mirror, tail and resistor PCells with their grid proof under signoff" (pending rows
+       ``primitives:grid_proof`` and the other ``primitives:`` rows).
 
 Demonstrator checker
 --------------------

@@ -4,12 +4,12 @@ elementcml is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. T
 
 ## Set-up
 
-You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, Python 3.11 and `$PYTHON_EXE` (a Python with the klayout module, for the kit's own scripts). You also need the sign-off command `signoff`, which the project uses and does not ship. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (with its ihp-sg13g2 platform), Icarus Verilog, Python 3.11 and `$PYTHON_EXE` (a Python with the klayout module, for the kit's own scripts). You also need the sign-off command `signoff`, which the project uses and does not ship. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 
 Two commands work on a fresh machine:
 
 ```
-make          # draws the cells, writes their LEF, Liberty and Verilog, and runs signoff run
+make          # draws the cells, writes their LEF, Liberty and Verilog, places and routes block/, and runs signoff run
 make test     # runs the unit tests, then the same as make
 ```
 
@@ -55,6 +55,7 @@ The bias nets VBN, VBP and VBPT run on Metal3 tracks through every logic cell, s
 | `make lib` | characterises the extracted cells at tt and ss and writes build/lib/elementcml_tt.lib and _ss.lib |
 | `make verilog` | writes build/verilog/CELL.v, with specify delays read from the tt Liberty |
 | `make views-update` | copies the built Liberty and Verilog into lib/ and verilog/ after a change |
+| `make block` | places and routes block/ with OpenROAD-flow-scripts into build/block/6_final.odb and .gds, and writes the placement report build/block/placement.rpt |
 | `make signoff` | `signoff run signoff/elementcml.toml` |
 | `make block-sim` | runs block/cml_block_tb.v on block/cml_block.v in Icarus with the committed models and the kit's, in build/block-sim |
 | `make release-data` | runs kept out of CI, today PRBS7 on CML_BUF_X1 and its FO4 delay beside sg13g2_buf_1 |
@@ -74,6 +75,32 @@ Every bench biases its cells with `benches/fixture.sp`, an ideal stand-in for CM
 The report "Where signoff times a differential cell" (doc/reports/signoff_thresholds.rst) was written from one run of `signoff run --only logic,liberty,arcs` and the decks it left. It explains why the delay and slew items of `arcs` stay open in `tool:` rows, and which bench stands in.
 
 doc/cells.rst gives each cell's design (devices, floor plan and the reasons for them). doc/design_review.rst traces each finding of the plan's design review to the test or run that covers it.
+
+## Placing the cells in a block
+
+The CML cells sit in CMLSite rows that lie over pairs of the kit's CoreSite rows, so the kit's cells and the CML cells share rails and can sit in the same rows. block/ holds the library's own block, cml_block: ten CML_BUF_X1 in a chain, a branch of four more from the fourth stage, and a CMOS path of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_1. Its netlist `block/cml_block.v` is written by hand, and OpenROAD-flow-scripts places and routes it from `block/config.mk` with `make block`. The same netlist runs in Icarus with `make block-sim`. Signoff's `routed` check runs the kit's DRC and an LVS on the routed GDS. Use the block's files as the example for your own.
+
+These are the steps that a block with CML cells needs.
+
+1. Set `ADDITIONAL_SITES = CMLSite` and add `lef/elementcml_site.lef`, the cells' LEF, `lib/elementcml_tt.lib` and the cells' GDS to the flow's additional views. `initialize_floorplan -site CoreSite -additional_sites CMLSite` then adds a CMLSite row on every VSS line, alternating R0 and MX, and detailed placement legalises the CML cells and the kit's cells together.
+2. Put the core's lower left corner on a multiple of 0.48 um in x and of 0.42 um in y, and make the core's height a multiple of 7.56 um (an even number of kit rows). The signal pins then lie on the Metal2 tracks and the bias tracks on Metal3 tracks.
+3. Bring your own track file (`block/tracks.tcl`), with every layer on the tech LEF's pitch. The platform's file has Metal3 on a 0.48 um pitch, which does not divide the 3.78 um row.
+4. Keep the CMLSite rows out of pdngen's follow-pin rails. pdngen takes every row as single height, with VSS at the bottom of an R0 row, and would draw VDD on the VSS rail at the top of a CMLSite row. `block/pdn.tcl` removes the CMLSite rows before the grid is drawn, and `block/pdn_rows.tcl` (the flow's `POST_PDN_TCL`) puts them back.
+5. Keep the flow's repair steps off the CML nets. The flow would buffer or resize nets that it times with the CML Liberty. `block/dont_touch.tcl` marks every cell and net dont_touch, after it has made the global connections to VDD and VSS, because `global_connect` skips a dont_touch cell.
+6. Fill after routing. OpenROAD's `filler_placement` fills single-height rows only, so `block/cml_fill.tcl` (the flow's `PRE_FILLCELL_TCL`) places CML_TAPFILL in every free CMLSite site. The kit's sg13g2_fill_1 and sg13g2_fill_2 then fill the gaps beside kit cells. Leave the kit's decap cells out of the fill.
+
+The bias nets VBN, VBP and VBPT are block pins until CML_BIAS is drawn. The router connects the bias pin of every CML cell, and the Metal3 tracks of abutted cells also join in metal. The router does not rely on the abutment, because each bias pin is only 1.44 um of its track and the pins of abutted cells do not touch.
+
+| cml_block | Value |
+| --- | --- |
+| Die | 72.96 by 52.92 um |
+| Core | 57.60 by 37.80 um, five CMLSite rows over ten kit rows |
+| Cells | 14 CML_BUF_X1 and 3 kit cells, 52.2 % of the core |
+| Fill | 281 CML_TAPFILL, 1 sg13g2_fill_1 and 5 sg13g2_fill_2 |
+| Power | Metal1 rails, a ring of Metal4 and Metal5 |
+| Constraints | a virtual clock of 2 ns on the paths from the inputs to the outputs (`block/cml_block.sdc`) |
+
+The figures come from the placement report of `make block` (build/block/placement.rpt). The report lists every CML cell with its orientation, the cells that abut side by side and those stacked on a shared VSS rail, the kit cells beside a row cell, and the routed length of each bias net. It fails when no CML cell sits on a shared VSS rail under one mirrored about x, the case of design review finding R1.
 
 ## Sign-off
 
