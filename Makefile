@@ -56,7 +56,8 @@ signoff: views block
 	$(STAGE) signoff signoff run signoff/elementcml.toml
 
 # block/ placed and routed by OpenROAD-flow-scripts from FLOW_HOME on the committed LEF and
-# Liberty and the drawn GDS, each time from the netlist
+# Liberty and the drawn GDS, each time from the netlist; the routed netlist then runs the block's
+# testbench in Icarus
 BLOCK := build/block
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 BLOCK_FLOW := $(BLOCK)/orfs
@@ -73,6 +74,7 @@ block: gds
 		$(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef $(BLOCK_RESULTS)/6_final.sdc $(BLOCK)/
 	tail -23 $(BLOCK)/flow.log
 	$(PYTHON) -m elementcml.placement --lef lef/*.lef $(KIT_LEF) --command "make block"
+	$(MAKE) --no-print-directory block-sim BLOCK_NETLIST=$(BLOCK)/6_final.v BLOCK_SIM=$(BLOCK)/sim
 
 # the block's netlist in Icarus on the committed CML models and the kit's;
 # Icarus's notes on the kit's specify blocks go to the log

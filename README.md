@@ -55,7 +55,7 @@ The bias nets VBN, VBP and VBPT run on Metal3 tracks through every logic cell, s
 | `make lib` | characterises the extracted cells at tt and ss and writes build/lib/elementcml_tt.lib and _ss.lib |
 | `make verilog` | writes build/verilog/CELL.v, with specify delays read from the tt Liberty |
 | `make views-update` | copies the built Liberty and Verilog into lib/ and verilog/ after a change |
-| `make block` | places and routes block/ with OpenROAD-flow-scripts into build/block/6_final.odb and .gds, and writes the placement report build/block/placement.rpt |
+| `make block` | places and routes block/ with OpenROAD-flow-scripts into build/block/6_final.odb and .gds, writes the placement report build/block/placement.rpt, and runs the block's testbench in Icarus on the routed netlist |
 | `make signoff` | `signoff run signoff/elementcml.toml` |
 | `make block-sim` | runs block/cml_block_tb.v on block/cml_block.v in Icarus with the committed models and the kit's, in build/block-sim |
 | `make release-data` | runs kept out of CI, today PRBS7 on CML_BUF_X1 and its FO4 delay beside sg13g2_buf_1 |
