@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 # run a command and print its stage time
 STAGE = @sh -c 'start=$$(date +%s); "$$@"; rc=$$?; echo "== stage $$0: $$(( $$(date +%s) - start )) s"; exit $$rc'
 
-.PHONY: all views gds lef lef-update extract lib verilog views-update signoff block block-sim test unit venv clean release-data
+.PHONY: all views gds lef lef-update extract lib verilog views-update signoff block block-sim block-timing test unit venv clean release-data
 
 all: views block signoff
 
@@ -90,6 +90,11 @@ block-sim:
 	vvp -n $(BLOCK_SIM)/cml_block_tb.vvp > $(BLOCK_SIM)/cml_block_tb.log; status=$$?; cat $(BLOCK_SIM)/cml_block_tb.log; exit $$status
 	grep -q '^cml_block_tb: [0-9]* passed, 0 failed$$' $(BLOCK_SIM)/cml_block_tb.log
 
+# OpenSTA on the routed block that make block leaves in build/block. The target
+# does not run make block, and the command fails when those files are missing.
+block-timing: venv
+	$(STAGE) block-timing $(PYTHON) -m elementcml.characterise.block_timing
+
 # PRBS7 at 1 and 2 Gb/s on the extracted CML_BUF_X1 for the datasheet's eye
 # diagrams, too long for CI, and its FO4 delay beside the kit's sg13g2_buf_1;
 # a missed figure is reported, not failed
@@ -104,4 +109,4 @@ unit: venv
 test: unit all
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data build/fo4_kit build/block-sim build/block
+	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data build/fo4_kit build/block-sim build/block build/block_timing
