@@ -14,7 +14,7 @@ STAGE = @sh -c 'start=$$(date +%s); "$$@"; rc=$$?; echo "== stage $$0: $$(( $$(d
 
 .PHONY: all views gds lef lef-update extract lib verilog views-update signoff block block-sim block-timing test unit venv clean release-data
 
-all: views block signoff
+all: views block block-timing signoff
 
 views: lef lib verilog
 

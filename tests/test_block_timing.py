@@ -296,3 +296,39 @@ def test_script_reads_every_file():
     for start, edge, end in block_timing.PATHS:
         assert f"-from [get_ports {start}] -{edge}_to [get_ports {end}] -fields {{slew cap input_pins net fanout}} " \
                "-digits 4" in script
+
+
+# limits that report_check_types lists
+LIMITS = """max slew
+
+Pin                                      Limit      Slew     Slack
+------------------------------------------------------------------
+u_b0/A_P                                0.4000    0.4130   -0.0130 (VIOLATED)
+
+max capacitance
+
+Pin                                      Limit       Cap     Slack
+------------------------------------------------------------------
+u_a3/Y_P                                0.0240    0.0251   -0.0011 (VIOLATED)
+"""
+
+
+def test_limits_read_each_violation():
+    found = block_timing.parse_limits(LIMITS)
+    print(found)
+    assert found == [("max slew", "u_b0/A_P", 0.4, 0.413, -0.013), ("max capacitance", "u_a3/Y_P", 0.024, 0.0251, -0.0011)]
+
+
+def test_no_violation_is_an_empty_list():
+    assert block_timing.parse_limits("\n") == []
+
+
+@pytest.mark.parametrize("text, message", [
+    (LIMITS.replace("(VIOLATED)", "(MET)", 1), "meets its limit"),
+    (LIMITS.replace("-0.0130 (VIOLATED)", "0.0130 (VIOLATED)"), "meets its limit"),
+    (LIMITS.replace("0.4130", "0.41x0"), "not read"),
+    (LIMITS.replace("max slew\n", ""), "not read"),
+])
+def test_garbled_limits_fail(text, message):
+    with pytest.raises(CharacterisationError, match=message):
+        block_timing.parse_limits(text)

@@ -35,6 +35,23 @@ The worst path of the block runs from A_P to YA_P and meets the 2 ns period with
 The CMOS path from C to Z through sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_1 arrives after 166.7
 ps.
 
+Limits
+------
+
+``report_check_types -max_slew -max_capacitance -max_fanout -violators`` lists 2 pins past a limit
+of the Liberty:
+
+========  ========  ======  ========  ======
+Check     Pin       Limit   Value     Slack
+========  ========  ======  ========  ======
+max slew  u_b0/A_P  0.4 ns  0.413 ns  -0.013
+max slew  u_a4/A_P  0.4 ns  0.413 ns  -0.013
+========  ========  ======  ========  ======
+
+The Liberty's max_transition of each CML_BUF_X1 input is the largest input slew of its tables, so a
+slew past it is also timed from a table extrapolated beyond its index. ``signoff/pending`` holds
+each violation as a miss of the block.
+
 Chain against the Liberty
 -------------------------
 

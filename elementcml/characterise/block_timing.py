@@ -445,6 +445,32 @@ def parse_dcalc(instance, text):
     return calculations
 
 
+LIMIT_CHECKS = ("max slew", "max capacitance", "max fanout")
+LIMIT_LINE = re.compile(r"^(\S+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+\((VIOLATED|MET)\)$")
+
+
+def parse_limits(text):
+    """The violations that report_check_types -violators lists, as (check, pin, limit, value, slack)."""
+    found = []
+    check = None
+    for line in (line.strip() for line in text.splitlines()):
+        if not line or set(line) == {"-"}:
+            continue
+        if line in LIMIT_CHECKS:
+            check = line
+            continue
+        if line.split()[0] == "Pin" and check is not None:
+            continue
+        match = LIMIT_LINE.match(line)
+        if match is None or check is None:
+            raise CharacterisationError(f"report_check_types gives a line that is not read: {line!r}")
+        pin, limit, value, slack, verdict = match.groups()
+        if verdict != "VIOLATED" or float(slack) >= 0:
+            raise CharacterisationError(f"report_check_types -violators lists {pin}, which meets its limit")
+        found.append((check, pin, float(limit), float(value), float(slack)))
+    return found
+
+
 def parse_annotation(text):
     counts = {}
     for kind in ("unannotated", "partially unannotated"):
@@ -663,6 +689,9 @@ def render_script(kit, project, block, probe=False):
         f"report_checks -path_delay max -from [get_ports {{{' '.join(CMOS_INPUTS)}}}] -to [get_ports {CMOS_OUTPUT}] "
         f"-fields {{{FIELDS}}} -digits {DIGITS}",
         "",
+        marker("limits"),
+        f"report_check_types -max_slew -max_capacitance -max_fanout -violators -digits {DIGITS}",
+        "",
         "# loads and effective capacitances",
         marker("nets"),
         "foreach net [get_nets *] {",
@@ -810,6 +839,23 @@ def render_report(facts):
         f"The worst path of the block runs from {worst.startpoint} to {worst.endpoint} and {verdict} the "
         f"{period:g} ns period with {ps(worst.slack)} ps of slack. The CMOS path from {cmos.startpoint} to "
         f"{cmos.endpoint} through {and_list(cells)} arrives after {ps(cmos.arrival)} ps.")
+
+    lines += ["Limits", "------", ""]
+    limits = facts["limits"]
+    if limits:
+        units = {"max slew": "ns", "max capacitance": "pF", "max fanout": ""}
+        lines += wrap(f"``report_check_types -max_slew -max_capacitance -max_fanout -violators`` lists "
+                      f"{len(limits)} pins past a limit of the Liberty:")
+        lines += [schematic.rst_table(["Check", "Pin", "Limit", "Value", "Slack"],
+                                      [[check, pin, f"{limit:g} {units[check]}".strip(),
+                                        f"{value:g} {units[check]}".strip(), f"{slack:g} {units[check]}".strip()]
+                                       for check, pin, limit, value, slack in limits]), ""]
+        lines += wrap("The Liberty's max_transition of each CML_BUF_X1 input is the largest input slew of its "
+                      "tables, so a slew past it is also timed from a table extrapolated beyond its index. "
+                      "``signoff/pending`` holds each violation as a miss of the block.")
+    else:
+        lines += wrap("``report_check_types -max_slew -max_capacitance -max_fanout -violators`` lists no pin "
+                      "past a limit of the Liberty.")
 
     lines += ["Chain against the Liberty", "-------------------------", ""]
     lines += wrap(
@@ -974,6 +1020,9 @@ def main(block=BLOCK, runs=RUNS, report=REPORT):
                   f"{fine_ps(row.calculation.delay)} ps, Liberty {fine_ps(row.liberty)} ps", flush=True)
         print(f"{summary.name}: arrival {ps(summary.path.arrival)} ps, hand sum {ps(summary.hand)} ps, "
               f"difference {ps(summary.path.arrival - summary.hand)} ps, wires {ps(summary.wires)} ps", flush=True)
+    limits = parse_limits(section(sections, "limits"))
+    for check, pin, limit, value, slack in limits:
+        print(f"{check} at {pin}: {value:g} against a limit of {limit:g}, slack {slack:g}", flush=True)
     print(f"worst: {worst.startpoint} to {worst.endpoint}, slack {ps(worst.slack)} ps; "
           f"CMOS {cmos.startpoint} to {cmos.endpoint}: {ps(cmos.arrival)} ps", flush=True)
 
@@ -998,6 +1047,7 @@ def main(block=BLOCK, runs=RUNS, report=REPORT):
     facts = {
         "version": version, "tool": tool, "summaries": summaries, "worst": worst, "cmos": cmos,
         "project": project, "kit": kit, "clock": clock, "run": folder, "reference": reference, "probes": probes,
+        "limits": limits,
         "crossing": crossing_text(probes[0], reference, kit.thresholds, moved_project, edge),
         "inside": inside_text(probes[1], reference),
     }
