@@ -1,7 +1,9 @@
-"""Block netlist in Icarus"""
+"""Block netlist in Icarus and Yosys"""
 
+import os
 import re
 import subprocess
+from pathlib import Path
 
 from elementcml.views.liberty import REPOSITORY
 
@@ -35,3 +37,26 @@ def test_swapped_outputs_fail(tmp_path):
     print(f"return code {run.returncode}, counts {counts}")
     assert run.returncode != 0
     assert counts == [("24", "16")]
+
+
+def yosys_link(netlist):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    models = " ".join(f"read_verilog {path};" for path in sorted((REPOSITORY / "verilog").glob("*.v")))
+    script = f"{models} read_liberty -lib {kit}; read_verilog {netlist}; hierarchy -check -top cml_block; stat"
+    print(f"yosys on {netlist.name}")
+    return subprocess.run(["yosys", "-q", "-p", script], cwd=REPOSITORY, capture_output=True, text=True, timeout=120)
+
+
+def test_yosys_links_the_netlist_with_the_models():
+    run = yosys_link(NETLIST)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "does not have a port" not in run.stdout + run.stderr
+
+
+def test_yosys_refuses_a_port_the_models_lack(tmp_path):
+    broken = tmp_path / "cml_block_extra_port.v"
+    broken.write_text(NETLIST.read_text().replace(".VBPT(VBPT));", ".VBPT(VBPT), .VREF(VBPT));", 1))
+    run = yosys_link(broken)
+    print(run.stderr[-300:])
+    assert run.returncode != 0
+    assert "VREF" in run.stdout + run.stderr
