@@ -47,9 +47,10 @@ Findings R1 to R11
      - 3 by 3 delay and slew tables, 2 by 2 constraint tables with 6 steps, the study, searches and
        block transient under ``make release-data``, and each fault rebuilds only its own cell.
      - ``.ci/run`` prints each stage's time, the number of characterisation runs and
-       ``signoff/pending``. Characterisation of CML_BUF_X1 is 22 ngspice runs for both corners.
-       Constraint tables and the routed block are not built yet, so the 60-minute budget is not
-       yet measured in full (pending row ``budget:ci``).
+       ``signoff/pending``. Characterisation of CML_BUF_X1 is 22 ngspice runs for both corners,
+       and ``make block`` prints the place-and-route stage of the first routed block. Constraint
+       tables and the demonstrator are not built yet, so the 60-minute budget is not yet measured
+       in full (pending row ``budget:ci``).
    * - R4
      - CML_BIAS and IREF on the measured VDD make CML_BUF_X1 read about 180 uW of leakage against
        its own 30 uW.

@@ -1,7 +1,5 @@
 """Block timing beside the Liberty"""
 
-import os
-import stat
 from pathlib import Path
 
 import pytest
@@ -237,23 +235,6 @@ def block(tmp_path, monkeypatch):
     kit.write_text(LIBERTY)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     return folder
-
-
-@pytest.fixture
-def fake_sta(tmp_path, monkeypatch):
-    """Put an sta on PATH that prints OUTPUT and exits with CODE."""
-
-    def install(output, code):
-        folder = tmp_path / "bin"
-        folder.mkdir()
-        printed = tmp_path / "sta_output.txt"
-        printed.write_text(output)
-        script = folder / "sta"
-        script.write_text(f"#!/bin/sh\ncat {printed}\nexit {code}\n")
-        script.chmod(script.stat().st_mode | stat.S_IXUSR)
-        monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-    return install
 
 
 def run_main(tmp_path, block, capsys):

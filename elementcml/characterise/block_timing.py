@@ -80,11 +80,7 @@ class Table:
         """Bilinear value at SLEW and LOAD, extrapolated linearly from the end segments beyond the index."""
         i = segment(self.slews, slew)
         j = segment(self.loads, load)
-        x = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i])
-        y = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j])
-        v = self.values
-        return ((1 - x) * (1 - y) * v[i][j] + x * (1 - y) * v[i + 1][j]
-                + (1 - x) * y * v[i][j + 1] + x * y * v[i + 1][j + 1])
+        return liberty.bilinear(self.slews, self.loads, self.values, i, j, slew, load)
 
     def inside(self, slew, load):
         return self.slews[0] <= slew <= self.slews[-1] and self.loads[0] <= load <= self.loads[-1]

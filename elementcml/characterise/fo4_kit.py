@@ -129,12 +129,7 @@ class Table:
         """Bilinear value at SLEW and LOAD and the grid cell used (row and column of its low corner)."""
         i = grid_cell(self.slews, slew, "input transition")
         j = grid_cell(self.loads, load, "load")
-        x = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i])
-        y = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j])
-        v = self.values
-        value = ((1 - x) * (1 - y) * v[i][j] + x * (1 - y) * v[i + 1][j]
-                 + (1 - x) * y * v[i][j + 1] + x * y * v[i + 1][j + 1])
-        return value, i, j
+        return liberty.bilinear(self.slews, self.loads, self.values, i, j, slew, load), i, j
 
 
 @dataclass(frozen=True)

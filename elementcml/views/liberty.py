@@ -309,6 +309,15 @@ def table(node):
     return slews, loads, rows
 
 
+def bilinear(slews, loads, values, i, j, slew, load):
+    """Value at SLEW and LOAD from the grid cell whose low corner is row i and column j, extrapolated
+    linearly where the point lies beyond that cell."""
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - x) * (1 - y) * values[i][j] + x * (1 - y) * values[i + 1][j]
+            + (1 - x) * y * values[i][j + 1] + x * y * values[i + 1][j + 1])
+
+
 # command
 
 def main(arguments=None):

@@ -9,7 +9,7 @@ You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Ne
 Two commands work on a fresh machine:
 
 ```
-make          # draws the cells, writes their LEF, Liberty and Verilog, places and routes block/, and runs signoff run
+make          # draws the cells, writes their LEF, Liberty and Verilog, places, routes and times block/, and runs signoff run
 make test     # runs the unit tests, then the same as make
 ```
 
@@ -71,7 +71,7 @@ Every bench biases its cells with `benches/fixture.sp`, an ideal stand-in for CM
 | `python -m elementcml.characterise.pattern_hand_check` | crossing advance after a single bit with ideal 16 kOhm loads, against -tau ln(1 - e^(-UI/tau)) |
 | `make release-data` | PRBS7 at 1 and 2 Gb/s on the extracted CML_BUF_X1 at tt and ss, with eye data kept in build/release-data |
 | `python -m elementcml.characterise.fo4_kit` | FO4 rise, fall and mean delay of CML_BUF_X1 and the kit's sg13g2_buf_1 on the same bench at tt and ss, beside the kit's Liberty and a 0.69 R C hand check (run `signoff extract signoff/elementcml.toml sg13g2_buf_1` first) |
-| `make block-timing` | OpenSTA at tt on the routed cml_block beside the sum of the chain's CML_BUF_X1 Liberty delays at the routed loads, and the Liberty thresholds that OpenSTA reads (run `make block` first) |
+| `make block-timing` | (part of `make`) OpenSTA at tt on the routed cml_block beside the sum of the chain's CML_BUF_X1 Liberty delays at the routed loads, and the Liberty thresholds that OpenSTA reads (run `make block` first) |
 
 The report "Where signoff times a differential cell" (doc/reports/signoff_thresholds.rst) was written from one run of `signoff run --only logic,liberty,arcs` and the decks it left. It explains why the delay and slew items of `arcs` stay open in `tool:` rows, and which bench stands in.
 
