@@ -41,12 +41,12 @@ Limits
 ``report_check_types -max_slew -max_capacitance -max_fanout -violators`` lists 2 pins past a limit
 of the Liberty:
 
-========  ========  ======  ========  ======
+========  ========  ======  ========  =========
 Check     Pin       Limit   Value     Slack
-========  ========  ======  ========  ======
-max slew  u_b0/A_P  0.4 ns  0.413 ns  -0.013
-max slew  u_a4/A_P  0.4 ns  0.413 ns  -0.013
-========  ========  ======  ========  ======
+========  ========  ======  ========  =========
+max slew  u_b0/A_P  0.4 ns  0.413 ns  -0.013 ns
+max slew  u_a4/A_P  0.4 ns  0.413 ns  -0.013 ns
+========  ========  ======  ========  =========
 
 The Liberty's max_transition of each CML_BUF_X1 input is the largest input slew of its tables, so a
 slew past it is also timed from a table extrapolated beyond its index. ``signoff/pending`` holds
