@@ -59,7 +59,7 @@ signoff: views block
 # Liberty and the drawn GDS, each time from the netlist; the routed netlist then runs the block's
 # testbench in Icarus
 BLOCK := build/block
-KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BLOCK_FLOW := $(BLOCK)/orfs
 BLOCK_RESULTS := $(BLOCK_FLOW)/results/ihp-sg13g2/cml_block/base
 NPROC := $(shell nproc)
@@ -73,12 +73,12 @@ block: gds
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def \
 		$(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef $(BLOCK_RESULTS)/6_final.sdc $(BLOCK)/
 	tail -23 $(BLOCK)/flow.log
-	$(PYTHON) -m elementcml.placement --lef lef/*.lef $(KIT_LEF) --command "make block"
+	$(PYTHON) -m elementcml.placement --lef lef/*.lef $(KIT_STDCELL)/lef/sg13g2_stdcell.lef --command "make block"
 	$(MAKE) --no-print-directory block-sim BLOCK_NETLIST=$(BLOCK)/6_final.v BLOCK_SIM=$(BLOCK)/sim
 
 # the block's netlist in Icarus on the committed CML models and the kit's;
 # Icarus's notes on the kit's specify blocks go to the log
-KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_VERILOG := $(KIT_STDCELL)/verilog
 BLOCK_NETLIST ?= block/cml_block.v
 BLOCK_SIM ?= build/block-sim
 

@@ -7,8 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from elementcml import template
+from elementcml.views.liberty import REPOSITORY
 
-REPOSITORY = Path(__file__).resolve().parent.parent
 DEFAULT_COMMAND = "python -m elementcml.placement"
 BIAS_NETS = ("VBN", "VBP", "VBPT")
 
@@ -26,6 +26,7 @@ class Macro:
     width: float
     height: float
     site: str
+    signal: bool
 
 
 @dataclass(frozen=True)
@@ -56,7 +57,11 @@ def read_macros(paths):
             site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
             if size is None:
                 raise PlacementError(f"{path}: MACRO {name} has no SIZE")
-            macros[name] = Macro(name, float(size.group(1)), float(size.group(2)), site.group(1) if site else "")
+
+            # a macro whose every pin is a supply is fill, a tap or a decap
+            uses = re.findall(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", body, re.M | re.S)
+            signal = any(not re.search(r"^\s*USE\s+(POWER|GROUND)\s*;", pin_body, re.M) for _, pin_body in uses)
+            macros[name] = Macro(name, float(size.group(1)), float(size.group(2)), site.group(1) if site else "", signal)
     if not macros:
         raise PlacementError("no MACRO in the LEF files")
     return macros
@@ -180,7 +185,7 @@ def kit_beside(placed):
 
 
 def is_fill(cell):
-    return "fill" in cell.macro.name.lower()
+    return not cell.macro.signal
 
 
 def flipped(first, second, axis):

@@ -37,8 +37,8 @@ BIAS_TRACKS = {"VBN": (0.84, 6.72), "VBPT": (2.52, 5.04), "VBP": (2.94, 4.62)}
 
 # Each bias pin is a piece of its track centred on the strap, over three Metal4 tracks, while the drawn
 # track runs on to both sides and joins by abutment. OpenROAD's detailed router takes touching pins of
-# one net as joined and its own connectivity check then fails, so a pin keeps BIAS_PIN_INSET from each
-# side; and its pin access took 120 s on pins that ran across CML_BUF_X1 against 5 s on these.
+# one net as joined and its own connectivity check then fails, so a pin keeps clear of both sides.
+# Short pins also keep OpenROAD's pin access to seconds.
 BIAS_PIN_HALF = 0.72
 BIAS_PIN_INSET = 0.24
 

@@ -80,3 +80,10 @@ def test_command_writes_the_report(tmp_path):
     out = tmp_path / "placement.rpt"
     assert placement.main(["--def", str(CASES / "stacked.def"), "--lef", str(LEF[0]), "--out", str(out)]) == 0
     assert out.read_text().startswith("Placement of stacked.def")
+
+
+def test_fill_is_a_macro_with_supply_pins_only():
+    macros = placement.read_macros(LEF)
+    print({name: macro.signal for name, macro in macros.items()})
+    assert not macros["CML_TAPFILL"].signal
+    assert macros["ROWCELL"].signal and macros["KITCELL"].signal
