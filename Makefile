@@ -12,9 +12,9 @@ export OMP_NUM_THREADS := 1
 # run a command and print its stage time
 STAGE = @sh -c 'start=$$(date +%s); "$$@"; rc=$$?; echo "== stage $$0: $$(( $$(date +%s) - start )) s"; exit $$rc'
 
-.PHONY: all views gds lef lef-update extract lib verilog views-update signoff block block-sim block-timing test unit venv clean release-data
+.PHONY: all views gds lef lef-update extract lib verilog views-update signoff grid grid-update signoff-grid block block-sim block-timing test unit venv clean release-data
 
-all: views block block-timing signoff
+all: views block block-timing signoff signoff-grid
 
 views: lef lib verilog
 
@@ -54,6 +54,20 @@ views-update: verilog
 
 signoff: views block
 	$(STAGE) signoff signoff run signoff/elementcml.toml
+
+# grid cells of the primitives, their CDL and benches from the parameter table
+GRID := build/primitives
+
+grid: venv
+	$(STAGE) grid-draw $(PYTHON) -m elementcml.grid build --gds build/gds/primitives --out $(GRID)
+
+# copy freshly written CDL and benches of the grid over the committed ones
+grid-update: grid
+	cp $(GRID)/GRID_*.cdl cells/primitives/
+	cp $(GRID)/*.sp benches/primitives/
+
+signoff-grid: grid
+	$(STAGE) signoff-grid signoff run signoff/primitives.toml
 
 # block/ placed and routed by OpenROAD-flow-scripts from FLOW_HOME on the committed LEF and
 # Liberty and the drawn GDS, each time from the netlist; the routed netlist then runs the block's
@@ -109,4 +123,4 @@ unit: venv
 test: unit all
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data build/fo4_kit build/block-sim build/block build/block_timing
+	rm -rf build/gds build/lef build/extracted build/characterise build/lib build/verilog build/signoff build/schematic build/threshold_case build/pattern_hand_check build/release-data build/fo4_kit build/block-sim build/block build/block_timing build/primitives build/gds/primitives

@@ -1,0 +1,155 @@
+"""Grid generator tests"""
+
+import klayout.db as kdb
+import pytest
+
+import elementcml  # registers the KLayout library
+from elementcml import grid, tech
+from elementcml.primitives.mos import MosError
+
+SMALL = """
+[mos.least]
+type = "nmos"
+w = 0.15
+l = 0.13
+fingers = 1
+
+[mos.wide]
+type = "pmos"
+w = 2.0
+l = 0.3
+fingers = 2
+dummies = 1
+"""
+
+
+def table(tmp_path, text):
+    path = tmp_path / "grid.toml"
+    path.write_text(text)
+    return path
+
+
+def test_committed_table_reads():
+    read = grid.read_table(grid.TABLE)
+    print(f"{sum(len(points) for points in read.values())} points in {', '.join(read)}")
+    assert "mos" in read and "resistor" in read
+
+
+@pytest.mark.parametrize("text, says", [
+    ("[mos.least\ntype = 'nmos'", "grid.toml"),
+    ("", "holds no points"),
+    ("[nokit.least]\ntype = 'nmos'", "no PCell 'nokit'"),
+    ("[mos.least]\ntype = 'nmos'\nw = 0.15\nl = 0.13\nfingers = 1\ncolour = 'red'", "unknown parameters"),
+    ("[mos.least]\ntype = 'nmos'\nw = 0.15\nl = 0.13", "lacks ['fingers']"),
+    ("[mos.Least]\ntype = 'nmos'\nw = 0.15\nl = 0.13\nfingers = 1", "is not lower case"),
+])
+def test_garbled_table_fails(tmp_path, text, says):
+    with pytest.raises(grid.GridError, match=says.replace("[", r"\[").replace("]", r"\]")):
+        grid.read_table(table(tmp_path, text))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(grid.GridError, match="no parameter table"):
+        grid.read_table(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("point, says", [
+    ("w = 0.14\nfingers = 1", "below the least device"),
+    ("w = 0.15\nfingers = 0", "fingers must be at least 1"),
+])
+def test_point_past_a_limit_fails_before_drawing(tmp_path, point, says):
+    text = f"[mos.bad]\ntype = 'nmos'\nl = 0.13\n{point}\n"
+    with pytest.raises(MosError, match=says):
+        grid.read_table(table(tmp_path, text))
+
+
+def test_cdl_from_the_table(tmp_path):
+    points = grid.read_table(table(tmp_path, SMALL))["mos"]
+    cdl = grid.write_cdl("mos", points, "grid.toml").splitlines()
+    print("\n".join(cdl))
+    assert cdl[0].startswith("* GRID_MOS: written by make grid from grid.toml")
+    assert cdl[1] == ".SUBCKT GRID_MOS VSS VDD least_S least_D least_G wide_S wide_D wide_G"
+    assert "Mleast least_D least_G least_S VSS sg13_lv_nmos m=1 w=0.150u l=0.130u ng=1" in cdl
+    assert "Mwide wide_D wide_G wide_S VDD sg13_lv_pmos m=1 w=2.000u l=0.300u ng=2" in cdl
+    assert cdl[-1] == ".ENDS"
+
+
+def test_cdl_without_wells_has_no_vdd():
+    points = {"r": {"type": "rhigh", "w": 0.5, "l": 1.0}}
+    assert grid.write_cdl("resistor", points).splitlines()[1] == ".SUBCKT GRID_RESISTOR VSS r_1 r_2"
+
+
+def labels(cell):
+    layout = cell.layout()
+    found = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == 25:
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    found.add(shape.text.string)
+    return found
+
+
+def test_every_port_labelled(tmp_path):
+    points = grid.read_table(table(tmp_path, SMALL))["mos"]
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell = grid.draw_grid(layout, "mos", points)
+    cell.flatten(True)
+    ports = {port for port, _ in grid.ports("mos", points)}
+    print(f"labels {sorted(labels(cell))}")
+    assert labels(cell) == ports
+
+
+# tail bench
+def test_tail_deck_needs_x1_and_diode():
+    with pytest.raises(grid.GridError, match="named diode"):
+        grid.tail_deck({"x1": {"type": "nmos", "units": 4}})
+
+
+def test_tail_deck_needs_equal_units():
+    with pytest.raises(grid.GridError, match="same units"):
+        grid.tail_deck({"x1": {"type": "nmos", "units": 4}, "diode": {"type": "nmos", "units": 2}})
+
+
+# mirror ratio
+@pytest.mark.parametrize("ratio, fingers, expected", [(2, 1, 2), (1.5, 2, 3), (1.5, 1, None), (0.2, 2, None)])
+def test_mirror_fingers(ratio, fingers, expected):
+    assert grid.mirror_fingers({"ratio": ratio, "fingers": fingers}) == expected
+
+
+# post of the mirror and resistor benches
+def log(*lines):
+    return "\n".join(["Circuit: bench", *lines, ""])
+
+
+@pytest.mark.parametrize("first, second", [("-1.5", "0.7"), ("0.7", "-1.5")])
+def test_worst_is_the_largest_magnitude_in_either_order(first, second):
+    text = log("mirror_points = 2", f"a_ratio_error_pct = {first}", f"b_ratio_error_pct = {second}")
+    value, name = grid.worst(text, "ratio_error_pct", "mirror_points")
+    assert value == 1.5
+    assert name == ("a_ratio_error_pct" if first == "-1.5" else "b_ratio_error_pct")
+
+
+@pytest.mark.parametrize("text, says", [
+    (log("a_ratio_error_pct = 0.1"), "printed no mirror_points"),
+    (log("mirror_points = 2", "a_ratio_error_pct = 0.1"), "printed 1 values"),
+    (log("mirror_points = 1", "a_ratio_error_pct = 0.1x"), "is not a number"),
+    (log("mirror_points = 1", "a_ratio_error_pct = nan"), "is not finite"),
+    (log("mirror_points = 0"), "printed 0 values"),
+])
+def test_worst_fails_on_a_garbled_run(text, says):
+    with pytest.raises(grid.GridError, match=says):
+        grid.worst(text, "ratio_error_pct", "mirror_points")
+
+
+def test_post_without_a_log_fails(tmp_path):
+    with pytest.raises(grid.GridError, match="no run.log"):
+        grid.post("ratio_error_pct", tmp_path)
+
+
+def test_post_prints_the_figure(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(log("resistor_points = 1", "r_resistance_error_pct = -2.01"))
+    grid.post("resistance_error_pct", tmp_path)
+    assert "resistance_error_pct = 2.0100" in capsys.readouterr().out
