@@ -88,6 +88,11 @@ RULES = {
     "Rhi.d": 0.20,    # SalBlock space to rhigh Cont, exact
     "Rhi.e": 0.18,    # EXTBlock enclosure of rhigh GatPoly
     "Rhi.f": 0.50,    # rhigh SalBlock length
+    "Rppd.a": 0.50,   # rppd GatPoly width
+    "Rppd.b": 0.18,   # pSD enclosure of rppd GatPoly
+    "Rppd.c": 0.20,   # SalBlock space to rppd Cont, exact
+    "Rppd.d": 0.18,   # EXTBlock enclosure of rppd GatPoly
+    "Rppd.e": 0.50,   # rppd SalBlock length
 }
 
 # the least drawn device, from the kit's model card ranges for sg13_lv_nmos and sg13_lv_pmos

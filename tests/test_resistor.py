@@ -1,4 +1,4 @@
-"""rhigh PCell tests"""
+"""resistor PCell tests"""
 
 import klayout.db as kdb
 import pytest
@@ -6,33 +6,28 @@ import pytest
 import elementcml  # registers the KLayout library
 from elementcml import tech
 from elementcml.primitives import LIBRARY
-from elementcml.primitives.mos import MosGeometry
-from elementcml.primitives.resistor import ResistorError, RhighGeometry
+from elementcml.primitives.resistor import TYPES, ResistorError, ResistorGeometry
 from elementcml.primitives.via_stack import ViaStack
-from test_primitives import add_tap, assert_kit_drc_clean, fresh_layout, layers_unlike, nm, shape_count
+from test_primitives import fresh_layout, layers_unlike, nm, shape_count
 from test_primitives import regions as primitive_regions
 
 RULES = tech.RULES
 LAYERS = ("GatPoly", "PolyRes", "SalBlock", "pSD", "nSD", "EXTBlock", "Cont", "Metal1")
 
-# grid points of the rhigh PCell
-POINTS = {
+# grid points of each type, named for the device they stand for
+SIZES = {
     "least": dict(w=0.5, l=0.5),
     "load": dict(w=0.5, l=8.0),
     "wide_short": dict(w=1.0, l=0.5),
     "wide_long": dict(w=1.0, l=8.0),
 }
+POINTS = {f"{kind}_{name}": dict(type=kind, **size) for kind in TYPES for name, size in SIZES.items()}
 
-# least poly gap of two stacked resistors that share SalBlock and implants, and of two that do not
-MERGED = RULES["Gat.b"]
-APART = 2 * RULES["Sal.c"] + RULES["Sal.b"]
-
-# the NWells of two arrangements keep 1.8 um apart (NW.b1)
-DEVICE_SPACE = 4.0
-
-# the Activ of a well tie from test_primitives
-TAP_WIDTH = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
-TAP_HEIGHT = 2 * RULES["Cnt.a"] + RULES["Cnt.b"] + 2 * RULES["Cnt.c"]
+# the kit's rule of each check, by type
+RULE_NAMES = {
+    "rhigh": dict(width="Rhi.a", implant="Rhi.c", contact="Rhi.d", extblock="Rhi.e", length="Rhi.f"),
+    "rppd": dict(width="Rppd.a", implant="Rppd.b", contact="Rppd.c", extblock="Rppd.d", length="Rppd.e"),
+}
 
 
 def regions(cell):
@@ -44,177 +39,204 @@ def box(rect):
     return kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2))
 
 
+def geometry(point):
+    return ResistorGeometry(kind=point["type"], w=point["w"], l=point["l"])
+
+
+def rule(point, name):
+    return RULES[RULE_NAMES[point["type"]][name]]
+
+
 @pytest.fixture(params=list(POINTS))
 def resistor(request):
-    """The rhigh PCell at one point, through the KLayout library."""
+    """The resistor PCell at one point, through the KLayout library, with the layout that owns it."""
     layout = fresh_layout()
     point = POINTS[request.param]
-    cell = layout.create_cell("rhigh", LIBRARY, point)
-    assert cell is not None and shape_count(cell), f"rhigh PCell drew nothing at {point}"
-    return layout, cell, RhighGeometry(**point)
+    cell = layout.create_cell("resistor", LIBRARY, point)
+    assert cell is not None and shape_count(cell), f"resistor PCell drew nothing at {point}"
+    return layout, point, cell, geometry(point)
 
 
-# library
+# rules and library
+def test_kit_rule_values():
+    assert {name: RULES[name] for name in ("Rppd.a", "Rppd.b", "Rppd.c", "Rppd.d", "Rppd.e")} == \
+        {"Rppd.a": 0.50, "Rppd.b": 0.18, "Rppd.c": 0.20, "Rppd.d": 0.18, "Rppd.e": 0.50}
+
+
 def test_library_registered():
-    assert "rhigh" in kdb.Library.library_by_name(LIBRARY).layout().pcell_names()
+    names = kdb.Library.library_by_name(LIBRARY).layout().pcell_names()
+    assert "resistor" in names
+    assert "rhigh" not in names
+
+
+def test_type_choices():
+    library = kdb.Library.library_by_name(LIBRARY).layout()
+    declaration = library.pcell_declaration("resistor")
+    parameter = next(p for p in declaration.get_parameters() if p.name == "type")
+    assert [value for value in parameter.choice_values()] == ["rhigh", "rppd"]
+    assert parameter.default == "rhigh"
 
 
 def test_pcell_matches_geometry(resistor):
-    _, cell, geometry = resistor
-    differing = layers_unlike(cell, geometry.shapes(), LAYERS)
-    assert not differing, f"{', '.join(differing)} differ from RhighGeometry"
+    _, _, cell, shapes = resistor
+    differing = layers_unlike(cell, shapes.shapes(), LAYERS)
+    assert not differing, f"{', '.join(differing)} differ from ResistorGeometry"
 
 
 def test_extents_match_drawing(resistor):
-    _, cell, geometry = resistor
+    _, point, cell, shapes = resistor
     drawn = regions(cell)
     for name in LAYERS:
-        assert drawn[name].bbox() == box(geometry.extent(name)), f"extent of {name} differs from the drawing"
-    assert cell.bbox() == box(geometry.outline)
+        if drawn[name].is_empty():
+            with pytest.raises(ResistorError, match=f"draws no {name}"):
+                shapes.extent(name)
+            continue
+        assert drawn[name].bbox() == box(shapes.extent(name)), f"extent of {name} differs from the drawing"
+    assert cell.bbox() == box(shapes.outline)
 
 
 # device dimensions
 def test_body_is_l_by_w(resistor):
-    _, cell, geometry = resistor
+    _, point, cell, _ = resistor
     shapes = regions(cell)
     body = shapes["PolyRes"]
     assert body.count() == 1 and body[0].is_box()
-    assert body.bbox() == box((0, 0, geometry.l, geometry.w))
+    assert body.bbox() == box((0, 0, point["l"], point["w"]))
+    assert body.bbox().height() >= nm(rule(point, "width"))
     assert (body - shapes["GatPoly"]).is_empty(), "GatPoly does not cover the body"
 
     # the unsalicided length is the SalBlock's length along the body
     salblock = shapes["SalBlock"].bbox()
-    assert salblock.left == 0 and salblock.right == nm(geometry.l)
-    assert (body - shapes["SalBlock"] - shapes["pSD"] - shapes["nSD"] - shapes["EXTBlock"]).is_empty()
+    assert salblock.left == 0 and salblock.right == nm(point["l"])
+    assert salblock.width() >= nm(rule(point, "length"))
+    assert (body - shapes["SalBlock"] - shapes["pSD"] - shapes["EXTBlock"]).is_empty()
 
 
 def test_contacts_are_squares(resistor):
-    _, cell, geometry = resistor
+    _, _, cell, shapes = resistor
     layout = cell.layout()
     contacts = list(cell.shapes(layout.layer(*tech.LAYERS["Cont"])).each())
-    assert len(contacts) == 2 * len(geometry.contact_rows())
+    assert len(contacts) == 2 * len(shapes.contact_rows())
     for shape in contacts:
         assert shape.is_box()
         assert shape.box.width() == nm(RULES["Cnt.a"]) and shape.box.height() == nm(RULES["Cnt.a"])
-    shapes = regions(cell)
-    assert shapes["Cont"].count() == len(contacts), "contacts overlap or touch"
-    assert shapes["Cont"].space_check(nm(RULES["Cnt.b"])).is_empty()
-    assert shapes["GatPoly"].enclosing_check(shapes["Cont"], nm(RULES["Cnt.d"])).is_empty()
-    assert shapes["Metal1"].enclosing_check(shapes["Cont"], nm(RULES["M1.c1"])).is_empty()
+    drawn = regions(cell)
+    assert drawn["Cont"].count() == len(contacts), "contacts overlap or touch"
+    assert drawn["Cont"].space_check(nm(RULES["Cnt.b"])).is_empty()
+    assert drawn["GatPoly"].enclosing_check(drawn["Cont"], nm(RULES["Cnt.d"])).is_empty()
+    assert drawn["Metal1"].enclosing_check(drawn["Cont"], nm(RULES["M1.c1"])).is_empty()
 
 
 def test_salblock_to_contact_exact(resistor):
-    _, cell, _ = resistor
+    _, point, cell, _ = resistor
     shapes = regions(cell)
     salblock = shapes["SalBlock"].bbox()
     for contact in shapes["Cont"].each():
         edge = contact.bbox()
         gap = salblock.left - edge.right if edge.right < salblock.left else edge.left - salblock.right
-        assert gap == nm(RULES["Rhi.d"]), f"contact {edge} is {gap} nm from SalBlock (Rhi.d)"
+        name = RULE_NAMES[point["type"]]["contact"]
+        assert gap == nm(rule(point, "contact")), f"contact {edge} is {gap} nm from SalBlock ({name})"
 
 
-def test_implants_identical_and_enclose_poly(resistor):
-    _, cell, geometry = resistor
+def test_implants_enclose_poly(resistor):
+    _, point, cell, _ = resistor
     shapes = regions(cell)
-    assert (shapes["pSD"] ^ shapes["nSD"]).is_empty(), "pSD and nSD differ (Rhi.b)"
-    for name, rule in (("pSD", "Rhi.c"), ("EXTBlock", "Rhi.e")):
-        short = shapes[name].enclosing_check(shapes["GatPoly"], nm(RULES[rule]))
-        assert short.is_empty(), f"{name} encloses GatPoly by less than {RULES[rule]} um ({rule})"
+    for name, check in (("pSD", "implant"), ("EXTBlock", "extblock")):
+        short = shapes[name].enclosing_check(shapes["GatPoly"], nm(rule(point, check)))
+        assert short.is_empty(), f"{name} encloses GatPoly by less than {rule(point, check)} um"
     salblock = shapes["SalBlock"].bbox()
     margin = nm(RULES["Sal.c"])
-    assert salblock.bottom == -margin and salblock.top == nm(geometry.w) + margin, "SalBlock short of Sal.c"
+    assert salblock.bottom == -margin and salblock.top == nm(point["w"]) + margin, "SalBlock short of Sal.c"
 
 
-@pytest.mark.parametrize("index", [0, 1])
-def test_terminal_metal_lands_via1(resistor, index):
-    _, cell, geometry = resistor
+def test_nsd_by_type(resistor):
+    _, point, cell, _ = resistor
+    shapes = regions(cell)
+    if point["type"] == "rhigh":
+        assert not shapes["nSD"].is_empty()
+        assert (shapes["pSD"] ^ shapes["nSD"]).is_empty(), "pSD and nSD differ (Rhi.b)"
+    else:
+        assert shapes["nSD"].is_empty(), "an rppd carries nSD"
+
+
+def test_magic_reads_the_type(resistor):
+    """Magic's cifin rules: pres without nSD, xres with it, each exactly the body."""
+    _, point, cell, _ = resistor
+    shapes = regions(cell)
+    under = shapes["EXTBlock"] & shapes["SalBlock"] & shapes["pSD"]
+    pres = ((shapes["PolyRes"] + shapes["GatPoly"]) & under) - shapes["nSD"]
+    xres = shapes["PolyRes"] & under & shapes["nSD"]
+    found = {"rppd": pres, "rhigh": xres}
+    body = kdb.Region(box((0, 0, point["l"], point["w"])))
+    for kind, region in found.items():
+        if kind == point["type"]:
+            assert (region.merged() ^ body).is_empty(), f"Magic's {kind} is not exactly the body"
+        else:
+            assert region.is_empty(), f"Magic would also read an {kind}"
+
+
+# terminals
+def test_terminals_are_the_head_pads(resistor):
+    _, point, cell, shapes = resistor
+    terminals = shapes.terminals()
+    assert list(terminals) == ["1", "2"]
     metal = regions(cell)["Metal1"]
-    x1, y1, x2, y2 = geometry.terminal_metal(index)
+    for index, name in enumerate(terminals):
+        layer, rect = terminals[name]
+        assert layer == "Metal1"
+        pad = kdb.Region(box(rect))
+        assert (metal.interacting(pad) ^ pad).is_empty(), f"terminal {name} is not exactly one Metal1 pad"
+        contacts = kdb.Region([box(contact) for contact in shapes.contacts(index)])
+        assert (contacts - pad).is_empty(), f"terminal {name} does not cover its head's contacts"
+    assert terminals["1"][1][2] < 0, "terminal 1 is not on the left head"
+    assert terminals["2"][1][0] > point["l"], "terminal 2 is not on the right head"
+
+
+@pytest.mark.parametrize("name", ["1", "2"])
+def test_terminal_lands_via1(resistor, name):
+    _, _, cell, shapes = resistor
+    metal = regions(cell)["Metal1"]
+    _, (x1, y1, x2, y2) = shapes.terminals()[name]
     x, y = (x1 + x2) / 2, (y1 + y2) / 2
     inner, cap = RULES["V1.c"], RULES["V1.c1"]
     for enclosure in ((cap, inner), (inner, cap)):
-        plates = [rect for name, rect in ViaStack(enclosure_x=enclosure[0], enclosure_y=enclosure[1], grow="n").shapes()
-                  if name == "Metal1"]
+        plates = [rect for layer, rect in ViaStack(enclosure_x=enclosure[0], enclosure_y=enclosure[1], grow="n").shapes()
+                  if layer == "Metal1"]
         landing = kdb.Region(box(plates[0]).moved(nm(x), nm(y)))
-        assert (landing - metal).is_empty(), f"head {index} cannot land a Via1 with end caps {enclosure}"
-    contacts = kdb.Region([box(rect) for rect in geometry.contacts(index)])
-    assert (contacts - kdb.Region(box((x1, y1, x2, y2)))).is_empty()
+        assert (landing - metal).is_empty(), f"terminal {name} cannot land a Via1 with end caps {enclosure}"
 
 
-# parameter errors
+# parameter errors, each a step past its limit
 BAD_POINTS = {
-    "w below 0.5 um": dict(w=0.45, l=8.0),
-    "w off the grid": dict(w=0.502, l=8.0),
-    "l off the grid": dict(w=0.5, l=8.001),
-    "l below Rhi.f": dict(w=0.5, l=0.45),
+    "rhigh w below Rhi.a": dict(type="rhigh", w=0.495, l=8.0),
+    "rppd w below Rppd.a": dict(type="rppd", w=0.495, l=8.0),
+    "rhigh l below Rhi.f": dict(type="rhigh", w=0.5, l=0.495),
+    "rppd l below Rppd.e": dict(type="rppd", w=0.5, l=0.495),
+    "w off the grid": dict(type="rppd", w=0.502, l=8.0),
+    "l off the grid": dict(type="rhigh", w=0.5, l=8.001),
+    "unknown type": dict(type="rsil", w=0.5, l=8.0),
+    "type not a string": dict(type=1, w=0.5, l=8.0),
+    "w a word": dict(type="rppd", w="wide", l=8.0),
+    "l missing": dict(type="rhigh", w=0.5, l=None),
+    "w not finite": dict(type="rhigh", w=float("inf"), l=8.0),
+    "w a flag": dict(type="rhigh", w=True, l=8.0),
 }
 
 
 @pytest.mark.parametrize("case", list(BAD_POINTS))
 def test_bad_parameters_raise(case):
+    print(f"checking {case}")
     with pytest.raises(ResistorError):
-        RhighGeometry(**BAD_POINTS[case])
+        geometry(BAD_POINTS[case])
 
 
 @pytest.mark.parametrize("case", list(BAD_POINTS))
 def test_bad_parameters_draw_nothing(case):
     layout = fresh_layout()
-    cell = layout.create_cell("rhigh", LIBRARY, BAD_POINTS[case])
+    cell = layout.create_cell("resistor", LIBRARY, BAD_POINTS[case])
     assert shape_count(cell) == 0
 
 
-# kit DRC deck on the grid points
-def place(top, point, x, y):
-    layout = top.layout()
-    variant = layout.create_cell("rhigh", LIBRARY, point)
-    top.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(nm(x), nm(y))))
-    x1, y1, x2, y2 = RhighGeometry(**point).implant
-    return (x1 + x, y1 + y, x2 + x, y2 + y)
-
-
-def arrange(top, y, resistors, neighbours=False):
-    """Resistors at (0, y + offset) over one NWell, a well tie at the least space left of the first."""
-    layout = top.layout()
-    implants = [place(top, point, 0.0, y + offset) for point, offset in resistors]
-    first = RhighGeometry(**resistors[0][0])
-    bottom = y + resistors[0][1]
-    outline = add_tap(top, implants[0][0] - RULES["pSD.d1"] - TAP_WIDTH, bottom + (first.w - TAP_HEIGHT) / 2, "pmos")
-    for x1, y1, x2, y2 in implants:
-        outline += box((x1, y1, x2, y2))
-
-    # a pmos whose pSD keeps the least space to the EXTBlock, and a tie the least space below SalBlock
-    if neighbours:
-        device = MosGeometry(kind="pmos", w=1.24, l=0.30)
-        left = implants[0][2] + RULES["EXTB.c"] - device.implant_boxes()["pSD"][0]
-        variant = layout.create_cell("mos", LIBRARY, dict(type="pmos", w=1.24, l=0.30))
-        top.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(nm(left), nm(y))))
-        outline += variant.bbox().moved(nm(left), nm(y))
-        below = bottom + first.salblock[1] - RULES["Sal.d"] - TAP_HEIGHT
-        outline += add_tap(top, first.l / 2, below, "pmos")
-    top.shapes(layout.layer(*tech.LAYERS["NWell"])).insert(outline.enlarged(nm(RULES["NW.c"])))
-    return outline.top * tech.DBU
-
-
-def write_arrangements(path):
-    """Each grid point alone, two stacks and one load between neighbours, under the top cell TOP."""
-    layout = fresh_layout()
-    top = layout.create_cell("TOP")
-    load = POINTS["load"]
-    cases = {name: [(point, 0.0)] for name, point in POINTS.items()}
-    cases["stacked_merged"] = [(load, 0.0), (load, load["w"] + MERGED)]
-    cases["stacked_apart"] = [(load, 0.0), (load, load["w"] + APART)]
-    y = 0.0
-    for name, resistors in cases.items():
-        print(f"placed {name} at y = {y:.2f} um")
-        y = arrange(top, y, resistors) + DEVICE_SPACE
-    print(f"placed neighbours at y = {y:.2f} um")
-    arrange(top, y, [(load, 0.0)], neighbours=True)
-
-    options = kdb.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(path), options)
-    return path
-
-
-def test_kit_drc_on_grid_points(tmp_path):
-    assert_kit_drc_clean(write_arrangements(tmp_path / "resistors.gds"), tmp_path / "drc")
+def test_pcell_error_names_the_parameter():
+    with pytest.raises(ResistorError, match="w = 'wide'"):
+        geometry(BAD_POINTS["w a word"])

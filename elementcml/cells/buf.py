@@ -5,7 +5,7 @@ import klayout.db as db
 from elementcml import tech, template
 from elementcml.primitives import LIBRARY
 from elementcml.primitives.mos import STRIPE, MosGeometry
-from elementcml.primitives.resistor import RhighGeometry
+from elementcml.primitives.resistor import ResistorGeometry
 from elementcml.primitives.via_stack import ViaStack
 
 NAME = "CML_BUF_X1"
@@ -13,13 +13,10 @@ SITES = 22
 PINS = {"A_P": "INPUT", "A_N": "INPUT", "Y_P": "OUTPUT", "Y_N": "OUTPUT",
         "VBN": "INPUT", "VBP": "INPUT", "VBPT": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
-# the resistors take the upper PMOS band, so its pSD is left out
-PSD_BANDS = template.PSD_PMOS[:1]
-
 # device sizes
 PAIR = dict(kind="nmos", w=1.00, l=0.13, fingers=2, pitch=0.72)
 LOAD = dict(kind="pmos", w=0.40, l=0.30, fingers=1, pitch=0.72, implants=False)
-RESISTOR = dict(w=0.50, l=8.00)
+RESISTOR = dict(kind="rhigh", w=0.50, l=8.00)
 TAIL = dict(kind="nmos", w=3.84, l=2.00, fingers=4, gate_side="bottom")
 
 # the resistors take the lower PMOS band, so its pSD is left out
@@ -116,12 +113,13 @@ def build(layout):
         template.label(cell, "Metal1.text", net, (x1 + x2) / 2, (y1 + PIN_TOP) / 2)
 
     # resistors in the lower PMOS band, output end on the left, VDD end on the right
-    resistor = RhighGeometry(**RESISTOR)
+    resistor = ResistorGeometry(**RESISTOR)
+    output_end, vdd_end = (resistor.terminals()[name][1] for name in ("1", "2"))
     rows = {}
     for net, y in RESISTOR_Y.items():
-        instance(cell, "rhigh", RESISTOR, RESISTOR_X, y)
-        rows[net] = moved(resistor.terminal_metal(0), RESISTOR_X, y)
-    vdd_end = moved(resistor.terminal_metal(1), RESISTOR_X, RESISTOR_Y["Y_N"])
+        instance(cell, "resistor", {"type": resistor.kind, "w": resistor.w, "l": resistor.l}, RESISTOR_X, y)
+        rows[net] = moved(output_end, RESISTOR_X, y)
+    vdd_end = moved(vdd_end, RESISTOR_X, RESISTOR_Y["Y_N"])
     rect(cell, "Metal1", vdd_end[0], vdd_end[1], vdd_end[2], template.ROW_HEIGHT)
 
     # output rows over the resistors from their output ends to the pair's drains, with the pins

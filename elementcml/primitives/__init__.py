@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from elementcml.primitives.mos import Mos, MosGeometry
-from elementcml.primitives.resistor import Rhigh, RhighGeometry
+from elementcml.primitives.resistor import Resistor, ResistorGeometry
 from elementcml.primitives.via_stack import Via, ViaStack
 
 LIBRARY = "elementcml"
@@ -15,7 +15,7 @@ class ElementcmlLibrary(db.Library):
         self.description = "MOS current-mode logic primitives for SG13G2"
         self.layout().register_pcell("mos", Mos())
         self.layout().register_pcell("via_stack", Via())
-        self.layout().register_pcell("rhigh", Rhigh())
+        self.layout().register_pcell("resistor", Resistor())
         self.register(LIBRARY)
 
 
