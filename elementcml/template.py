@@ -132,8 +132,8 @@ def draw_bias_tracks(cell, width, straps):
 def draw_frame(cell, width, straps=None, psd_bands=PSD_PMOS):
     """Boundary, rails, taps, wells and implants; bias tracks where straps are given.
 
-    A cell that holds rhigh resistors in a PMOS band leaves that band's pSD out,
-    because a resistor's pSD must be exactly its nSD.
+    A cell that holds resistors in a PMOS band leaves that band's pSD out,
+    because an rhigh resistor's pSD must be exactly its nSD.
     """
     check_width(width)
     if not set(psd_bands) <= set(PSD_PMOS):
@@ -189,9 +189,14 @@ def check_cell(cell, bias=True, psd_bands=PSD_PMOS):
     frame = expected.create_cell("FRAME")
     draw_rails(frame, width)
     draw_wells(frame, width, psd_bands)
-    resistors = _region(cell, "nSD")
-    if not (resistors - _region(cell, "pSD")).is_empty():
+    # Resistors are found by their EXTBlock over a PolyRes body, which rhigh and rppd both draw.
+    # pSD merged with a resistor's own would hide a stray box that touches it, so pSD is not the mark.
+    resistors = _region(cell, "EXTBlock").interacting(_region(cell, "PolyRes"))
+    nsd = _region(cell, "nSD")
+    if not (nsd - _region(cell, "pSD")).is_empty():
         raise TemplateError(f"{cell.name}: nSD drawn outside pSD")
+    if not (nsd - resistors).is_empty():
+        raise TemplateError(f"{cell.name}: nSD drawn outside a resistor")
     drawn = {"NWell": _region(cell, "NWell"), "pSD": _region(cell, "pSD") - resistors}
     for name, region in drawn.items():
         if not (region ^ _region(frame, name)).is_empty():

@@ -5,6 +5,7 @@ import pytest
 
 from elementcml import build, tech, template
 from elementcml.cells import CELLS
+from elementcml.primitives import LIBRARY
 from elementcml.template import TemplateError
 
 METAL3_PITCH = 0.42
@@ -365,21 +366,69 @@ def test_band_not_of_the_template_raises():
         frame_with_bands(((1.70, 3.60),))
 
 
-def test_resistor_implant_in_a_left_out_band_passes():
+# resistors where a band is left out, placed as CML_BUF_X1 places its loads
+RESISTOR = dict(w=0.5, l=8.0)
+RESISTOR_X = 1.24
+RESISTOR_Y = 1.95
+IMPLANT = (0.63, 1.75, 9.85, 2.65)   # pSD and EXTBlock of that resistor
+
+
+def add_resistor(cell, kind):
+    master = cell.layout().create_cell("resistor", LIBRARY, dict(RESISTOR, type=kind))
+    assert master is not None and not master.bbox().empty(), f"the {kind} resistor PCell drew nothing"
+    place = kdb.Trans(tech.dbu(RESISTOR_X), tech.dbu(RESISTOR_Y))
+    cell.insert(kdb.CellInstArray(master.cell_index(), place))
+    implant = master.bbox_per_layer(template.layer(cell.layout(), "pSD")).transformed(place)
+    assert implant == template.box(*IMPLANT), f"the resistor's pSD {implant} is not where the tests expect it"
+
+
+@pytest.mark.parametrize("kind", ["rhigh", "rppd"])
+def test_resistor_in_a_left_out_band_passes(kind):
     _, cell = frame_with_bands((UPPER,))
-    add_implant(cell, ("pSD", "nSD"), (0.63, 1.75, 9.85, 2.65))
+    add_resistor(cell, kind)
     assert template.check_cell(cell, psd_bands=(UPPER,)) == WIDTH
+
+
+@pytest.mark.parametrize("kind", ["rhigh", "rppd"])
+def test_resistor_over_a_kept_band_raises(kind):
+    _, cell = frame_with_bands(template.PSD_PMOS)
+    add_resistor(cell, kind)
+    with pytest.raises(TemplateError, match="pSD departs"):
+        template.check_cell(cell)
+
+
+# stray implants, each the size of a resistor's but without its EXTBlock over a PolyRes body
+@pytest.mark.parametrize("names, message", [(("pSD",), "pSD departs"),
+                                            (("pSD", "EXTBlock"), "pSD departs"),
+                                            (("pSD", "PolyRes"), "pSD departs"),
+                                            (("pSD", "nSD"), "nSD drawn outside a resistor"),
+                                            (("pSD", "nSD", "PolyRes"), "nSD drawn outside a resistor")])
+def test_stray_implant_in_a_left_out_band_raises(names, message):
+    _, cell = frame_with_bands((UPPER,))
+    add_implant(cell, names, IMPLANT)
+    with pytest.raises(TemplateError, match=message):
+        template.check_cell(cell, psd_bands=(UPPER,))
+
+
+@pytest.mark.parametrize("kind", ["rhigh", "rppd"])
+def test_stray_psd_touching_a_resistor_raises(kind):
+    _, cell = frame_with_bands((UPPER,))
+    add_resistor(cell, kind)
+    x1, y1, x2, y2 = IMPLANT
+    add_implant(cell, ("pSD",), (x2, y1, x2 + 0.40, y2))
+    with pytest.raises(TemplateError, match="pSD departs"):
+        template.check_cell(cell, psd_bands=(UPPER,))
 
 
 def test_nsd_outside_psd_raises():
     _, cell = frame_with_bands((UPPER,))
-    add_implant(cell, ("nSD",), (0.63, 1.75, 9.85, 2.65))
+    add_implant(cell, ("nSD",), IMPLANT)
     with pytest.raises(TemplateError, match="nSD drawn outside pSD"):
         template.check_cell(cell, psd_bands=(UPPER,))
 
 
-def test_resistor_implant_over_a_kept_band_raises():
-    _, cell = frame_with_bands(template.PSD_PMOS)
-    add_implant(cell, ("pSD", "nSD"), (0.63, 1.75, 9.85, 2.65))
-    with pytest.raises(TemplateError, match="pSD departs"):
-        template.check_cell(cell)
+def test_nsd_in_a_kept_band_raises():
+    _, cell = frame_with_bands((UPPER,))
+    add_implant(cell, ("nSD",), (0.63, 4.30, 9.85, 5.20))
+    with pytest.raises(TemplateError, match="nSD drawn outside a resistor"):
+        template.check_cell(cell, psd_bands=(UPPER,))
