@@ -372,10 +372,10 @@ Findings R22 to R26
      - blocks a release
      - A ``resistor`` PCell joins the grid proof, and the template lets a cell leave a PMOS band's
        pSD out where resistors lie.
-     - The ``rhigh`` PCell draws CML_BUF_X1's loads, and its unit tests run the kit's DRC on its
-       grid points. The template check accepts a cell without the upper or lower PMOS pSD band.
-       The rppd PCell and the proof under signoff come with "The primitives of milestone 0.1:
-       pair, mirror, tail and resistor PCells with their grid proof under signoff" (pending rows
+     - The ``resistor`` PCell draws rhigh and rppd, and CML_BUF_X1's loads with it. The template
+       check accepts a cell without the upper or lower PMOS pSD band, and pSD under a resistor's
+       EXTBlock. The proof under signoff comes with "The primitives of milestone 0.1: pair,
+       mirror, tail and resistor PCells with their grid proof under signoff" (pending rows
        ``primitives:grid_proof`` and the other ``primitives:`` rows).
 
 Demonstrator checker
