@@ -14,6 +14,7 @@ import elementcml
 from elementcml import tech
 from elementcml.primitives import LIBRARY
 from elementcml.primitives.mos import STRIPE, MosError, MosGeometry
+from elementcml.primitives.resistor import ResistorGeometry
 
 TABLE = "cells/primitives/grid.toml"
 COMMAND = "make grid"
@@ -318,18 +319,15 @@ class ResistorPoint:
 
     @staticmethod
     def geometry(p):
-        from elementcml.primitives.resistor import RhighGeometry
-        if p["type"] != "rhigh":
-            raise GridError("only rhigh")
-        return RhighGeometry(w=p["w"], l=p["l"])
+        return ResistorGeometry(kind=p["type"], w=p["w"], l=p["l"])
 
     @staticmethod
     def pcell(p):
-        return "rhigh", {"w": p["w"], "l": p["l"]}
+        return "resistor", {"type": p["type"], "w": p["w"], "l": p["l"]}
 
     @staticmethod
     def wiring(p, geometry):
-        terminals = {"1": ("Metal1", geometry.terminal_metal(0)), "2": ("Metal1", geometry.terminal_metal(1))}
+        terminals = dict(geometry.terminals())
         outline = geometry.outline
         tie_y = tech.snap(outline[1] - TIE_SPACE - TIE_HEIGHT)
         shapes, metal = tie("nmos", outline[0], outline[2], tie_y)
