@@ -211,10 +211,10 @@ def tie(kind, x1, x2, y):
 
 
 class MosPoint:
-    """A mos point wired by the grid: sources and drains to Metal2 bars below, the gates to a bar above."""
+    """A mos point wired by the grid: sources and drains to Metal2 bars on the side away from the gates."""
 
     parameters = {"type": None, "w": None, "l": None, "fingers": None, "dummies": 0, "pitch": 0.0,
-                  "gate_contact": "each", "sd_contacts": 0}
+                  "gate_side": "top", "gate_contact": "each", "sd_contacts": 0}
     netlist = staticmethod(mos_netlist)
 
     @staticmethod
@@ -222,18 +222,32 @@ class MosPoint:
         if p["gate_contact"] == "none":
             raise GridError("a grid point needs a gate contact")
         return MosGeometry(kind=p["type"], w=p["w"], l=p["l"], fingers=p["fingers"], dummies=p["dummies"],
-                           pitch=p["pitch"], gate_side="top", gate_contact=p["gate_contact"],
+                           pitch=p["pitch"], gate_side=p["gate_side"], gate_contact=p["gate_contact"],
                            sd_contacts=p["sd_contacts"])
 
     @staticmethod
     def pcell(p):
         return "mos", {"type": p["type"], "w": p["w"], "l": p["l"], "fingers": p["fingers"], "dummies": p["dummies"],
-                       "pitch": p["pitch"], "gate_side": "top", "gate_contact": p["gate_contact"],
+                       "pitch": p["pitch"], "gate_side": p["gate_side"], "gate_contact": p["gate_contact"],
                        "sd_contacts": p["sd_contacts"]}
 
     @staticmethod
     def wiring(p, geometry):
-        """Shapes of the grid's own wiring and the terminals, in the device's coordinates."""
+        """Shapes of the grid's own wiring and the terminals, in the device's coordinates.
+
+        A device with its gates below is the mirror image of one with its gates on top about the
+        middle of its channel, so its wiring is the top one's mirrored.
+        """
+        if geometry.gate_side == "bottom":
+            twin = MosPoint.geometry({**p, "gate_side": "top"})
+            shapes, terminals = MosPoint.wiring({**p, "gate_side": "top"}, twin)
+            height = geometry.finger_width
+
+            def flip(box):
+                return (box[0], tech.snap(height - box[3]), box[2], tech.snap(height - box[1]))
+
+            return ([(layer, flip(box)) for layer, box in shapes],
+                    {name: (layer, flip(box)) for name, (layer, box) in terminals.items()})
         shapes, terminals = [], {}
         stripe_low = geometry.stripe()[0]
         driven = geometry.columns[geometry.dummies:geometry.dummies + geometry.fingers + 1]

@@ -105,9 +105,23 @@ The figures come from the placement report of `make block` (build/block/placemen
 
 ## Sign-off
 
-`signoff/elementcml.toml` lists the cells, views and planted faults, and includes `signoff/elementcml.limits.toml`, the locked specification, which is never edited. The lock also holds `signoff/primitives.limits.toml`, the corners and rows of the primitives' grid proof, which `signoff/primitives.toml` will include once that proof is built. `signoff/pending` lists every figure that is not met yet and every cell, view, study item and fault that is not built yet. Releases 0.1 to 0.3 are milestones, and a release is cut only when the list is empty and `signoff run --release` passes.
+`signoff/elementcml.toml` lists the cells, views and planted faults, and includes `signoff/elementcml.limits.toml`, the locked specification, which is never edited. `signoff/primitives.toml` is a second configuration, of kind analog, for the grid proof of the PCells, and includes the locked `signoff/primitives.limits.toml`. `make` runs both. `signoff/pending` lists every figure that is not met yet and every cell, view, study item and fault that is not built yet. Releases 0.1 to 0.3 are milestones, and a release is cut only when the list is empty and `signoff run --release` passes.
 
 The planted fault in `tests/faults/` is a deliberate test bug that signoff applies to a copy of the project.
+
+### The grid proof of the primitives
+
+`make grid` reads the parameter table `cells/primitives/grid.toml` and draws one grid cell for each PCell (GRID_MOS, GRID_RESISTOR and so on) into build/gds/primitives, with the points stacked in it. Every terminal of a point is a pin named POINT_TERMINAL, and the bulk ties of all points join the pins VSS and VDD. From the same table, and never from the layout, it writes each grid cell's CDL into build/primitives and the benches `tail`, `mirror` and `resistor`. The committed copies in `cells/primitives/` and `benches/primitives/` are compared with these by signoff's `rebuilt`, and `make grid-update` copies them over after a change of the table.
+
+`signoff run signoff/primitives.toml` (`make signoff-grid`) judges the grid cells with the kit's DRC deck, Magic and Netgen, and runs the benches on the extracted grid cells at tt, ss and ff.
+
+| Bench | Row | What it holds |
+| --- | --- | --- |
+| tail | tail_copy_low, tail_copy_high (locked) | the four-unit X1 tail copies 22.5 to 27.5 uA at V_DS of 0.3 and 0.6 V from 25 uA in a diode of four units |
+| mirror | mirror_ratio (locked) | every mirror point holds its ratio within 2 % with both drains at the diode's voltage |
+| resistor | resistance (the project's) | every resistor's extracted resistance lies within 2 % of the kit model at its drawn w and l |
+
+Signoff does not judge these for a grid cell. LVS does not compare a resistor's body, so the `resistor` row stands in for its w and l. A grid cell has no LEF and is no row cell, so lef, abutment, original and routed do not apply. The antenna and density rules are not run, and no bench simulates mismatch. A mos point with its gates below is wired as the mirror image of one with its gates on top.
 
 ## Packages
 
