@@ -74,10 +74,12 @@ RULES = {
     "pSD.a": 0.31,
     "pSD.c": 0.18,    # pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,   # pSD enclosure of P+Activ in PWell
+    "pSD.d": 0.18,    # pSD space to unrelated N+Activ in PWell
     "pSD.d1": 0.03,   # pSD space to N+Activ in NWell
     "pSD.i": 0.30,    # pSD enclosure of a PFET gate
     "pSD.j": 0.30,    # pSD space to an NFET gate
     "pSD.b": 0.31,    # pSD space or notch
+    "pSD.k": 0.25,    # pSD area, um2
     "EXTB.b": 0.31,   # EXTBlock space or notch
     "EXTB.c": 0.31,   # EXTBlock space to pSD
     "Sal.b": 0.42,    # SalBlock space or notch
@@ -100,6 +102,10 @@ MIN_W = 0.15
 MIN_L = 0.13
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# Every tail, sink and the VBN diode is a whole number of this finger, (w, l) in um. The PMOS unit
+# repeats the NMOS geometry until the first p-type stage sizes its own tail.
+TAIL_UNIT = {"nmos": (0.96, 2.0), "pmos": (0.96, 2.0)}
 
 
 def snap(value):
