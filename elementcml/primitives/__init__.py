@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from elementcml.primitives.group import Mirror, MirrorGeometry, Pair, PairGeometry, Tail, TailGeometry
 from elementcml.primitives.mos import Mos, MosGeometry
 from elementcml.primitives.resistor import Resistor, ResistorGeometry
 from elementcml.primitives.via_stack import Via, ViaStack
@@ -16,6 +17,9 @@ class ElementcmlLibrary(db.Library):
         self.layout().register_pcell("mos", Mos())
         self.layout().register_pcell("via_stack", Via())
         self.layout().register_pcell("resistor", Resistor())
+        self.layout().register_pcell("pair", Pair())
+        self.layout().register_pcell("mirror", Mirror())
+        self.layout().register_pcell("tail", Tail())
         self.register(LIBRARY)
 
 
