@@ -30,6 +30,7 @@ POINTS = {
     "side_odd_long": ("pair", dict(type="nmos", w=1.5, l=1.0, fingers=3, pattern="side", dummies=1, tap=True)),
     "abba_long": ("pair", dict(type="nmos", w=3.84, l=2.0, fingers=4, pattern="abba", tap=True)),
     "pmos_quad_narrow": ("pair", dict(type="pmos", w=0.3, l=0.13, fingers=2, pattern="rows")),
+    "abba_eight_tap": ("pair", dict(type="nmos", w=4.0, l=0.13, fingers=8, pattern="abba", dummies=2, tap=True)),
     "mirror_unit": ("mirror", dict(type="nmos", w=0.96, l=2.0, fingers=1, ratio=1.0, diode="a")),
     "mirror_double": ("mirror", dict(type="nmos", w=1.92, l=2.0, fingers=2, ratio=2.0, diode="b", tap=True,
                                      dummies=1)),
@@ -41,6 +42,9 @@ POINTS = {
     "pmos_mirror_odd": ("mirror", dict(type="pmos", w=1.5, l=0.5, fingers=3, ratio=1.0, dummies=1)),
     "mirror_least": ("mirror", dict(type="nmos", w=0.15, l=0.13, fingers=1, ratio=1.0)),
     "mirror_third": ("mirror", dict(type="nmos", w=0.6, l=0.13, fingers=3, ratio=1 / 3, diode="b")),
+    "mirror_quadruple": ("mirror", dict(type="nmos", w=1.92, l=2.0, fingers=2, ratio=4.0, dummies=1, tap=True)),
+    "mirror_narrow_tap": ("mirror", dict(type="nmos", w=0.2, l=0.13, fingers=1, ratio=2.0, diode="b", dummies=1,
+                                         tap=True)),
     "buf_tail": ("tail", dict(type="nmos", units=4, source_bar=False)),
     "tail_unit": ("tail", dict(type="nmos", units=1)),
     "tail_tap_dummies": ("tail", dict(type="nmos", units=5, tap=True, dummies=1)),
@@ -48,6 +52,7 @@ POINTS = {
     "pmos_tail_dummies": ("tail", dict(type="pmos", units=2, dummies=2)),
     "tail_tied": ("tail", dict(type="nmos", units=4, source_bar=False, tap=True)),
     "pmos_tail_rail": ("tail", dict(type="pmos", units=3, source_bar=False, dummies=1)),
+    "pmos_tail_eight": ("tail", dict(type="pmos", units=8, tap=True, dummies=1)),
 }
 
 
@@ -274,7 +279,7 @@ def device_fingers(group_case):
     pcell, point, cell, shapes = group_case
     fingers, probe = extract(cell)
     named = terminal_nets(shapes, probe)
-    devices = {x for row in shapes.fingers for _, x, _ in row}
+    devices = {x for row in shapes.finger_rows for _, x, _ in row}
     found = []
     for x, y, width, length, pair, gate in fingers:
         if x not in {round(v, 4) for v in devices}:
@@ -300,7 +305,7 @@ def device_fingers(group_case):
 def test_every_finger_wired(group):
     pcell, point, _, shapes = group
     found = device_fingers(group)
-    expected = sum(len(row) for row in shapes.fingers)
+    expected = sum(len(row) for row in shapes.finger_rows)
     assert len(found) == expected, f"{len(found)} fingers found, {expected} drawn"
     for _, _, _, width, length in found:
         assert width == pytest.approx(shapes.finger_width) and length == pytest.approx(shapes.l)
@@ -412,7 +417,7 @@ def test_mirror_ratio_and_centroids(name):
     count_b = sum(1 for f in found if f[0] == "B")
     assert count_a == point["fingers"]
     assert count_b == round(point["ratio"] * point["fingers"]), "B's finger count is not ratio x fingers"
-    pitch = case[3].fingers[0][1][1] - case[3].fingers[0][0][1]
+    pitch = case[3].finger_rows[0][1][1] - case[3].finger_rows[0][0][1]
     gap = abs(centroid(found, "A")[0] - centroid(found, "B")[0]) / pitch
     assert gap == pytest.approx(least_gap(count_a, count_b), abs=1e-6)
 
@@ -460,44 +465,45 @@ def test_buf_tail_fits_upper_band():
     assert tail.outline[2] - tail.outline[0] <= SITES * template.SITE_WIDTH
 
 
-# parameter errors
+# parameter errors, each with the parameter its message must name
 BAD_POINTS = {
-    "pair w below the least finger": ("pair", dict(w=0.29, fingers=2)),
-    "pair w off the finger grid": ("pair", dict(w=1.0, fingers=3)),
-    "pair w not a number": ("pair", dict(w="wide")),
-    "pair l below 0.13 um": ("pair", dict(l=0.125)),
-    "pair no fingers": ("pair", dict(fingers=0)),
-    "pair fingers not whole": ("pair", dict(fingers=2.0)),
-    "pair unknown pattern": ("pair", dict(pattern="abab")),
-    "pair odd abba": ("pair", dict(w=1.5, fingers=3, pattern="abba")),
-    "pair odd rows": ("pair", dict(w=0.5, fingers=1, pattern="rows")),
-    "pair unknown type": ("pair", dict(kind="cmos")),
-    "pair negative dummies": ("pair", dict(dummies=-1)),
-    "pair tap not a flag": ("pair", dict(tap="yes")),
-    "mirror ratio short of a finger": ("mirror", dict(fingers=2, w=1.92, ratio=0.25)),
-    "mirror ratio off whole fingers": ("mirror", dict(fingers=1, ratio=1.5)),
-    "mirror zero ratio": ("mirror", dict(ratio=0.0)),
-    "mirror negative ratio": ("mirror", dict(ratio=-1.0)),
-    "mirror ratio not a number": ("mirror", dict(ratio="two")),
-    "mirror unknown diode": ("mirror", dict(diode="c")),
-    "mirror no fingers": ("mirror", dict(fingers=0)),
-    "mirror w below the least finger": ("mirror", dict(w=0.145)),
-    "mirror source_bar not a flag": ("mirror", dict(source_bar=1)),
-    "tail no units": ("tail", dict(units=0)),
-    "tail negative units": ("tail", dict(units=-2)),
-    "tail units not whole": ("tail", dict(units=2.5)),
-    "tail units not a number": ("tail", dict(units="four")),
-    "tail unknown type": ("tail", dict(kind="cmos")),
-    "tail negative dummies": ("tail", dict(dummies=-1)),
+    "pair w below the least finger": ("pair", dict(w=0.29, fingers=2), "w"),
+    "pair w off the finger grid": ("pair", dict(w=1.0, fingers=3), "w"),
+    "pair w not a number": ("pair", dict(w="wide"), "w"),
+    "pair l below 0.13 um": ("pair", dict(l=0.125), "l"),
+    "pair no fingers": ("pair", dict(fingers=0), "fingers"),
+    "pair fingers not whole": ("pair", dict(fingers=2.0), "fingers"),
+    "pair unknown pattern": ("pair", dict(pattern="abab"), "pattern"),
+    "pair odd abba": ("pair", dict(w=1.5, fingers=3, pattern="abba"), "fingers"),
+    "pair odd rows": ("pair", dict(w=0.5, fingers=1, pattern="rows"), "fingers"),
+    "pair unknown type": ("pair", dict(kind="cmos"), "type"),
+    "pair negative dummies": ("pair", dict(dummies=-1), "dummies"),
+    "pair tap not a flag": ("pair", dict(tap="yes"), "tap"),
+    "mirror ratio short of a finger": ("mirror", dict(fingers=2, w=1.92, ratio=0.25), "ratio"),
+    "mirror ratio off whole fingers": ("mirror", dict(fingers=1, ratio=1.5), "ratio"),
+    "mirror zero ratio": ("mirror", dict(ratio=0.0), "ratio"),
+    "mirror negative ratio": ("mirror", dict(ratio=-1.0), "ratio"),
+    "mirror ratio not a number": ("mirror", dict(ratio="two"), "ratio"),
+    "mirror unknown diode": ("mirror", dict(diode="c"), "diode"),
+    "mirror no fingers": ("mirror", dict(fingers=0), "fingers"),
+    "mirror w below the least finger": ("mirror", dict(w=0.145), "w"),
+    "mirror source_bar not a flag": ("mirror", dict(source_bar=1), "source_bar"),
+    "tail no units": ("tail", dict(units=0), "units"),
+    "tail negative units": ("tail", dict(units=-2), "units"),
+    "tail units not whole": ("tail", dict(units=2.5), "units"),
+    "tail units not a number": ("tail", dict(units="four"), "units"),
+    "tail unknown type": ("tail", dict(kind="cmos"), "type"),
+    "tail negative dummies": ("tail", dict(dummies=-1), "dummies"),
 }
 
 
 @pytest.mark.parametrize("case", list(BAD_POINTS))
 def test_bad_parameters_raise(case):
-    pcell, options = BAD_POINTS[case]
+    pcell, options, parameter = BAD_POINTS[case]
     with pytest.raises(GroupError) as error:
         GEOMETRIES[pcell](**options)
     print(f"{case}: {error.value}")
+    assert str(error.value).startswith(f"{parameter} = "), f"the message does not name {parameter}"
 
 
 @pytest.mark.parametrize("pcell, point", [("pair", dict(w=0.29, fingers=2)), ("mirror", dict(ratio=1.5)),

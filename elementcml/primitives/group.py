@@ -28,6 +28,10 @@ JOIN_PITCH = tech.snap(STRIPE + RULES["M1.b"])
 # bulk bar over its tie strip
 BULK = tech.snap(CONT + 2 * RULES["M1.c1"])
 TIE = tech.snap(CONT + 2 * RULES["Cnt.c"])
+
+# The tie keeps 0.33 um from the channels rather than the Activ space, because a substrate tie's pSD
+# must stay pSD.j from an NFET gate and a pmos's pSD, which reaches pSD.i past its gates, must stay
+# pSD.d1 from a well tie.
 TIE_GAP = max(RULES["Act.b"], RULES["Gat.c"] + RULES["Gat.d"],
               RULES["pSD.j"] + RULES["pSD.c1"], RULES["pSD.i"] + RULES["pSD.d1"])
 
@@ -96,8 +100,8 @@ def bar_span(xs, reach=None):
     points = list(xs) + ([reach] if reach is not None else [])
     x1, x2 = min(points) - CAP, max(points) + CAP
     if x2 - x1 < BAR_LEAST:
-        middle = (x1 + x2) / 2
-        x1, x2 = middle - BAR_LEAST / 2, middle + BAR_LEAST / 2
+        centre = (x1 + x2) / 2
+        x1, x2 = centre - BAR_LEAST / 2, centre + BAR_LEAST / 2
     return tech.snap(x1), tech.snap(x2)
 
 
@@ -228,8 +232,8 @@ class GroupGeometry:
                 places[net] = places.get(net, 0) + 1
         joined = [net for net in order if places.get(net, 0) > 1]
         right = max(x_high, device.columns[-1] + STRIPE / 2)
-        self.join_x = {net: tech.snap(right + RULES["M1.b"] + STRIPE / 2 + j * JOIN_PITCH)
-                       for j, net in enumerate(joined)}
+        self.joins = {net: tech.snap(right + RULES["M1.b"] + STRIPE / 2 + j * JOIN_PITCH)
+                      for j, net in enumerate(joined)}
 
         # tracks of each row and side
         stripe_low, stripe_top = device.stripe()
@@ -237,25 +241,26 @@ class GroupGeometry:
         pad_bottom = tech.snap(gate_y - CONT / 2 - RULES["M1.c1"])
         row_tracks = []
         for columns, fingers in nets:
-            sd = [(net, *bar_span([x for x, n in zip(device.columns, columns) if n == net], self.join_x.get(net)))
+            sd = [(net, *bar_span([x for x, n in zip(device.columns, columns) if n == net], self.joins.get(net)))
                   for net in order if net in columns and (net != "S" or source_bar)]
-            gate = [(net, *bar_span([x for x, n in zip(centres, fingers) if n == net], self.join_x.get(net)))
+            gate = [(net, *bar_span([x for x, n in zip(centres, fingers) if n == net], self.joins.get(net)))
                     for net in order if net in fingers]
             sd_tracks, gate_tracks = assign_tracks(sd), assign_tracks(gate)
             row_tracks.append((
                 {net: (tech.snap(stripe_top - CAP - sd_tracks[net] * TRACK), x1, x2) for net, x1, x2 in sd},
                 {net: (tech.snap(pad_bottom + CAP + gate_tracks[net] * TRACK), x1, x2) for net, x1, x2 in gate}))
 
-        # bulk bar below the lowest stripe, and the tie a gap below the channels
+        # bulk bar's centre line below the lowest stripe, and the tie a gap below the channels; two rows
+        # without a bulk bar keep their stripes a Metal1 space apart about this line
         m1_low = min([stripe_low] + [y - CAP for bars, _ in row_tracks for y, _, _ in bars.values()])
         act_low = min(box[1] for box in actives)
         if bulk:
-            middle = m1_low - RULES["M1.b"] - BULK / 2
+            bulk_y = m1_low - RULES["M1.b"] - BULK / 2
             if self.tap:
-                middle = min(middle, act_low - TIE_GAP - TIE / 2)
+                bulk_y = min(bulk_y, act_low - TIE_GAP - TIE / 2)
         else:
-            middle = m1_low - RULES["M1.b"] / 2
-        middle = tech.snap(middle)
+            bulk_y = m1_low - RULES["M1.b"] / 2
+        bulk_y = tech.snap(bulk_y)
 
         def place(box, row):
             """A row's box in the group's coordinates."""
@@ -264,9 +269,10 @@ class GroupGeometry:
                 return box
             if row == 0:
                 return (x1, tech.snap(-y2), x2, tech.snap(-y1))
-            return (x1, tech.snap(y1 - 2 * middle), x2, tech.snap(y2 - 2 * middle))
+            return (x1, tech.snap(y1 - 2 * bulk_y), x2, tech.snap(y2 - 2 * bulk_y))
 
-        self._shapes, self._bars, self._stripes, self.fingers = [], [], {}, []
+        self._shapes, self._bars, self._stripes, self.finger_rows = [], [], {}, []
+        self._source_bar = source_bar
         for row, ((columns, fingers), (sd_bars, gate_bars)) in enumerate(zip(nets, row_tracks)):
             local = [("Activ", box) for box in [device.active] + device.landing_pads()]
 
@@ -300,8 +306,8 @@ class GroupGeometry:
                 local.append(("Metal1", (tech.snap(x - STRIPE / 2), pad_bottom, tech.snap(x + STRIPE / 2), top)))
 
             # stripes down to their bars; a source without a bar runs into the bulk bar or to the edge
-            edge = min(box[1] for _, box in local + [("Metal1", (0, stripe_low, 0, 0))])
-            source_bottom = tech.snap(middle - BULK / 2) if bulk else edge
+            edge = min([stripe_low] + [box[1] for _, box in local])
+            source_bottom = tech.snap(bulk_y - BULK / 2) if bulk else edge
             for x, net in zip(device.columns, columns):
                 bottom = stripe_bottoms.get(net, source_bottom)
                 stripe = (tech.snap(x - STRIPE / 2), bottom, tech.snap(x + STRIPE / 2), stripe_top)
@@ -312,25 +318,26 @@ class GroupGeometry:
             for dx in shifts:
                 local += [(name, moved(box, dx)) for name, box in dummy.shapes()]
                 top = dummy.gate_metal()[3]
-                local.append(("Metal1", (tech.snap(dummy.columns[0] + dx - STRIPE / 2), tech.snap(middle),
+                local.append(("Metal1", (tech.snap(dummy.columns[0] + dx - STRIPE / 2), tech.snap(bulk_y),
                                          tech.snap(dummy.columns[-1] + dx + STRIPE / 2), top)))
 
             self._shapes += [(name, place(box, row)) for name, box in local]
             channel = place((0.0, 0.0, 0.0, fw), row)
-            self.fingers.append([(label, x, tech.snap((channel[1] + channel[3]) / 2))
-                                 for label, x in zip(rows[row][0], centres)])
+            self.finger_rows.append([(label, x, tech.snap((channel[1] + channel[3]) / 2))
+                                     for label, x in zip(rows[row][0], centres)])
 
         # bulk bar over its tie, between the rows or below the one row
-        self._bulk = None
+        self._bulk, self._tie = None, None
         if bulk:
-            y = tech.snap(-middle) if len(rows) > 1 else middle
+            y = tech.snap(-bulk_y) if len(rows) > 1 else bulk_y
             self._bulk = (x_low, tech.snap(y - BULK / 2), x_high, tech.snap(y + BULK / 2))
             self._shapes.append(("Metal1", self._bulk))
             if self.tap:
-                self._shapes += self.tie(x_low, x_high, y)
+                self._tie = (x_low, tech.snap(y - TIE / 2), x_high, tech.snap(y + TIE / 2))
+                self._shapes += self.tie_shapes()
 
         # joins
-        for net, x in self.join_x.items():
+        for net, x in self.joins.items():
             ys = [tech.snap((box[1] + box[3]) / 2) for n, box in self._bars if n == net]
             self._shapes.append(("Metal1", (tech.snap(x - STRIPE / 2), tech.snap(min(ys) - CAP),
                                             tech.snap(x + STRIPE / 2), tech.snap(max(ys) + CAP))))
@@ -339,10 +346,11 @@ class GroupGeometry:
         if self.kind == "pmos" and self.implants:
             self._shapes += self.wells(len(rows))
 
-    def tie(self, x1, x2, y):
-        """Tie strip Activ with a row of contacts along y, in pSD for an nmos."""
-        active = (x1, tech.snap(y - TIE / 2), x2, tech.snap(y + TIE / 2))
-        out = [("Activ", active)]
+    def tie_shapes(self):
+        """The tie's Activ with a row of contacts along it, in pSD for an nmos."""
+        x1, y1, x2, y2 = self._tie
+        y = (y1 + y2) / 2
+        out = [("Activ", self._tie)]
         step = CONT + RULES["Cnt.b"]
         room = x2 - x1 - 2 * RULES["Cnt.c"] - CONT
         count = int(math.floor(room / step + 1e-9)) + 1
@@ -351,20 +359,15 @@ class GroupGeometry:
                           tech.snap(first + k * step + CONT), tech.snap(y + CONT / 2))) for k in range(count)]
         if self.kind == "nmos":
             grow = RULES["pSD.c1"]
-            out.append(("pSD", (tech.snap(x1 - grow), tech.snap(active[1] - grow),
-                                tech.snap(x2 + grow), tech.snap(active[3] + grow))))
+            out.append(("pSD", (tech.snap(x1 - grow), tech.snap(y1 - grow), tech.snap(x2 + grow), tech.snap(y2 + grow))))
         return out
 
     def wells(self, row_count):
         """pSD over the devices of each row, or over both rows without a tie between them, and one NWell."""
-        devices = [box for name, box in self._shapes if name == "Activ"]
-        tie = self.tap and self._bulk is not None
-        if tie:
-            middle = (self._bulk[1] + self._bulk[3]) / 2
-            devices = [box for box in devices if not box[1] < middle < box[3]]
+        devices = [box for name, box in self._shapes if name == "Activ" and box != self._tie]
         groups = [devices]
-        if tie and row_count > 1:
-            groups = [[box for box in devices if box[3] < middle], [box for box in devices if box[1] > middle]]
+        if self._tie is not None and row_count > 1:
+            groups = [[box for box in devices if box[3] < self._tie[1]], [box for box in devices if box[1] > self._tie[3]]]
         out = []
         for group in groups:
             x1, y1, x2, y2 = bounds(group)
@@ -373,10 +376,9 @@ class GroupGeometry:
         x1, y1, x2, y2 = bounds(devices)
         grow = RULES["NW.c"]
         well = [(x1 - grow, y1 - grow, x2 + grow, y2 + grow)]
-        if tie:
-            tie_active = [box for name, box in self._shapes if name == "Activ" and box[1] < middle < box[3]][0]
+        if self._tie is not None:
             grow = RULES["NW.e"]
-            well.append((tie_active[0] - grow, tie_active[1] - grow, tie_active[2] + grow, tie_active[3] + grow))
+            well.append((self._tie[0] - grow, self._tie[1] - grow, self._tie[2] + grow, self._tie[3] + grow))
         out.append(("NWell", tuple(tech.snap(v) for v in bounds(well))))
         return out
 
@@ -403,21 +405,26 @@ class GroupGeometry:
     def centroids(self):
         """Mean (x, y) of each device's finger centres."""
         found = {}
-        for row in self.fingers:
+        for row in self.finger_rows:
             for label, x, y in row:
                 found.setdefault(label, []).append((x, y))
         return {label: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
                 for label, points in found.items()}
 
-    def _terminals(self, names):
-        """The first bar of each named net, and B on the bulk bar."""
+    def terminals(self):
+        """Terminal name: (layer name, (x1, y1, x2, y2)), the first Metal2 bar of each net and B on the bulk bar.
+
+        A source without a bar is the bulk bar it is tied to, or else its first stripe.
+        """
         out = {}
-        for name in names:
+        for name in self.NETS:
             bars = [box for net, box in self._bars if net == name]
             if bars:
                 out[name] = ("Metal2", bars[0])
         if self._bulk is not None:
             out["B"] = ("Metal1", self._bulk)
+        if not self._source_bar:
+            out["S"] = out["B"] if self._bulk is not None else ("Metal1", self.stripes("S")[0])
         return out
 
 
@@ -429,6 +436,8 @@ class PairGeometry(GroupGeometry):
     and the second, flipped above it, B then A. Terminals S, DA, DB, GA and GB are Metal2 bars and B
     is the bulk bar in Metal1, drawn with the tie or when dummies need it.
     """
+
+    NETS = ("S", "DA", "DB", "GA", "GB")
 
     kind: str = "nmos"
     w: float = 1.0
@@ -460,10 +469,8 @@ class PairGeometry(GroupGeometry):
         else:
             start = "S" if half % 2 == 0 else "D"
             rows = [(["A"] * half + ["B"] * half, start), (["B"] * half + ["A"] * half, start)]
-        self._layout(rows, {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, ["S", "DA", "DB", "GA", "GB"])
+        self._layout(rows, {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, self.NETS)
 
-    def terminals(self):
-        return self._terminals(["S", "DA", "DB", "GA", "GB"])
 
 
 @dataclass
@@ -476,6 +483,8 @@ class MirrorGeometry(GroupGeometry):
     source tied to B) or, without one, to the outline's lower edge, where the cell that places
     the mirror joins them to its rail in Metal1. S is then the bulk bar or the first source stripe.
     """
+
+    NETS = ("S", "D", "G")
 
     kind: str = "nmos"
     w: float = 0.96
@@ -507,14 +516,9 @@ class MirrorGeometry(GroupGeometry):
         self.finger_width = check_device(self.w, self.l, self.fingers)
 
         drains = {"A": "G", "B": "D"} if self.diode == "a" else {"A": "D", "B": "G"}
-        self._layout([mirror_labels(self.fingers, self.copies)], drains, {"A": "G", "B": "G"}, ["S", "D", "G"],
+        self._layout([mirror_labels(self.fingers, self.copies)], drains, {"A": "G", "B": "G"}, self.NETS,
                      source_bar=self.source_bar)
 
-    def terminals(self):
-        out = self._terminals(["S", "D", "G"])
-        if not self.source_bar:
-            out["S"] = out["B"] if "B" in out else ("Metal1", self.stripes("S")[0])
-        return out
 
 
 @dataclass
@@ -524,6 +528,8 @@ class TailGeometry(GroupGeometry):
     The PMOS unit repeats the NMOS unit's geometry until the first p-type stage sizes its own
     tail. source_bar works as for the mirror.
     """
+
+    NETS = ("S", "D", "G")
 
     kind: str = "nmos"
     units: int = 4
@@ -544,14 +550,9 @@ class TailGeometry(GroupGeometry):
         check_flag("implants", self.implants)
         self.finger_width, self.l = tech.TAIL_UNIT[self.kind]
         self.w = tech.snap(self.finger_width * self.units)
-        self._layout([(["T"] * self.units, "S")], {"T": "D"}, {"T": "G"}, ["S", "D", "G"],
+        self._layout([(["T"] * self.units, "S")], {"T": "D"}, {"T": "G"}, self.NETS,
                      source_bar=self.source_bar)
 
-    def terminals(self):
-        out = self._terminals(["S", "D", "G"])
-        if not self.source_bar:
-            out["S"] = out["B"] if "B" in out else ("Metal1", self.stripes("S")[0])
-        return out
 
 
 # PCells
