@@ -349,7 +349,66 @@ class ResistorPoint:
         return shapes, terminals
 
 
-KINDS = {"mos": MosPoint, "resistor": ResistorPoint}
+class GroupPoint:
+    """A pair, mirror or tail point: its own Metal2 bars are the pins, and its bulk bar joins a spine.
+
+    A point without its own tie has its bulk tied through the substrate by the other points, which
+    only an nmos can be.
+    """
+
+    def __init__(self, pcell, geometry_class, parameters, netlist):
+        self.name = pcell
+        self.geometry_class = geometry_class
+        self.parameters = parameters
+        self.netlist = netlist
+
+    def geometry(self, p):
+        if p.get("type") == "pmos" and not p.get("tap"):
+            raise GridError(f"a pmos {self.name} point needs its own tie (tap = true)")
+        values = {key: value for key, value in p.items() if key != "type"}
+        return self.geometry_class(kind=p["type"], **values)
+
+    def pcell(self, p):
+        return self.name, dict(p)
+
+    @staticmethod
+    def wiring(p, geometry):
+        return [], dict(geometry.terminals())
+
+
+def group_source(point, p):
+    """The source net: the bulk where a point's source has no bar of its own and lies on its bulk bar."""
+    if not p.get("source_bar", True) and (p["tap"] or p["dummies"]):
+        return bulk_net(p["type"])
+    return f"{point}_S"
+
+
+def with_source(netlist):
+    """A group's netlist with its source on the bulk where the layout ties it there."""
+    def written(point, p):
+        terminals, devices = netlist(point, p)
+        source = group_source(point, p)
+        if source == f"{point}_S":
+            return terminals, devices
+        return ([t for t in terminals if t != "S"],
+                [line.replace(f" {point}_S ", f" {source} ") for line in devices])
+    return written
+
+
+def group_kinds():
+    from elementcml.primitives.group import MirrorGeometry, PairGeometry, TailGeometry
+    return {
+        "pair": GroupPoint("pair", PairGeometry, {"type": None, "w": None, "l": None, "fingers": None,
+                                                  "pattern": None, "dummies": 0, "tap": False}, pair_netlist),
+        "mirror": GroupPoint("mirror", MirrorGeometry, {"type": None, "w": None, "l": None, "fingers": None,
+                                                        "ratio": None, "dummies": 0, "diode": "a", "tap": False,
+                                                        "source_bar": True}, with_source(mirror_netlist)),
+        "tail": GroupPoint("tail", TailGeometry, {"type": None, "units": None, "dummies": 0, "tap": False,
+                                                  "source_bar": True}, with_source(tail_netlist)),
+    }
+
+
+KINDS = {"mos": MosPoint, **group_kinds(), "resistor": ResistorPoint}
 
 
 def draw_grid(layout, pcell, points):
@@ -374,8 +433,14 @@ def draw_grid(layout, pcell, points):
         print(f"{cell.name}: placed {point} at y = {y0:.2f} um")
 
         # pins, and the bulk out to its spine
+        named, _ = kind.netlist(point, parameters)
+        missing = set(named) - set(terminals)
+        if missing:
+            raise GridError(f"{pcell}.{point} draws no terminal {sorted(missing)}")
         for terminal, (layer, box) in terminals.items():
             box = moved(box, x0, y0)
+            if terminal not in named and terminal != "B":
+                continue
             if terminal == "B":
                 net = bulk_net(parameters.get("type", "nmos"))
                 spine = SPINE_X[net]
@@ -390,7 +455,7 @@ def draw_grid(layout, pcell, points):
                                                              tech.dbu((box[1] + box[3]) / 2)))
             number, _ = tech.LAYERS[layer]
             cell.shapes(layout.layer(number, 25)).insert(label)
-        y = tech.snap(y0 + outline[3] + x0 * 0 + POINT_SPACE)
+        y = tech.snap(y0 + outline[3] + POINT_SPACE)
 
     # spines in Metal2, each with its pin
     for net in ("VSS", "VDD"):
