@@ -223,10 +223,10 @@ Findings R17 to R21
      - breaks a cell
      - One unit device, every tail and sink a whole number of units, and a ``tail`` PCell that
        takes a unit count.
-     - CML_BUF_X1's tail is already four fingers of 0.96 um / 2 um. The ``tail`` PCell and the
-       locked rows tail_copy_low and tail_copy_high come with "The primitives of milestone 0.1:
-       pair, mirror and tail PCells with their grid proof under signoff" (pending rows
-       ``primitives:tail`` and ``primitives:tail_copy``).
+     - The ``tail`` PCell takes a count of units of 0.96 um / 2 um (``tech.TAIL_UNIT``). In
+       ``signoff run signoff/primitives.toml`` the bench ``tail`` holds the four-unit X1 tail at
+       23.22 to 23.94 uA at V_DS = 0.3 V and 25.10 to 25.78 uA at 0.6 V over tt, ss and ff (locked
+       rows tail_copy_low and tail_copy_high).
    * - R20
      - Two CML_BIAS halves short where their cells abut, because abutted bias tracks join in every
        flip.
@@ -240,87 +240,7 @@ Findings R17 to R21
      - In CI ``pattern`` runs a de Bruijn sequence of order 5 at 1 Gb/s only. PRBS7 and 2 Gb/s
        run in ``make release-data``, and the budget table has lines for both runs.
      - ``pattern`` runs in the signoff stage of ``.ci/run``, and PRBS7 at 1 and 2 Gb/s runs in
-       ``make release-data``. The primitives' run is not built, and the pending rows
-       ``primitives:grid_proof`` and ``budget:ci`` hold it.
-
-Demonstrator checker" below).
-     - Not built yet. The pending row ``demonstrator`` holds the rule. The block's bench at tt
-       and ss with one bit forced wrong and with an all-zero start covers it.
-   * - R15
-     - With ideal bias in every fixture no row checks the VBPT that CML_BIAS makes, so a resized
-       VBPT would starve CML_PBUF_X1 unseen.
-     - hides a bias fault
-     - Every DC level check keeps the real CML_BIAS in its fixture. Ideal bias is used only in
-       transients, with values read from CML_BIAS of the same build.
-     - Not built yet. The fault ``vbpt_weak`` comes with CML_PBUF_X1 and must fail its logic
-       check. The pending row ``bias:vbpt_level_check`` holds the rule until then.
-   * - R16
-     - R6 took 2 um pairs, whose V_GS of about 0.59 V puts eq. 7 at 1.57 V. A stacked gate sized
-       for headroom meets the swing.
-     - changes a cell and the target
-     - The stacked XOR is sized for headroom (64 um pairs in weak inversion on the library's VBN
-       meet by 23 mV at ss and 75 mV at tt), and its headroom sets the unit's current density or
-       its miss stays listed. Its area, input capacitance and delay go into the study.
-     - Not built yet, and no issue names the cell yet. The schematic level run at ss on the
-       library's VBN comes before layout, then signoff logic at ss and the study's VDD sweep. The
-       pending row ``elementcml:logic:CML_XOR2_STK_X1/*`` holds it.
-
-Findings R17 to R21
--------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 24 10 24 37
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by now, or where
-   * - R17
-     - The ``pattern`` bench was biased at a stored VBP, so a replica error could pass the DC
-       check and still miss the end-of-bit level.
-     - hides a bias fault
-     - ``pattern`` is biased through the characterisation fixture, so the bias work that swaps
-       the fixture to CML_BIAS swaps it too.
-     - ``pattern`` instantiates ``BIAS_FIXTURE`` from ``benches/fixture.sp``, the fixture of every
-       bench, whose replica loop sets VBP at each corner. Signoff's spec rows ``pattern_ddj``,
-       ``pattern_high0`` and ``pattern_low1`` pass at tt and ss. The rows judge CML_BIAS once the
-       bias issue puts it in the fixture.
-   * - R18
-     - A PMOS load cannot stay well inside triode at ss, so its low level settles slowly and the
-       delay depends on the bit pattern.
-     - breaks a cell
-     - The load is judged by how it settles, its incremental to large-signal ratio is recorded,
-       and a symmetric load or a PMOS beside an rppd resistor is allowed.
-     - CML_BUF_X1's load is an rhigh resistor beside a PMOS on VBP. The report "CML_BUF_X1
-       schematic levels" records an incremental to large-signal ratio of 1.47 (tt) and 1.33 (ss),
-       and the ``pattern`` rows pass on the extracted cell with 4.22 ps (tt) and 4.10 ps (ss).
-   * - R19
-     - Tails of different sizes on one VBN carry different current densities, so a cell misses its
-       swing or doubles its current.
-     - breaks a cell
-     - One unit device, every tail and sink a whole number of units, and a ``tail`` PCell that
-       takes a unit count.
-     - CML_BUF_X1's tail is already four fingers of 0.96 um / 2 um. The ``tail`` PCell and the
-       locked rows tail_copy_low and tail_copy_high come with "The primitives of milestone 0.1:
-       pair, mirror and tail PCells with their grid proof under signoff" (pending rows
-       ``primitives:tail`` and ``primitives:tail_copy``).
-   * - R20
-     - Two CML_BIAS halves short where their cells abut, because abutted bias tracks join in every
-       flip.
-     - blocks a release
-     - Both CML_BIAS cells drive one set of bias nets, each fed by its own IREF.
-     - Not built yet. The bias bench's case of two cells with 46 loads from either rail is held by
-       the pending row ``bias:two_cells``, and ``routed`` on the demonstrator covers the block.
-   * - R21
-     - The ``pattern`` bench and the primitives' signoff run had no budget.
-     - wastes budget
-     - In CI ``pattern`` runs a de Bruijn sequence of order 5 at 1 Gb/s only. PRBS7 and 2 Gb/s
-       run in ``make release-data``, and the budget table has lines for both runs.
-     - ``pattern`` runs in the signoff stage of ``.ci/run``, and PRBS7 at 1 and 2 Gb/s runs in
-       ``make release-data``. The primitives' run is not built, and the pending rows
-       ``primitives:grid_proof`` and ``budget:ci`` hold it.
+       ``make release-data``. The primitives' run is the stage ``signoff-grid`` of ``.ci/run``.
 
 Findings R22 to R26
 -------------------
@@ -374,9 +294,10 @@ Findings R22 to R26
        pSD out where resistors lie.
      - The ``resistor`` PCell draws rhigh and rppd, and CML_BUF_X1's loads with it. The template
        check accepts a cell without the upper or lower PMOS pSD band, and pSD under a resistor's
-       EXTBlock. The proof under signoff comes with "The primitives of milestone 0.1: pair,
-       mirror, tail and resistor PCells with their grid proof under signoff" (pending rows
-       ``primitives:grid_proof`` and the other ``primitives:`` rows).
+       EXTBlock. GRID_RESISTOR holds both types at the least width and a long body, and passes
+       the kit's DRC deck and LVS in ``signoff run signoff/primitives.toml``. LVS does not
+       compare a resistor's body, so the project's row ``resistance`` holds every point's
+       extracted resistance within 2 % of the kit model at its drawn w and l.
 
 Demonstrator checker
 --------------------

@@ -5,7 +5,9 @@ import pytest
 
 import elementcml  # registers the KLayout library
 from elementcml import grid, tech
+from elementcml.primitives.group import GroupError
 from elementcml.primitives.mos import MosError
+from elementcml.primitives.resistor import ResistorError
 
 SMALL = """
 [mos.least]
@@ -63,6 +65,21 @@ def test_point_past_a_limit_fails_before_drawing(tmp_path, point, says):
         grid.read_table(table(tmp_path, text))
 
 
+@pytest.mark.parametrize("text, error, says", [
+    ("[pair.bad]\ntype = 'nmos'\nw = 1.0\nl = 0.13\nfingers = 2\npattern = 'zigzag'", GroupError, "pattern"),
+    ("[pair.bad]\ntype = 'nmos'\nw = 'wide'\nl = 0.13\nfingers = 2\npattern = 'side'", GroupError, "not a number"),
+    ("[pair.bad]\ntype = 'nmos'\nw = 1.0\nl = 0.13\nfingers = 3\npattern = 'abba'", GroupError, "odd"),
+    ("[mirror.bad]\ntype = 'nmos'\nw = 0.96\nl = 2.0\nfingers = 1\nratio = 1.5", GroupError, "ratio"),
+    ("[tail.bad]\ntype = 'nmos'\nunits = 0", GroupError, "units"),
+    ("[tail.bad]\ntype = 'pmos'\nunits = 2", grid.GridError, "needs its own tie"),
+    ("[resistor.bad]\ntype = 'rhigh'\nw = 0.5\nl = 0.45", ResistorError, "below"),
+    ("[resistor.bad]\ntype = 'rppd'\nw = 0.45\nl = 2.0", ResistorError, "below"),
+])
+def test_group_and_resistor_points_past_a_limit_fail(tmp_path, text, error, says):
+    with pytest.raises(error, match=says):
+        grid.read_table(table(tmp_path, text))
+
+
 def test_cdl_from_the_table(tmp_path):
     points = grid.read_table(table(tmp_path, SMALL))["mos"]
     cdl = grid.write_cdl("mos", points, "grid.toml").splitlines()
@@ -111,6 +128,21 @@ def test_tail_deck_needs_x1_and_diode():
 def test_tail_deck_needs_equal_units():
     with pytest.raises(grid.GridError, match="same units"):
         grid.tail_deck({"x1": {"type": "nmos", "units": 4}, "diode": {"type": "nmos", "units": 2}})
+
+
+def test_mirror_deck_expects_the_inverse_ratio_with_the_diode_on_b():
+    deck = grid.mirror_deck({"m": {"type": "nmos", "w": 0.96, "l": 2.0, "fingers": 2, "ratio": 2, "diode": "b"}})
+    print(deck)
+    # 10 uA per um of the diode's 1.92 um, and half of it expected out of a
+    assert "Im vdd m_g 19.2000u" in deck
+    assert "1*i(Vm)/(0.5*19.2000e-6) - 1" in deck
+
+
+def test_source_on_the_bulk_leaves_no_source_port():
+    terminals, devices = grid.KINDS["tail"].netlist("t", {"type": "nmos", "units": 2, "dummies": 0, "tap": True,
+                                                           "source_bar": False})
+    assert terminals == ["D", "G"]
+    assert devices == ["Mt t_D t_G VSS VSS sg13_lv_nmos m=1 w=1.920u l=2.000u ng=2"]
 
 
 # mirror ratio

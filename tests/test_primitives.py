@@ -1,11 +1,5 @@
 """MOS and via stack PCell tests"""
 
-import os
-import pathlib
-import subprocess
-import time
-import xml.etree.ElementTree as ElementTree
-
 import klayout.db as kdb
 import pytest
 
@@ -28,10 +22,6 @@ POINTS = {
     "dummies": dict(type="nmos", w=1.92, l=0.13, fingers=2, dummies=1),
 }
 PMOS_POINTS = [name for name, point in POINTS.items() if point["type"] == "pmos"]
-
-DRC_RUNNER = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
-DEVICE_SPACE = 5.0
-TAP_SPACE = 1.0
 
 
 def nm(value):
@@ -226,106 +216,6 @@ def test_bad_parameters_draw_nothing():
     layout = fresh_layout()
     cell = layout.create_cell("mos", LIBRARY, dict(type="nmos", w=0.28, l=0.13, fingers=2))
     assert shape_count(cell) == 0
-
-
-# kit DRC deck on the grid points
-def add_tap(cell, x, y, kind):
-    """A tie of two contacts with its Metal1 at (x, y), the lower left of its Activ."""
-    layout = cell.layout()
-
-    def rect(name, x1, y1, x2, y2):
-        cell.shapes(layout.layer(*tech.LAYERS[name])).insert(kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
-
-    size = RULES["Cnt.a"]
-    edge = RULES["Cnt.c"]
-    width = size + 2 * edge
-    height = 2 * size + RULES["Cnt.b"] + 2 * edge
-    rect("Activ", x, y, x + width, y + height)
-    for bottom in (y + edge, y + edge + size + RULES["Cnt.b"]):
-        rect("Cont", x + edge, bottom, x + edge + size, bottom + size)
-    cap = RULES["M1.c1"]
-    rect("Metal1", x + edge - cap, y + edge - cap, x + width - edge + cap, y + height - edge + cap)
-    if kind == "nmos":
-        grow = 0.10
-        rect("pSD", x - grow, y - grow, x + width + grow, y + height + grow)
-    return kdb.Box(nm(x), nm(y), nm(x + width), nm(y + height))
-
-
-def write_grid_points(path):
-    """Every point, each beside its own substrate or well tie, under the top cell TOP."""
-    layout = fresh_layout()
-    top = layout.create_cell("TOP")
-    x = 0.0
-    for name, point in POINTS.items():
-        variant = layout.create_cell("mos", LIBRARY, point)
-        outline = variant.bbox()
-        finger = point["w"] / point["fingers"]
-        tap = add_tap(top, x, finger / 2 - 0.32, point["type"])
-        left = tap.right + nm(TAP_SPACE)
-        top.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(left - outline.left, 0)))
-
-        # one NWell over the pMOS and its tie
-        if point["type"] == "pmos":
-            well = variant.bbox_per_layer(layout.layer(*tech.LAYERS["NWell"])).moved(left - outline.left, 0)
-            well += tap.enlarged(nm(RULES["NW.c"]))
-            top.shapes(layout.layer(*tech.LAYERS["NWell"])).insert(well)
-        print(f"placed {name} at x = {left * tech.DBU:.2f} um")
-        x = (left + outline.width()) * tech.DBU + DEVICE_SPACE
-
-    options = kdb.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(path), options)
-    return path
-
-
-def read_report(path):
-    """Item count by rule name from a KLayout result database."""
-    assert path.is_file(), f"result database {path.name} is missing"
-    try:
-        root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as error:
-        pytest.fail(f"result database {path.name} is unreadable: {error}")
-    assert root.tag == "report-database", f"{path.name} is not a KLayout result database"
-    rules = {category.findtext("name") for category in root.iter("category")}
-
-    # both the main deck and the maximal deck must have run
-    assert {"Cnt.b", "LU.b", "AFil.a"} <= rules, f"{path.name} lacks the rules of a full run"
-    counts = {}
-    items = root.find("items")
-    assert items is not None, f"{path.name} has no item list"
-    for item in items.iter("item"):
-        rule = (item.findtext("category") or "").strip("'")
-        counts[rule] = counts.get(rule, 0) + 1
-    return counts
-
-
-def assert_kit_drc_clean(gds, run_dir):
-    """Run the kit's KLayout DRC deck on gds's cell TOP and fail on any violation."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    python = os.environ.get("PYTHON_EXE")
-    assert pdk_root and python, "PDK_ROOT and PYTHON_EXE must name the kit and the Python that runs its deck"
-    runner = pathlib.Path(pdk_root) / DRC_RUNNER
-    assert runner.is_file(), f"no DRC runner at $PDK_ROOT/{DRC_RUNNER}"
-
-    # Density is turned off with the deck's own --no_density switch, because a few lone devices can
-    # never meet the chip fill densities. No rule is ignored in the report.
-    command = [python, str(runner), f"--path={gds}", "--topcell=TOP", f"--run_dir={run_dir}", "--mp=1",
-               "--no_density"]
-    print("running the kit DRC deck")
-    start = time.monotonic()
-    result = subprocess.run(command, capture_output=True, text=True)
-    print(f"kit DRC took {time.monotonic() - start:.1f} s, exit {result.returncode}")
-    (run_dir.parent / "runner.log").write_text(result.stdout + result.stderr)
-
-    report = run_dir / f"{pathlib.Path(gds).stem}_TOP_full.lyrdb"
-    assert report.is_file(), f"no result database; runner said:\n{(result.stdout + result.stderr)[-3000:]}"
-    counts = read_report(report)
-    assert not counts, f"kit DRC violations by rule: {counts}"
-    assert result.returncode == 0, f"the runner failed with a clean report:\n{result.stderr[-3000:]}"
-
-
-def test_kit_drc_on_grid_points(tmp_path):
-    assert_kit_drc_clean(write_grid_points(tmp_path / "points.gds"), tmp_path / "drc")
 
 
 # via stacks
