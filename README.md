@@ -75,7 +75,7 @@ Every bench biases its cells with `benches/fixture.sp`, an ideal stand-in for CM
 
 The report "Where signoff times a differential cell" (doc/reports/signoff_thresholds.rst) was written from one run of `signoff run --only logic,liberty,arcs` and the decks it left. It explains why the delay and slew items of `arcs` stay open in `tool:` rows, and which bench stands in.
 
-doc/cells.rst gives each cell's design (devices, floor plan and the reasons for them). doc/design_review.rst traces each finding of the plan's design review to the test or run that covers it.
+doc/cells.rst gives each cell's design (devices, floor plan and the reasons for them), and doc/primitives.rst the PCells, their parameters and their grid. doc/design_review.rst traces each finding of the plan's design review to the test or run that covers it.
 
 ## Placing the cells in a block
 
