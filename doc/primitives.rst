@@ -97,7 +97,9 @@ and ``signoff run signoff/primitives.toml`` judges them (see the README's sectio
 Each grid cell stacks its points upward, wires every terminal to a pin named POINT_TERMINAL and
 joins the body ties to the pins VSS and VDD. A mos point is wired by the grid itself, with its
 sources and drains on Metal2 bars away from the gates, and a mos dummy's gate joined to the net of
-the column beside it.
+the column beside it. The mos PCell leaves a dummy's gate without a contact, which LVS refuses as a
+floating gate, so a cell that uses the dummies of ``mos`` must tie them as the grid does. The
+device groups draw dummies of their own.
 
 .. list-table::
    :header-rows: 1
