@@ -12,7 +12,8 @@ Xdiode VBN VBN VSS VSS sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
 * replica half buffer with its input at VDD - 0.05 V
 Vhigh VDD high 0.05
 Xreplica_pair rout high rtail VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
-Xreplica_resistor rout VDD VDD rhigh w=0.50u l=8.00u
+Xreplica_resistor1 rout rmid VDD rhigh w=0.50u l=3.95u
+Xreplica_resistor2 rmid VDD VDD rhigh w=0.50u l=3.95u
 Xreplica_load rout VBP VDD VDD sg13_lv_pmos m=1 w=0.40u l=300.00n ng=1
 Xreplica_tail rtail VBN VSS VSS sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
 

@@ -5,9 +5,11 @@
 * input pair
 MN1 Y_N A_P TAIL VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 MN2 Y_P A_N TAIL VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
-* loads: an rhigh resistor carries most of I_SS, a PMOS on VBP the rest
-XR1 Y_N VDD VDD rhigh w=0.50u l=8.00u
-XR2 Y_P VDD VDD rhigh w=0.50u l=8.00u
+* loads: two rhigh resistors in series carry most of I_SS, a PMOS on VBP the rest
+XR1 Y_N Y_N_MID VDD rhigh w=0.50u l=3.95u
+XR2 Y_N_MID VDD VDD rhigh w=0.50u l=3.95u
+XR3 Y_P Y_P_MID VDD rhigh w=0.50u l=3.95u
+XR4 Y_P_MID VDD VDD rhigh w=0.50u l=3.95u
 MP1 Y_N VBP VDD VDD sg13_lv_pmos m=1 w=0.40u l=300.00n ng=1
 MP2 Y_P VBP VDD VDD sg13_lv_pmos m=1 w=0.40u l=300.00n ng=1
 * tail

@@ -63,7 +63,7 @@ def test_rendered_library_reads_back():
     library = liberty.parse(text)
     assert library["name"] == "elementcml_tt"
     cell = liberty.find(library, "cell", "CML_BUF_X1")
-    assert float(cell["attributes"]["area"]) == pytest.approx(22 * 0.48 * 7.56)
+    assert float(cell["attributes"]["area"]) == pytest.approx(24 * 0.48 * 7.56)
     assert float(cell["attributes"]["cell_leakage_power"]) == pytest.approx(29500.0)
 
 
@@ -134,7 +134,7 @@ def test_fill_drawing_current_fails():
     ("cell (CML_BUF_X1) {", "cell (CML_BUF_X1)"),
     ("values ( \\", "values \\"),
     ("  }\n}\n", "  }\n"),
-    ("area : 79.8336;", "area : 79.8336"),
+    ("area : 87.0912;", "area : 87.0912"),
 ])
 def test_garbled_text_fails(old, new):
     text = liberty.render(data(), "make lib")

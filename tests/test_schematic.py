@@ -190,8 +190,10 @@ def test_replica_copies_cell_devices():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("rout VDD VDD rhigh w=0.50u l=8.00u", "rout VDD VDD rhigh w=0.50u l=7.00u"),
-    ("rout VDD VDD rhigh", "rout VDD VDD rppd"),
+    ("rout rmid VDD rhigh w=0.50u l=3.95u", "rout rmid VDD rhigh w=0.50u l=3.90u"),
+    ("rmid VDD VDD rhigh w=0.50u l=3.95u", "rmid VDD VDD rhigh w=0.50u l=4.00u"),
+    ("rout rmid VDD rhigh", "rout rmid VDD rppd"),
+    ("Xreplica_resistor2", "Xreplica_resistor"),
     ("Xreference_tail", "Xreference_sink"),
 ])
 def test_replica_load_and_reference_checked(old, new):

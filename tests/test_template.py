@@ -184,7 +184,7 @@ def test_draw_frame_off_grid_width_raises():
 
 
 # built cells
-@pytest.mark.parametrize("name, bias, width", [("CML_BUF_X1", True, 10.56), ("CML_TAPFILL", False, 0.48)])
+@pytest.mark.parametrize("name, bias, width", [("CML_BUF_X1", True, 11.52), ("CML_TAPFILL", False, 0.48)])
 def test_built_cells_pass(name, bias, width):
     _, cell = build.draw(name)
     print(f"checking {name}")

@@ -9,34 +9,36 @@ from elementcml.primitives.resistor import ResistorGeometry
 from elementcml.primitives.via_stack import ViaStack
 
 NAME = "CML_BUF_X1"
-SITES = 22
+SITES = 24
 PINS = {"A_P": "INPUT", "A_N": "INPUT", "Y_P": "OUTPUT", "Y_N": "OUTPUT",
         "VBN": "INPUT", "VBP": "INPUT", "VBPT": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 # device sizes
 PAIR = dict(kind="nmos", w=1.00, l=0.13, fingers=2, pitch=0.72)
-LOAD = dict(kind="pmos", w=0.40, l=0.30, fingers=1, pitch=0.72, implants=False)
-RESISTOR = dict(kind="rhigh", w=0.50, l=8.00)
+TRIM = dict(kind="pmos", w=0.40, l=0.30, fingers=1, pitch=0.72, implants=False)
+RESISTOR = dict(kind="rhigh", w=0.50, l=3.95)
 TAIL = dict(kind="nmos", w=3.84, l=2.00, fingers=4, gate_side="bottom")
 
 # the resistors take the lower PMOS band, so its pSD is left out
 PSD_BANDS = template.PSD_PMOS[1:]
 
-# x of the pair's first column, the PMOS loads' first columns, the resistor bodies and the straps,
-# on the 0.48 um grid where a router or strap meets them
-PAIR_X = 3.36
-LOAD_X = {"Y_N": 2.64, "Y_P": 5.28}
-RESISTOR_X = 1.24
-STRAPS = {"VBN": 1.44, "VBP": 2.40, "VBPT": 8.64}
-VBP_RIGHT = 6.72
+# Y_N's half lies left of the centre line and Y_P's half is its mirror image.
+# Positions below are those of Y_N's half.
 
-# y of the pair's and PMOS loads' channels, clear of the rails' Metal1, and of each resistor body
+# x of the left resistor bodies, the trim drain and output drop, the output pin and the trim's VBP stub
+RESISTOR_X = 1.02
+DROP_X = 5.28
+PIN_X = 4.80
+STUB_X = 3.84
+
+# The bias straps sit clear of every output net. The VBP strap crosses only the
+# joint of Y_P's two resistors, where the swing is half the output's.
+STRAPS = {"VBN": 0.48, "VBP": 10.56, "VBPT": 11.04}
+
+# y of the pair's and trims' channels, and of the output and VDD segments of each load
 PAIR_Y = 0.49
-RESISTOR_Y = {"Y_N": 1.95, "Y_P": 2.65}
-LOAD_Y = 4.32
-
-# x of the output pins, and of the Metal2 drops from the PMOS load drains
-PIN_X = {"Y_N": 2.88, "Y_P": 1.92}
+TRIM_Y = 4.32
+RESISTOR_Y = (1.95, 2.65)
 
 # half a Metal2 wire, half a bar as tall as the Via1 plates on it, and a Via1's reach with its end cap
 WIRE = tech.RULES["Mn.a"] / 2
@@ -73,6 +75,19 @@ def via1(cell, x, y, grow="x"):
     instance(cell, "via_stack", {"bottom": "Metal1", "top": "Metal2", "grow": grow}, x, y)
 
 
+def landing(cell, x, y):
+    """A Via1 onto Metal1 and Metal2 drawn around it, with its end caps along y."""
+    parameters = dict(bottom="Metal1", top="Metal2", enclosure_x=tech.RULES["V1.c"],
+                      enclosure_y=tech.RULES["V1.c1"], grow="n")
+    ViaStack(**parameters)
+    instance(cell, "via_stack", parameters, x, y)
+
+
+def via2(cell, x, y):
+    cut = tech.RULES["Vn.a"] / 2
+    rect(cell, "Via2", x - cut, y - cut, x + cut, y + cut)
+
+
 def place(cell, geometry, x, y):
     """Place the mos PCell that draws geometry, with its first column at x and its channel from y."""
     instance(cell, "mos", {"type": geometry.kind, "w": geometry.w, "l": geometry.l, "fingers": geometry.fingers,
@@ -81,22 +96,33 @@ def place(cell, geometry, x, y):
                            "implants": geometry.implants}, x, y)
 
 
+def halves(width):
+    """Y_N's and Y_P's half as (net, mirror), where mirror maps an x of Y_N's half into the net's half."""
+    return (("Y_N", lambda x: x), ("Y_P", lambda x: round(width - x, 6)))
+
+
+def span(mirror, x1, x2):
+    """The x extent from x1 to x2 of Y_N's half, in the half that mirror maps to."""
+    return tuple(sorted((mirror(x1), mirror(x2))))
+
+
 def build(layout):
     cell = layout.create_cell(NAME)
     width = SITES * template.SITE_WIDTH
+    centre = width / 2
     template.draw_frame(cell, width, STRAPS, PSD_BANDS)
     nmos_high = template.NMOS_BANDS[1][0]
     space = tech.RULES["M1.b"]
     half = STRIPE / 2
     rail_edge = template.RAIL_WIDTH / 2
 
-    # input pair, MN1 on A_P and MN2 on A_N sharing the middle source
+    # input pair, MN1 on A_P and MN2 on A_N sharing the source on the centre line
     left = MosGeometry(gate_contact="first", **PAIR)
     right = MosGeometry(gate_contact="last", **PAIR)
-    place(cell, left, PAIR_X, PAIR_Y)
-    middle = PAIR_X + left.columns[-1]
-    place(cell, right, middle, PAIR_Y)
-    columns = [PAIR_X + x for x in left.columns] + [middle + x for x in right.columns[1:]]
+    pair_x = tech.snap(centre - left.columns[-1])
+    place(cell, left, pair_x, PAIR_Y)
+    place(cell, right, centre, PAIR_Y)
+    columns = [pair_x + x for x in left.columns] + [centre + x for x in right.columns[1:]]
     pair_stripe = [PAIR_Y + y for y in left.stripe()]
 
     # sources down to one Metal2 bar
@@ -106,61 +132,63 @@ def build(layout):
     rect(cell, "Metal2", columns[0] - CAP, SOURCE_VIA_Y - BAR, columns[-1] + CAP, SOURCE_VIA_Y + BAR)
 
     # input pins above the end columns
-    for device, origin, net in ((left, PAIR_X, "A_P"), (right, middle, "A_N")):
+    for device, origin, net in ((left, pair_x, "A_P"), (right, centre, "A_N")):
         x1, y1, x2, _ = moved(device.gate_metal(), origin, PAIR_Y)
         rect(cell, "Metal1", x1, y1, x2, PIN_TOP)
         rect(cell, "Metal1.pin", x1, y1, x2, PIN_TOP)
         template.label(cell, "Metal1.text", net, (x1 + x2) / 2, (y1 + PIN_TOP) / 2)
 
-    # resistors in the lower PMOS band, output end on the left, VDD end on the right
+    # Each load is two resistors stacked in the lower PMOS band, joined at their outer heads.
+    # The lower one ends at the output on its inner head, the upper one at VDD.
     resistor = ResistorGeometry(**RESISTOR)
-    output_end, vdd_end = (resistor.terminals()[name][1] for name in ("1", "2"))
-    rows = {}
-    for net, y in RESISTOR_Y.items():
-        instance(cell, "resistor", {"type": resistor.kind, "w": resistor.w, "l": resistor.l}, RESISTOR_X, y)
-        rows[net] = moved(output_end, RESISTOR_X, y)
-    vdd_end = moved(vdd_end, RESISTOR_X, RESISTOR_Y["Y_N"])
-    rect(cell, "Metal1", vdd_end[0], vdd_end[1], vdd_end[2], template.ROW_HEIGHT)
-
-    # output rows over the resistors from their output ends to the pair's drains, with the pins
+    pads = {name: metal for name, (_, metal) in resistor.terminals().items()}
     drains = {"Y_N": columns[1], "Y_P": columns[3]}
-    for net, (x1, y1, _, y2) in rows.items():
-        bottom, top = tech.snap((y1 + y2) / 2 - 0.13), tech.snap((y1 + y2) / 2 + 0.13)
-        rect(cell, "Metal1", x1, bottom, drains[net] + half, top)
-        rect(cell, "Metal1", drains[net] - half, pair_stripe[0], drains[net] + half, top)
-        pin = PIN_X[net]
-        rect(cell, "Metal1.pin", pin - half, bottom, pin + half, top)
-        template.label(cell, "Metal1.text", net, pin, (bottom + top) / 2)
-        rows[net] = (bottom + top) / 2
-
-    # PMOS loads in the upper PMOS band: sources down to VDD, drains down to the rows in Metal2,
-    # gates onto VBP through the strap on the left and a stub on the right
-    load = MosGeometry(**LOAD)
-    load_stripe = [LOAD_Y + y for y in load.stripe()]
+    trim = MosGeometry(**TRIM)
+    trim_stripe = [TRIM_Y + y for y in trim.stripe()]
     track = template.BIAS_TRACKS["VBP"][1]
-    for net, origin in LOAD_X.items():
-        place(cell, load, origin, LOAD_Y)
-        drain, source = (origin + load.columns[1], origin) if net == "Y_N" else (origin, origin + load.columns[1])
-        rect(cell, "Metal1", source - half, template.ROW_HEIGHT, source + half, load_stripe[1])
-        via_y = (load_stripe[0] + load_stripe[1]) / 2
-        via1(cell, drain, via_y, grow="y")
-        rect(cell, "Metal2", drain - WIRE, rows[net] - CAP, drain + WIRE, via_y + CAP)
-        via1(cell, drain, rows[net], grow="xy")
+    for net, mirror in halves(width):
+        x = min(span(mirror, RESISTOR_X, RESISTOR_X + resistor.l))
+        for y in RESISTOR_Y:
+            instance(cell, "resistor", {"type": resistor.kind, "w": resistor.w, "l": resistor.l}, x, y)
+        inner, outer = ("2", "1") if net == "Y_N" else ("1", "2")
+        output, vdd = (moved(pads[inner], x, y) for y in RESISTOR_Y)
+        joint = [moved(pads[outer], x, y) for y in RESISTOR_Y]
+        rect(cell, "Metal1", joint[0][0], joint[0][1], joint[0][2], joint[1][3])
+        rect(cell, "Metal1", vdd[0], vdd[1], vdd[2], template.ROW_HEIGHT)
 
-        strap = STRAPS["VBP"] if net == "Y_N" else VBP_RIGHT
-        pad = moved(load.gate_metal(), origin, LOAD_Y)
-        rect(cell, "Metal1", min(pad[0], strap - CAP), pad[1], max(pad[2], strap + CAP), pad[3])
+        # output plate from the pin over the inner head, and the pair's drain up to it
+        plate = (min(mirror(PIN_X - half), output[0]), max(mirror(PIN_X - half), output[2]))
+        rect(cell, "Metal1", plate[0], output[1], plate[1], output[3])
+        drain = drains[net]
+        rect(cell, "Metal1", drain - half, pair_stripe[0], drain + half, output[3])
+        pin = mirror(PIN_X)
+        rect(cell, "Metal1.pin", pin - half, output[1], pin + half, output[3])
+        template.label(cell, "Metal1.text", net, pin, (output[1] + output[3]) / 2)
+
+        # PMOS trim in the upper PMOS band, drain towards the centre line: source down to VDD,
+        # drain down to the output plate in Metal2, gate out to a stub onto the VBP track
+        origin = min(span(mirror, DROP_X - trim.columns[1], DROP_X))
+        place(cell, trim, origin, TRIM_Y)
+        drop = mirror(DROP_X)
+        source = mirror(DROP_X - trim.columns[1])
+        rect(cell, "Metal1", source - half, template.ROW_HEIGHT, source + half, trim_stripe[1])
+        via_y = (trim_stripe[0] + trim_stripe[1]) / 2
+        via1(cell, drop, via_y, grow="y")
+        output_y = (output[1] + output[3]) / 2
+        landing(cell, drop, output_y)
+        rect(cell, "Metal2", drop - WIRE, output_y - CAP, drop + WIRE, via_y + CAP)
+
+        stub = mirror(STUB_X)
+        pad = moved(trim.gate_metal(), origin, TRIM_Y)
+        rect(cell, "Metal1", min(pad[0], stub - CAP), pad[1], max(pad[2], stub + CAP), pad[3])
         gate_y = (pad[1] + pad[3]) / 2
-        via1(cell, strap, gate_y, grow="xy")
-        rect(cell, "Metal2", strap - WIRE, track - CAP, strap + WIRE, gate_y + CAP)
-        if strap != STRAPS["VBP"]:
-            cut = tech.RULES["Vn.a"] / 2
-            rect(cell, "Via2", strap - cut, track - cut, strap + cut, track + cut)
+        via1(cell, stub, gate_y, grow="xy")
+        rect(cell, "Metal2", stub - WIRE, track - CAP, stub + WIRE, gate_y + CAP)
+        via2(cell, stub, track)
 
-    # tail in the upper NMOS band, gates on VBN, drains to the pair's sources
+    # tail in the upper NMOS band, centred, gates on VBN, drains to the pair's sources
     tail = MosGeometry(**TAIL)
-    tail_x = (width - (tail.active[2] - tail.active[0])) / 2 - tail.active[0]
-    tail_x = tech.snap(tail_x)
+    tail_x = tech.snap(centre - tail.columns[-1] / 2)
     place(cell, tail, tail_x, nmos_high)
     tail_columns = [tail_x + x for x in tail.columns]
     tail_stripe = [nmos_high + y for y in tail.stripe()]
@@ -171,7 +199,7 @@ def build(layout):
     for x in tail_columns[1::2]:
         via1(cell, x, drain_via_y)
     rect(cell, "Metal2", tail_columns[1] - CAP, drain_via_y - BAR, tail_columns[3] + CAP, drain_via_y + BAR)
-    rect(cell, "Metal2", columns[2] - WIRE, SOURCE_VIA_Y - WIRE, columns[2] + WIRE, drain_via_y + WIRE)
+    rect(cell, "Metal2", centre - WIRE, SOURCE_VIA_Y - WIRE, centre + WIRE, drain_via_y + WIRE)
 
     # tail gates onto the VBN strap
     gate = moved(tail.gate_metal(), tail_x, nmos_high)

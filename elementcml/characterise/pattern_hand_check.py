@@ -16,6 +16,7 @@ COMMAND = "python -m elementcml.characterise.pattern_hand_check"
 
 DRIVER = "CML_BUF_X1_R16K"
 LOAD_RESISTANCE = 16e3
+LOADS = ("XR1", "XR2", "XR3", "XR4", "XMP1", "XMP2")
 MAX_STEP = 0.5e-12
 
 # At 1 Gb/s the hand figure goes with e^(-UI/tau), so a small error in tau
@@ -41,7 +42,7 @@ def resistor_driver(cdl_text, resistance=LOAD_RESISTANCE):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
-        if fields[0].upper() in ("XR1", "XR2", "XMP1", "XMP2"):
+        if fields[0].upper() in LOADS:
             loads += 1
             continue
         if fields[0].upper() == ".SUBCKT":
@@ -50,8 +51,8 @@ def resistor_driver(cdl_text, resistance=LOAD_RESISTANCE):
             kept += [f"R1 Y_N VDD {resistance:g}", f"R2 Y_P VDD {resistance:g}"]
             line = f".ENDS {DRIVER}"
         kept.append(line)
-    if loads != 4:
-        raise CharacterisationError(f"CML_BUF_X1 has {loads} load devices where the hand check replaces 4")
+    if loads != len(LOADS):
+        raise CharacterisationError(f"CML_BUF_X1 has {loads} load devices where the hand check replaces {len(LOADS)}")
     return "\n".join(kept) + "\n"
 
 

@@ -61,6 +61,8 @@ ROLES = {
     "MN2": "pair",
     "XR1": "load",
     "XR2": "load",
+    "XR3": "load",
+    "XR4": "load",
     "MP1": "load",
     "MP2": "load",
     "MN3": "tail",
