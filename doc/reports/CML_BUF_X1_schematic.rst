@@ -29,8 +29,10 @@ Device  Role  Model         W (um)  L (um)  Fingers
 ======  ====  ============  ======  ======  =======
 MN1     pair  sg13_lv_nmos  1.00    0.13    2
 MN2     pair  sg13_lv_nmos  1.00    0.13    2
-XR1     load  rhigh         0.50    8.00    1
-XR2     load  rhigh         0.50    8.00    1
+XR1     load  rhigh         0.50    3.95    1
+XR2     load  rhigh         0.50    3.95    1
+XR3     load  rhigh         0.50    3.95    1
+XR4     load  rhigh         0.50    3.95    1
 MP1     load  sg13_lv_pmos  0.40    0.30    1
 MP2     load  sg13_lv_pmos  0.40    0.30    1
 MN3     tail  sg13_lv_nmos  3.84    2.00    4
@@ -58,8 +60,8 @@ buffer at A = 1 with the weakest inputs.
 ======  =======  =======  =============  ===========  ==================  =========  ===========
 Corner  VBN (V)  VBP (V)  Reference (V)  Replica (V)  Replica error (mV)  Tail (uA)  Supply (uA)
 ======  =======  =======  =============  ===========  ==================  =========  ===========
-tt      0.5118   0.4022   0.8061         0.8059       -0.17               24.65      24.65
-ss      0.5742   0.2982   0.6594         0.6592       -0.24               23.55      23.55
+tt      0.5118   0.4023   0.8061         0.8059       -0.17               24.65      24.65
+ss      0.5742   0.2995   0.6594         0.6592       -0.24               23.55      23.55
 ======  =======  =======  =============  ===========  ==================  =========  ===========
 
 Levels
@@ -118,5 +120,5 @@ buffer, alike in every other way, has 0.5 uA fed into Y_N past its load.
 Corner  Large-signal (kOhm)  Incremental (kOhm)  Incremental over large-signal
 ======  ===================  ==================  =============================
 tt      16.06                23.52               1.47
-ss      17.99                23.87               1.33
+ss      17.99                23.83               1.32
 ======  ===================  ==================  =============================
