@@ -22,10 +22,10 @@ Result
 =======  ========  =========================  =====================  ================  ==================
 UI (ps)  tau (ps)  Edge after the single bit  Measured advance (ps)  Hand figure (ps)  Measured over hand
 =======  ========  =========================  =====================  ================  ==================
-1000     131.1     falling                    0.0063                 0.0640            0.10
-1000     131.1     rising                     0.0064                 0.0640            0.10
-250      131.1     falling                    17.3288                21.1049           0.82
-250      131.1     rising                     17.3291                21.1049           0.82
+1000     130.7     falling                    0.0062                 0.0622            0.10
+1000     130.7     rising                     0.0063                 0.0622            0.10
+250      130.7     falling                    17.1364                20.8926           0.82
+250      130.7     rising                     17.1366                20.8926           0.82
 =======  ========  =========================  =====================  ================  ==================
 
 At 1 Gb/s both figures are far below a picosecond. The hand figure there goes with e^(-UI/tau), so
@@ -37,6 +37,6 @@ shorter unit interval compares the formula where it is well conditioned.
 =======  ====================  ===========
 UI (ps)  Share left, measured  e^(-UI/tau)
 =======  ====================  ===========
-1000     3.99e-05              4.88e-04
-250      1.87e-01              1.49e-01
+1000     4.46e-05              4.76e-04
+250      1.87e-01              1.48e-01
 =======  ====================  ===========
