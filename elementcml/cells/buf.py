@@ -25,15 +25,15 @@ PSD_BANDS = template.PSD_PMOS[1:]
 # Y_N's half lies left of the centre line and Y_P's half is its mirror image.
 # Positions below are those of Y_N's half.
 
-# x of the left resistor bodies, the trim drain and output drop, the output pin and the trim's VBP stub
+# x of the left resistor bodies, the trim drain and output drop, and the output pin
 RESISTOR_X = 1.02
 DROP_X = 5.28
 PIN_X = 4.80
-STUB_X = 3.84
 
-# The bias straps sit clear of every output net. The VBP strap crosses only the
-# joint of Y_P's two resistors, where the swing is half the output's.
-STRAPS = {"VBN": 0.48, "VBP": 10.56, "VBPT": 11.04}
+# The VBN and VBPT straps lie at each other's mirror place, each over the joint of one load's
+# resistors. Each trim's gate joins both VBP tracks through a strap of its own, and Y_N's is the
+# template's.
+STRAPS = {"VBN": 0.96, "VBP": 3.84, "VBPT": 10.56}
 
 # y of the pair's and trims' channels, and of the output and VDD segments of each load
 PAIR_Y = 0.49
@@ -145,7 +145,7 @@ def build(layout):
     drains = {"Y_N": columns[1], "Y_P": columns[3]}
     trim = MosGeometry(**TRIM)
     trim_stripe = [TRIM_Y + y for y in trim.stripe()]
-    track = template.BIAS_TRACKS["VBP"][1]
+    tracks = template.BIAS_TRACKS["VBP"]
     for net, mirror in halves(width):
         x = min(span(mirror, RESISTOR_X, RESISTOR_X + resistor.l))
         for y in RESISTOR_Y:
@@ -166,7 +166,7 @@ def build(layout):
         template.label(cell, "Metal1.text", net, pin, (output[1] + output[3]) / 2)
 
         # PMOS trim in the upper PMOS band, drain towards the centre line: source down to VDD,
-        # drain down to the output plate in Metal2, gate out to a stub onto the VBP track
+        # drain down to the output plate in Metal2, gate out to a VBP strap
         origin = min(span(mirror, DROP_X - trim.columns[1], DROP_X))
         place(cell, trim, origin, TRIM_Y)
         drop = mirror(DROP_X)
@@ -178,13 +178,14 @@ def build(layout):
         landing(cell, drop, output_y)
         rect(cell, "Metal2", drop - WIRE, output_y - CAP, drop + WIRE, via_y + CAP)
 
-        stub = mirror(STUB_X)
+        strap = mirror(STRAPS["VBP"])
         pad = moved(trim.gate_metal(), origin, TRIM_Y)
-        rect(cell, "Metal1", min(pad[0], stub - CAP), pad[1], max(pad[2], stub + CAP), pad[3])
+        rect(cell, "Metal1", min(pad[0], strap - CAP), pad[1], max(pad[2], strap + CAP), pad[3])
         gate_y = (pad[1] + pad[3]) / 2
-        via1(cell, stub, gate_y, grow="xy")
-        rect(cell, "Metal2", stub - WIRE, track - CAP, stub + WIRE, gate_y + CAP)
-        via2(cell, stub, track)
+        via1(cell, strap, gate_y, grow="xy")
+        rect(cell, "Metal2", strap - WIRE, tracks[0] - CAP, strap + WIRE, gate_y + CAP)
+        for track in tracks:
+            via2(cell, strap, track)
 
     # tail in the upper NMOS band, centred, gates on VBN, drains to the pair's sources
     tail = MosGeometry(**TAIL)
