@@ -10,10 +10,10 @@ CML_BUF_X1
 ----------
 
 CML_BUF_X1 is the library's reference stage. The NMOS pair MN1 and MN2 steers the tail current of
-MN3 into one of two loads, and Y_P follows A_P. Each load is an rhigh resistor (XR1, XR2) beside a
-PMOS whose gate sits on VBP (MP1, MP2). At I_SS = 25 uA each load drops 400 mV, which is a
-differential swing of 800 mV by eq. 1 of "A Novel Very Low Voltage Topology to implement MCML XOR
-Gates" (section II.A).
+MN3 into one of two loads, and Y_P follows A_P. Each load is two rhigh resistors in series (XR1 and
+XR2 for Y_N, XR3 and XR4 for Y_P) beside a PMOS whose gate sits on VBP (MP1, MP2). At I_SS = 25 uA
+each load drops 400 mV, which is a differential swing of 800 mV by eq. 1 of "A Novel Very Low
+Voltage Topology to implement MCML XOR Gates" (section II.A).
 
 .. list-table::
    :header-rows: 1
@@ -28,10 +28,10 @@ Gates" (section II.A).
      - sg13_lv_nmos
      - 1.00 / 0.13
      - 2
-   * - XR1, XR2
-     - load resistors
+   * - XR1 to XR4
+     - load resistors, two in series for each output
      - rhigh
-     - 0.50 / 8.00
+     - 0.50 / 3.95
      - 1
    * - MP1, MP2
      - load trim on VBP
@@ -55,14 +55,42 @@ A PMOS alone on VBP has to drop 0.4 V at full current with an overdrive of about
 at the low level it sits near saturation and its incremental resistance is several times its
 large-signal value. The falling output then settles slowly, and the first drawing of this cell
 spread its crossing delay over a bit pattern by several times the spread of ideal resistor loads.
-The load is therefore mostly resistor. Each rhigh resistor is about 26 kOhm at res_typ and 25 C
-(the kit's model in an ngspice DC run), so it carries about 15 uA of the 25 uA, and the PMOS carries
-the rest. The replica of CML_BIAS holds the same resistor and PMOS, and its loop sets VBP so that
-the load drops I_SS times the 16 kOhm rppd reference at every corner. The swing still follows the
-reference, and the PMOS trims away the rhigh spread, which is wider than rppd's.
+The load is therefore mostly resistor. Its two rhigh resistors together are about 26.3 kOhm at
+res_typ and 25 C (the kit's model in an ngspice DC run), so they carry about 15 uA of the 25 uA, and
+the PMOS carries the rest. The replica of CML_BIAS holds the same resistors and PMOS, and its loop
+sets VBP so that the load drops I_SS times the 16 kOhm rppd reference at every corner. The swing
+still follows the reference, and the PMOS trims away the rhigh spread, which is wider than rppd's.
 
 rhigh is used instead of rppd because of its area. At 1360 instead of 260 ohm per square, a 26 kOhm
-resistor is 8 um long at the least width of 0.5 um, where rppd would need about 50 um.
+load is 8 um long at the least width of 0.5 um, where rppd would need about 50 um.
+
+A single 8 um resistor does not fit in half of the cell, so each load is split into two resistors
+that lie one above the other. The kit's rhigh model adds 80e-6 / w ohm at each end (160 ohm at
+w = 0.5 um), and two resistors have four ends where one has two. Each resistor is therefore 3.95 um
+long instead of 4 um. The table compares the two in series with one 0.50 / 8.00 um resistor, from an
+ngspice DC run of the kit's rhigh subcircuit at 25 C. Body and ends share one temperature
+coefficient, so the differences hold at every temperature. The replica in ``benches/fixture.sp``
+holds the same two resistors, so it stays an exact copy of one load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor corner
+     - One 8.00 um resistor (kOhm)
+     - Two 3.95 um resistors (kOhm)
+     - Difference
+   * - res_typ
+     - 26.346
+     - 26.342
+     - -0.015 %
+   * - res_wcs
+     - 32.852
+     - 32.767
+     - -0.26 %
+   * - res_bcs
+     - 19.840
+     - 19.917
+     - +0.39 %
 
 The report "CML_BUF_X1 schematic levels" (``python -m elementcml.characterise.schematic``) gives the
 load's resistance at the low level, where it carries the full tail current. The incremental value
@@ -81,8 +109,8 @@ stays close to the resistor's own, because the PMOS adds little conductance near
      - 1.47
    * - ss
      - 17.99
-     - 23.87
-     - 1.33
+     - 23.83
+     - 1.32
 
 The pair is narrow (two fingers of 0.5 um) because the four inputs of a fan-out of four and the
 pair's own drains are most of the output capacitance. The weakest legal input (250 mV between A_P
@@ -118,29 +146,44 @@ Pins
 Floor plan
 ~~~~~~~~~~
 
-The cell is 22 sites wide (10.56 um, against a budget of 24 sites) and covers 79.83 um2, the
-figure ``CML_BUF_X1.area_um2`` of ``signoff run signoff/elementcml.toml``. The kit's sg13g2_buf_1
-covers 7.26 um2 (1.92 um by 3.78 um in its LEF).
+The cell is 24 sites wide (11.52 um, the whole budget) and covers 87.09 um2, the figure
+``CML_BUF_X1.area_um2`` of ``signoff run signoff/elementcml.toml``. The kit's sg13g2_buf_1 covers
+7.26 um2 (1.92 um by 3.78 um in its LEF).
 
-The pair sits in the lower NMOS band, with its gates contacted above it. A_P is taken up from the
-left device's gate and A_N from the right one's. The two pair devices share their middle source,
-and every source column drops to one Metal2 bar just above the VSS rail.
+Y_N's half of the cell lies left of the vertical centre line, and Y_P's half is its mirror image.
+The resistors, the output plates and pins, the PMOS trims with their wiring and the pair's drains
+are drawn once for Y_N and mirrored for Y_P, so both outputs carry the same wiring. Only the bias
+straps and the Metal1 row that takes the tail gates to VBN are not mirrored, and neither touches an
+output net. In the extracted netlist Y_N and Y_P each carry 1.371 fF of wiring capacitance, and
+the two differ by 0.4 aF.
 
-The two resistors lie along the lower PMOS band, Y_N's below Y_P's, where the template's pSD band
-is left out because an rhigh resistor's pSD must be exactly its nSD. Their output ends are on the
-left and their VDD ends on the right, where one Metal1 strip joins both to the VDD rail. A Metal1
-row over each resistor carries its output end to the pair's drain, and the pins Y_N (x = 2.88 um)
-and Y_P (x = 1.92 um) are drawn on these rows. The PMOS trims sit in the upper PMOS band with their
-sources on the VDD rail. Their drains reach the output rows through Metal2, and their gates reach
-VBP through the VBP strap (left) and a stub onto the upper VBP track (right).
+The pair sits in the lower NMOS band. MN1 and MN2 share their source on the centre line, and their
+drains (Y_N and Y_P) lie 0.72 um to either side of it. The gates are contacted above the pair at
+its outer source columns, where A_P (x = 4.32 um) and A_N (x = 7.20 um) are drawn. Every source
+column drops to one Metal2 bar just above the VSS rail.
 
-The tail fills the upper NMOS band. Its sources go up to the top VSS rail, its drains are joined
-by a Metal2 bar, and a Metal2 column at the pair's middle source carries the tail node down to
-the pair. The tail gates meet the VBN strap.
+The resistors lie in the lower PMOS band, where the template's pSD band is left out because an
+rhigh resistor's pSD must be exactly its nSD. The two resistors of each load lie one above the
+other and are joined by a Metal1 strip over their outer heads. The lower resistor's inner head is
+the output, and the upper resistor's inner head is taken up to the VDD rail. A Metal1 plate runs
+from the output pin (Y_N at x = 4.80 um, Y_P at 6.72 um) over the lower resistor's inner head, and
+the pair's drain rises straight into it.
+
+The PMOS trims sit in the upper PMOS band with their sources on the VDD rail and their drains
+towards the centre line (x = 5.28 and 6.24 um). Each drain drops to its output plate in Metal2.
+Each gate runs outwards in Metal1 to a Metal2 strap that joins both VBP tracks (x = 3.84 and
+7.68 um).
+
+The tail fills the upper NMOS band, centred on the cell. Its sources go up to the top VSS rail, its
+drains are joined by a Metal2 bar, and a Metal2 wire on the centre line carries the tail node down
+to the pair's source bar. The tail gates run left to the VBN strap.
 
 The three bias nets cross the cell on Metal3, and a Metal2 strap at a fixed x joins the two
-pieces of each net inside the cell (VBN at x = 1.44 um, VBP at 2.40 um, VBPT at 8.64 um). Each bias
-net is therefore one LEF pin, and a router may land on either piece. The pin shapes are 1.44 um of
+pieces of each net inside the cell (VBN at x = 0.96 um, VBP at 3.84 um, VBPT at 10.56 um). The VBN
+and VBPT straps lie at each other's mirror place near the sides, each over the joint of one load's
+two resistors, which swings half as far as the output. The VBP strap of Y_N's trim is the
+template's, and Y_P's trim has its mirror image. Each bias net is one LEF pin, and a router may
+land on either piece. The pin shapes are 1.44 um of
 each track centred on its strap, and the rest of the track is an obstruction in the LEF. The drawn
 tracks still run to both sides, so abutted cells join their bias nets in metal. OpenROAD's detailed
 router takes pins of one net that touch as joined, and its own connectivity check then fails, so
@@ -164,29 +207,55 @@ carries 24.65 uA at tt and 23.55 uA at ss, and the differential swing at tt is 7
 pair's zero crossing.
 
 The signoff bench ``pattern`` drives a de Bruijn sequence of order 5 at 1 Gb/s through the extracted
-cell into four more, at the weakest legal levels. ``signoff run signoff/elementcml.toml`` gives these
-figures, with the bench's limits of 10 ps, 300 mV and 50 mV.
+cell into four more, at the weakest legal levels. Its limits are 10 ps, 300 mV and 50 mV. The table
+gives the figures of the 22-site drawing, from ``signoff run signoff/elementcml.toml`` on commit
+5c0b9c3, beside those of this drawing, from ``signoff run signoff/elementcml.toml --only
+drc,abutment,lvs,pex,lef,original,logic,spec``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Drawing
      - Spread of the crossing delay (ps)
      - Highest 0 below VDD (mV)
      - Lowest 1 below VDD (mV)
    * - tt
+     - 22 sites
      - 4.22
      - 366.95
      - 9.10
+   * - tt
+     - 24 sites, mirrored halves
+     - 0.94
+     - 369.43
+     - 9.10
    * - ss
+     - 22 sites
      - 4.10
      - 381.57
      - 16.58
+   * - ss
+     - 24 sites, mirrored halves
+     - 1.15
+     - 384.46
+     - 16.59
 
-Most of that spread is a difference of about 2.5 ps between rising and falling edges, because the
-two output nets are not drawn alike (Y_P's row is longer and its resistor lies higher). The
-schematic gives under 0.2 ps on the same bench. The report "CML_BUF_X1 PRBS7 pattern"
-(``make release-data``) gives PRBS7 at 1 and 2 Gb/s for the datasheet's eye diagrams.
+In the 22-site drawing about 2.5 ps of the spread was a difference between rising and falling
+edges, because Y_P's Metal1 row was longer and its resistor lay higher than Y_N's. With the two
+halves drawn alike, the Liberty's rise and fall delays agree within 0.1 ps and the spread falls to
+about 1 ps. The schematic gives under 0.2 ps on the same bench. The report "CML_BUF_X1 PRBS7
+pattern" (``make release-data``) gives PRBS7 at 1 and 2 Gb/s for the datasheet's eye diagrams.
+
+The input pair is side by side rather than common-centroid. A common-centroid row (S DA S DB S DB S
+DA S, four fingers of 0.25 um for each device) maps each device onto itself when it is mirrored, so
+it cannot give Y_N and Y_P mirror-image wiring. One drain has to cross the other device on a long
+Metal2 bar, and A's gates need a second bar across the pair. A trial layout of that form, clean in
+DRC and LVS, put 3.11 fF of wiring on Y_N against 1.59 fF on Y_P, 1.34 fF of it from Y_N's bar
+beside the A_P gate bar. The pattern bench then spread the crossing delay by 32.52 ps at tt and
+38.17 ps at ss, past the 10 ps limit, so the side-by-side pair is kept. Its two devices lie 1.44 um
+apart, so a process gradient across the pair is not cancelled and shows as input offset, which the
+pattern bench does not see.
 
 Timing and power
 ~~~~~~~~~~~~~~~~
@@ -201,7 +270,7 @@ the differential swing. The tables are 3 by 3, with input slews of 20, 100 and 4
 
 The transients bias the cell with ideal sources at the voltages that the fixture's bias settles to
 at that corner, taken from its operating point in the same characterisation (VBN 0.5118 V and VBP
-0.4022 V at tt, 0.5742 V and 0.2982 V at ss). Those sources hang on no supply of the cell, so the
+0.4023 V at tt, 0.5742 V and 0.2995 V at ss). Those sources hang on no supply of the cell, so the
 measured supply carries the cell alone. Leakage is the cell's own static supply current times VDD in
 each legal state, taken from the fixture's operating point with the cell on a supply of its own.
 Energy is the supply's energy over an edge less the static draw and less one full-rail C VDD^2 for
@@ -221,17 +290,17 @@ These figures come from ``make lib`` at the middle of the tables (slew 100 ps, 6
      - Leakage (uW)
      - Energy rise / fall (fJ)
    * - tt
-     - 106.3 / 105.0
-     - 218.8 / 213.9
-     - 2.572 / 2.452
+     - 97.8 / 97.8
+     - 199.4 / 199.4
+     - 2.475 / 2.474
      - 29.58
-     - -8.75 / -8.54
+     - -8.65 / -8.65
    * - ss
-     - 116.6 / 115.4
-     - 234.6 / 229.6
-     - 2.533 / 2.412
+     - 107.6 / 107.6
+     - 213.4 / 213.4
+     - 2.436 / 2.434
      - 25.43
-     - -7.10 / -6.92
+     - -7.01 / -7.01
 
 The leakage agrees with I_SS times VDD by hand. The schematic's tail current of 24.65 uA times
 1.2 V is 29.58 uW at tt. ``signoff run`` judges the Liberty's pins, senses, capacitance, leakage and
@@ -241,8 +310,8 @@ delays and slews at the crossing (report "Where signoff times a differential cel
 the Liberty within 1 % of it (report "CML_BUF_X1 crossing check").
 
 The report "FO4 delay of CML_BUF_X1 beside sg13g2_buf_1" (``make release-data``) puts each cell
-between a driver and four loads of its own kind, on extracted netlists. CML_BUF_X1 takes 159.4 ps
-at tt and 176.9 ps at ss (mean of both edges, pair crossing to pair crossing), and the kit's
+between a driver and four loads of its own kind, on extracted netlists. CML_BUF_X1 takes 148.7 ps
+at tt and 165.3 ps at ss (mean of both edges, pair crossing to pair crossing), and the kit's
 sg13g2_buf_1 takes 83.8 ps and 134.6 ps at 50 % of VDD. CML_BUF_X1 slows by 11 % from tt to ss,
 because the replica holds its load drop, where the kit's buffer slows by 61 %.
 

@@ -119,7 +119,7 @@ Findings R1 to R11
        locked row.
      - would block a locked row
      - Width budgets are in sites, and no area limit is locked.
-     - No area limit is locked. CML_BUF_X1 is 22 sites (10.56 um) against its budget of 24
+     - No area limit is locked. CML_BUF_X1 is 24 sites (11.52 um), which is its budget of 24
        sites.
 
 Findings R12 to R16

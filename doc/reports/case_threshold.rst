@@ -41,12 +41,12 @@ Delays at tt (mos_tt, VDD 1.20 V, 25 C)
 ========  =========================  ==========  =========
 Event     Measured where             Delay (ps)  Error (%)
 ========  =========================  ==========  =========
-A 0 to 1  Y_P crosses Y_N            72.7        reference
-A 0 to 1  Y_N falls through 1.025 V  69.5        -4.4
-A 0 to 1  Y_P rises through 1.025 V  75.2        +3.4
-A 1 to 0  Y_P crosses Y_N            72.7        reference
-A 1 to 0  Y_P falls through 1.025 V  69.5        -4.4
-A 1 to 0  Y_N rises through 1.025 V  75.2        +3.4
+A 0 to 1  Y_P crosses Y_N            71.9        reference
+A 0 to 1  Y_N falls through 1.025 V  68.7        -4.5
+A 0 to 1  Y_P rises through 1.025 V  74.4        +3.4
+A 1 to 0  Y_P crosses Y_N            71.9        reference
+A 1 to 0  Y_P falls through 1.025 V  68.7        -4.5
+A 1 to 0  Y_N rises through 1.025 V  74.4        +3.4
 ========  =========================  ==========  =========
 
 Delays at ss (mos_ss, VDD 1.08 V, 125 C)
@@ -55,19 +55,19 @@ Delays at ss (mos_ss, VDD 1.08 V, 125 C)
 ========  =========================  ==========  =========
 Event     Measured where             Delay (ps)  Error (%)
 ========  =========================  ==========  =========
-A 0 to 1  Y_P crosses Y_N            79.3        reference
-A 0 to 1  Y_N falls through 0.905 V  66.3        -16.4
-A 0 to 1  Y_P rises through 0.905 V  91.6        +15.6
-A 1 to 0  Y_P crosses Y_N            79.3        reference
-A 1 to 0  Y_P falls through 0.905 V  66.3        -16.4
-A 1 to 0  Y_N rises through 0.905 V  91.6        +15.6
+A 0 to 1  Y_P crosses Y_N            78.4        reference
+A 0 to 1  Y_N falls through 0.905 V  65.6        -16.4
+A 0 to 1  Y_P rises through 0.905 V  90.7        +15.7
+A 1 to 0  Y_P crosses Y_N            78.4        reference
+A 1 to 0  Y_P falls through 0.905 V  65.6        -16.4
+A 1 to 0  Y_N rises through 0.905 V  90.7        +15.7
 ========  =========================  ==========  =========
 
 Result
 ------
 
 At tt the pair crosses at 1.020 V, below the stated midpoint of 1.025 V, and a single-ended delay
-differs from the crossing delay by up to 4.4 %.
+differs from the crossing delay by up to 4.5 %.
 At ss the pair crosses at 0.883 V, below the stated midpoint of 0.905 V, and a single-ended delay
 differs from the crossing delay by up to 16.4 %.
 For each event the falling output gives an earlier delay than the pair crossing and the rising

@@ -19,7 +19,7 @@ Both create a Python environment in `build/venv` with the packages in `pyproject
 
 | Cell | Function | Width | Pins besides VDD, VSS and bias |
 | --- | --- | --- | --- |
-| CML_BUF_X1 | buffer, Y = A, I_SS = 25 uA | 22 sites (10.56 um) | A_P A_N Y_P Y_N |
+| CML_BUF_X1 | buffer, Y = A, I_SS = 25 uA | 24 sites (11.52 um) | A_P A_N Y_P Y_N |
 | CML_TAPFILL | rails, taps, wells and implants | 1 site (0.48 um) | none |
 
 The other nine cells of the library are not drawn yet. `signoff/pending` lists them with every other open item.
