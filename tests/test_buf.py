@@ -31,15 +31,16 @@ def unlike(cell, name):
 
 
 def bias_wiring(cell):
-    """The bias straps at both of their mirror places, and the row where the tail gates run to VBN."""
+    """The bias straps at both of their mirror places, and the row where the tail's gate bar runs to VBN."""
     width = width_of(cell) * tech.DBU
     reach = buf.CAP
     allowed = kdb.Region()
     for x in buf.STRAPS.values():
         for place in (x, width - x):
             allowed.insert(template.box(place - reach, 0, place + reach, template.HEIGHT))
-    gate = buf.MosGeometry(**buf.TAIL).gate_metal()
-    allowed.insert(template.box(0, template.NMOS_BANDS[1][0] + gate[1], width, template.NMOS_BANDS[1][0] + gate[3]))
+    _, gate = buf.TailGeometry(**buf.TAIL).terminals()["G"]
+    _, y1, _, y2 = buf.down(gate, 0, buf.TAIL_TOP)
+    allowed.insert(template.box(0, y1, width, y2))
     return allowed
 
 

@@ -4,6 +4,7 @@ import klayout.db as db
 
 from elementcml import tech, template
 from elementcml.primitives import LIBRARY
+from elementcml.primitives.group import PairGeometry, TailGeometry
 from elementcml.primitives.mos import STRIPE, MosGeometry
 from elementcml.primitives.resistor import ResistorGeometry
 from elementcml.primitives.via_stack import ViaStack
@@ -14,10 +15,10 @@ PINS = {"A_P": "INPUT", "A_N": "INPUT", "Y_P": "OUTPUT", "Y_N": "OUTPUT",
         "VBN": "INPUT", "VBP": "INPUT", "VBPT": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 # device sizes
-PAIR = dict(kind="nmos", w=1.00, l=0.13, fingers=2, pitch=0.72)
+PAIR = dict(kind="nmos", w=1.00, l=0.13, fingers=2, pattern="side")
 TRIM = dict(kind="pmos", w=0.40, l=0.30, fingers=1, pitch=0.72, implants=False)
 RESISTOR = dict(kind="rhigh", w=0.50, l=3.95)
-TAIL = dict(kind="nmos", w=3.84, l=2.00, fingers=4, gate_side="bottom")
+TAIL = dict(kind="nmos", units=4, source_bar=False)
 
 # the resistors take the lower PMOS band, so its pSD is left out
 PSD_BANDS = template.PSD_PMOS[1:]
@@ -25,29 +26,33 @@ PSD_BANDS = template.PSD_PMOS[1:]
 # Y_N's half lies left of the centre line and Y_P's half is its mirror image.
 # Positions below are those of Y_N's half.
 
-# x of the left resistor bodies, the trim drain and output drop, and the output pin
+# x of the left resistor bodies, the trim drain and output drop, and the output and input pins
 RESISTOR_X = 1.02
 DROP_X = 5.28
 PIN_X = 4.80
+INPUT_X = 4.32
 
 # The VBN and VBPT straps lie at each other's mirror place, each over the joint of one load's
 # resistors. Each trim's gate joins both VBP tracks through a strap of its own, and Y_N's is the
 # template's.
 STRAPS = {"VBN": 0.96, "VBP": 3.84, "VBPT": 10.56}
 
-# y of the pair's and trims' channels, and of the output and VDD segments of each load
-PAIR_Y = 0.49
+# The pair and the tail are flipped about x, so that the pair's gates face the VSS rail below and
+# its drains rise into the output plates, and the tail's sources run up into the top VSS rail.
+# y of the pair's and tail's channel tops, the trims' channel, and the output and VDD segments
+PAIR_TOP = 1.44
+TAIL_TOP = 7.08
 TRIM_Y = 4.32
-RESISTOR_Y = (1.95, 2.65)
+RESISTOR_Y = (2.03, 2.73)
+
+# y of the Via1 where the pair's source meets the tail wire, and of the tail's drain bar below its gates
+SOURCE_VIA_Y = 2.15
+DRAIN_BAR_Y = 5.455
 
 # half a Metal2 wire, half a bar as tall as the Via1 plates on it, and a Via1's reach with its end cap
 WIRE = tech.RULES["Mn.a"] / 2
 BAR = tech.RULES["V1.a"] / 2 + tech.RULES["V1.c"]
 CAP = tech.RULES["V1.a"] / 2 + tech.RULES["V1.c1"]
-
-# y of the pair's source bar and the top of the input pins
-SOURCE_VIA_Y = 0.545
-PIN_TOP = 1.85
 
 
 def rect(cell, name, x1, y1, x2, y2):
@@ -75,10 +80,11 @@ def via1(cell, x, y, grow="x"):
     instance(cell, "via_stack", {"bottom": "Metal1", "top": "Metal2", "grow": grow}, x, y)
 
 
-def landing(cell, x, y):
-    """A Via1 onto Metal1 and Metal2 drawn around it, with its end caps along y."""
-    parameters = dict(bottom="Metal1", top="Metal2", enclosure_x=tech.RULES["V1.c"],
-                      enclosure_y=tech.RULES["V1.c1"], grow="n")
+def landing(cell, x, y, caps="y"):
+    """A Via1 onto Metal1 and Metal2 drawn around it, with its end caps along caps."""
+    inner, cap = tech.RULES["V1.c"], tech.RULES["V1.c1"]
+    parameters = dict(bottom="Metal1", top="Metal2", enclosure_x=cap if caps == "x" else inner,
+                      enclosure_y=cap if caps == "y" else inner, grow="n")
     ViaStack(**parameters)
     instance(cell, "via_stack", parameters, x, y)
 
@@ -86,6 +92,20 @@ def landing(cell, x, y):
 def via2(cell, x, y):
     cut = tech.RULES["Vn.a"] / 2
     rect(cell, "Via2", x - cut, y - cut, x + cut, y + cut)
+
+
+def flipped(cell, pcell, parameters, x, y):
+    """Place a PCell of the elementcml library mirrored about x, its local origin at x, y."""
+    master = cell.layout().create_cell(pcell, LIBRARY, parameters)
+    if master is None:
+        raise template.TemplateError(f"the {LIBRARY} library has no PCell {pcell}")
+    cell.insert(db.CellInstArray(master.cell_index(), db.Trans(db.Trans.M0, tech.dbu(x), tech.dbu(y))))
+
+
+def down(rectangle, x, y):
+    """A device-local (x1, y1, x2, y2) where a device flipped about x is placed at x, y."""
+    x1, y1, x2, y2 = rectangle
+    return (x1 + x, y - y2, x2 + x, y - y1)
 
 
 def place(cell, geometry, x, y):
@@ -111,38 +131,36 @@ def build(layout):
     width = SITES * template.SITE_WIDTH
     centre = width / 2
     template.draw_frame(cell, width, STRAPS, PSD_BANDS)
-    nmos_high = template.NMOS_BANDS[1][0]
-    space = tech.RULES["M1.b"]
     half = STRIPE / 2
     rail_edge = template.RAIL_WIDTH / 2
 
-    # input pair, MN1 on A_P and MN2 on A_N sharing the source on the centre line
-    left = MosGeometry(gate_contact="first", **PAIR)
-    right = MosGeometry(gate_contact="last", **PAIR)
-    pair_x = tech.snap(centre - left.columns[-1])
-    place(cell, left, pair_x, PAIR_Y)
-    place(cell, right, centre, PAIR_Y)
-    columns = [pair_x + x for x in left.columns] + [centre + x for x in right.columns[1:]]
-    pair_stripe = [PAIR_Y + y for y in left.stripe()]
+    # input pair, MN1 on A_P and MN2 on A_N sharing the source column on the centre line
+    pair = PairGeometry(**PAIR)
+    sources = pair.stripes("S")
+    pair_x = tech.snap(centre - (sources[1][0] + sources[1][2]) / 2)
+    flipped(cell, "pair", {"type": pair.kind, "w": pair.w, "l": pair.l, "fingers": pair.fingers,
+                           "pattern": pair.pattern}, pair_x, PAIR_TOP)
 
-    # sources down to one Metal2 bar
-    for x in columns[0::2]:
-        rect(cell, "Metal1", x - half, rail_edge + space, x + half, pair_stripe[1])
-        via1(cell, x, SOURCE_VIA_Y)
-    rect(cell, "Metal2", columns[0] - CAP, SOURCE_VIA_Y - BAR, columns[-1] + CAP, SOURCE_VIA_Y + BAR)
+    # centre source column up past the drain bars to the tail wire
+    column = down(sources[1], pair_x, PAIR_TOP)
+    rect(cell, "Metal1", column[0], column[1], column[2], SOURCE_VIA_Y + CAP)
+    landing(cell, centre, SOURCE_VIA_Y)
 
-    # input pins above the end columns
-    for device, origin, net in ((left, pair_x, "A_P"), (right, centre, "A_N")):
-        x1, y1, x2, _ = moved(device.gate_metal(), origin, PAIR_Y)
-        rect(cell, "Metal1", x1, y1, x2, PIN_TOP)
-        rect(cell, "Metal1.pin", x1, y1, x2, PIN_TOP)
-        template.label(cell, "Metal1.text", net, (x1 + x2) / 2, (y1 + PIN_TOP) / 2)
+    # input pins beside the outer gate pads, clear of the gate bars above them
+    pads = sorted(box for name, box in pair.shapes() if name == "Metal1" and box[1] > 0)
+    for net, mirror, pad in (("A_P", lambda x: x, pads[0]), ("A_N", lambda x: round(width - x, 6), pads[-1])):
+        x1, y1, x2, y2 = down(pad, pair_x, PAIR_TOP)
+        pin = mirror(INPUT_X)
+        rect(cell, "Metal1", min(x1, pin - half), y1, max(x2, pin + half), y2)
+        rect(cell, "Metal1.pin", pin - half, y1, pin + half, y2)
+        template.label(cell, "Metal1.text", net, pin, (y1 + y2) / 2)
 
     # Each load is two resistors stacked in the lower PMOS band, joined at their outer heads.
     # The lower one ends at the output on its inner head, the upper one at VDD.
     resistor = ResistorGeometry(**RESISTOR)
     pads = {name: metal for name, (_, metal) in resistor.terminals().items()}
-    drains = {"Y_N": columns[1], "Y_P": columns[3]}
+    drains = {"Y_N": down(pair.stripes("DA")[0], pair_x, PAIR_TOP),
+              "Y_P": down(pair.stripes("DB")[0], pair_x, PAIR_TOP)}
     trim = MosGeometry(**TRIM)
     trim_stripe = [TRIM_Y + y for y in trim.stripe()]
     tracks = template.BIAS_TRACKS["VBP"]
@@ -160,7 +178,7 @@ def build(layout):
         plate = (min(mirror(PIN_X - half), output[0]), max(mirror(PIN_X - half), output[2]))
         rect(cell, "Metal1", plate[0], output[1], plate[1], output[3])
         drain = drains[net]
-        rect(cell, "Metal1", drain - half, pair_stripe[0], drain + half, output[3])
+        rect(cell, "Metal1", drain[0], drain[1], drain[2], output[3])
         pin = mirror(PIN_X)
         rect(cell, "Metal1.pin", pin - half, output[1], pin + half, output[3])
         template.label(cell, "Metal1.text", net, pin, (output[1] + output[3]) / 2)
@@ -182,29 +200,33 @@ def build(layout):
         pad = moved(trim.gate_metal(), origin, TRIM_Y)
         rect(cell, "Metal1", min(pad[0], strap - CAP), pad[1], max(pad[2], strap + CAP), pad[3])
         gate_y = (pad[1] + pad[3]) / 2
-        via1(cell, strap, gate_y, grow="xy")
+        via1(cell, strap, gate_y, grow="xn")
         rect(cell, "Metal2", strap - WIRE, tracks[0] - CAP, strap + WIRE, gate_y + CAP)
         for track in tracks:
             via2(cell, strap, track)
 
-    # tail in the upper NMOS band, centred, gates on VBN, drains to the pair's sources
-    tail = MosGeometry(**TAIL)
-    tail_x = tech.snap(centre - tail.columns[-1] / 2)
-    place(cell, tail, tail_x, nmos_high)
-    tail_columns = [tail_x + x for x in tail.columns]
-    tail_stripe = [nmos_high + y for y in tail.stripe()]
+    # tail in the upper NMOS band, centred, its sources up into the top VSS rail
+    tail = TailGeometry(**TAIL)
+    tail_sources = tail.stripes("S")
+    tail_x = tech.snap(centre - (tail_sources[1][0] + tail_sources[1][2]) / 2)
+    flipped(cell, "tail", {"type": tail.kind, "units": tail.units, "source_bar": tail.source_bar},
+            tail_x, TAIL_TOP)
     top_rail = template.HEIGHT - rail_edge
-    for x in tail_columns[0::2]:
-        rect(cell, "Metal1", x - half, tail_stripe[0], x + half, top_rail + space)
-    drain_via_y = tail_stripe[0] + CAP
-    for x in tail_columns[1::2]:
-        via1(cell, x, drain_via_y)
-    rect(cell, "Metal2", tail_columns[1] - CAP, drain_via_y - BAR, tail_columns[3] + CAP, drain_via_y + BAR)
-    rect(cell, "Metal2", centre - WIRE, SOURCE_VIA_Y - WIRE, centre + WIRE, drain_via_y + WIRE)
+    for stripe in tail_sources:
+        x1, y1, x2, y2 = down(stripe, tail_x, TAIL_TOP)
+        rect(cell, "Metal1", x1, y1, x2, top_rail)
 
-    # tail gates onto the VBN strap
-    gate = moved(tail.gate_metal(), tail_x, nmos_high)
-    vbn = STRAPS["VBN"]
-    rect(cell, "Metal1", vbn - CAP, gate[1], gate[2], gate[3])
-    via1(cell, vbn, (gate[1] + gate[3]) / 2, grow="xy")
+    # drains down past the gates to a Metal2 bar, and the tail wire on the centre line to the pair
+    tail_drains = [down(stripe, tail_x, TAIL_TOP) for stripe in tail.stripes("D")]
+    for x1, _, x2, y2 in tail_drains:
+        rect(cell, "Metal1", x1, DRAIN_BAR_Y - CAP, x2, y2)
+        landing(cell, (x1 + x2) / 2, DRAIN_BAR_Y, caps="x")
+    first, last = (tail_drains[0][0] + tail_drains[0][2]) / 2, (tail_drains[-1][0] + tail_drains[-1][2]) / 2
+    rect(cell, "Metal2", first - CAP, DRAIN_BAR_Y - BAR, last + CAP, DRAIN_BAR_Y + BAR)
+    rect(cell, "Metal2", centre - WIRE, SOURCE_VIA_Y - CAP, centre + WIRE, DRAIN_BAR_Y + BAR)
+
+    # gate bar out to the VBN strap
+    _, gate = tail.terminals()["G"]
+    x1, y1, _, y2 = down(gate, tail_x, TAIL_TOP)
+    rect(cell, "Metal2", STRAPS["VBN"] - WIRE, y1, x1, y2)
     return cell
