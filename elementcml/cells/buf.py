@@ -28,8 +28,8 @@ PSD_BANDS = template.PSD_PMOS[1:]
 
 # x of the left resistor bodies, the trim drain and output drop, and the output and input pins
 RESISTOR_X = 1.02
-DROP_X = 5.28
-PIN_X = 4.80
+DROP_X = 4.80
+PIN_X = 5.28
 INPUT_X = 4.32
 
 # The VBN and VBPT straps lie at each other's mirror place, each over the joint of one load's
@@ -174,8 +174,9 @@ def build(layout):
         rect(cell, "Metal1", joint[0][0], joint[0][1], joint[0][2], joint[1][3])
         rect(cell, "Metal1", vdd[0], vdd[1], vdd[2], template.ROW_HEIGHT)
 
-        # output plate from the pin over the inner head, and the pair's drain up to it
-        plate = (min(mirror(PIN_X - half), output[0]), max(mirror(PIN_X - half), output[2]))
+        # output plate from the trim's drop over the pin to the inner head, and the pair's drain up to it
+        reach = mirror(min(PIN_X, DROP_X) - half)
+        plate = (min(reach, output[0]), max(reach, output[2]))
         rect(cell, "Metal1", plate[0], output[1], plate[1], output[3])
         drain = drains[net]
         rect(cell, "Metal1", drain[0], drain[1], drain[2], output[3])
