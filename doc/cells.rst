@@ -153,42 +153,46 @@ The cell is 24 sites wide (11.52 um, the whole budget) and covers 87.09 um2, the
 Y_N's half of the cell lies left of the vertical centre line, and Y_P's half is its mirror image.
 The resistors, the output plates and pins, the PMOS trims with their wiring and the pair's drains
 are drawn once for Y_N and mirrored for Y_P, so both outputs carry the same wiring. Only the bias
-straps and the Metal1 row that takes the tail gates to VBN are not mirrored, and neither touches an
-output net. In the extracted netlist Y_N and Y_P each carry 1.371 fF of wiring capacitance, and
-the two differ by 0.4 aF.
+straps and the tail's gate bar, which runs left to the VBN strap, are not mirrored, and neither
+touches an output net. In the extracted netlist Y_N carries 1.315 fF of wiring capacitance and Y_P
+1.316 fF.
 
-The pair sits in the lower NMOS band. MN1 and MN2 share their source on the centre line, and their
-drains (Y_N and Y_P) lie 0.72 um to either side of it. The gates are contacted above the pair at
-its outer source columns, where A_P (x = 4.32 um) and A_N (x = 7.20 um) are drawn. Every source
-column drops to one Metal2 bar just above the VSS rail.
+The pair is the ``pair`` PCell (side pattern, two fingers of 0.5 um for each device), flipped about
+x in the lower NMOS band, so that its gates face the VSS rail and its drain columns face the
+resistors. MN1 and MN2 share their middle source column on the centre line, and their drains (Y_N
+and Y_P) lie 0.51 um to either side of it and rise straight into the output plates. The middle
+source column rises between them, past the PCell's drain bars, to the Via1 where the tail wire
+lands. The input pins A_P (x = 4.32 um) and A_N (x = 7.20 um) extend the outer gate pads sideways,
+clear of the PCell's gate bars, so that a router can reach them in Metal2.
 
 The resistors lie in the lower PMOS band, where the template's pSD band is left out because an
 rhigh resistor's pSD must be exactly its nSD. The two resistors of each load lie one above the
 other and are joined by a Metal1 strip over their outer heads. The lower resistor's inner head is
-the output, and the upper resistor's inner head is taken up to the VDD rail. A Metal1 plate runs
-from the output pin (Y_N at x = 4.80 um, Y_P at 6.72 um) over the lower resistor's inner head, and
-the pair's drain rises straight into it.
+the output, and the upper resistor's inner head is taken up to the VDD rail. The resistors keep
+0.21 um between their SalBlock and the pair's gate ends. A Metal1 plate runs from the trim's drop
+(x = 4.80 um for Y_N, 6.72 um for Y_P) over the output pin (Y_N at x = 5.28 um, Y_P at 6.24 um) to
+the lower resistor's inner head.
 
 The PMOS trims sit in the upper PMOS band with their sources on the VDD rail and their drains
-towards the centre line (x = 5.28 and 6.24 um). Each drain drops to its output plate in Metal2.
-Each gate runs outwards in Metal1 to a Metal2 strap that joins both VBP tracks (x = 3.84 and
-7.68 um).
+towards the centre line. Each drain drops to its output plate in Metal2. Each gate runs outwards
+in Metal1 to a Metal2 strap that joins both VBP tracks (x = 3.84 and 7.68 um).
 
-The tail fills the upper NMOS band, centred on the cell. Its sources go up to the top VSS rail, its
-drains are joined by a Metal2 bar, and a Metal2 wire on the centre line carries the tail node down
-to the pair's source bar. The tail gates run left to the VBN strap.
+The tail is the ``tail`` PCell (four units, no source bar), flipped about x at the top of the upper
+NMOS band, so that its source stripes run up into the top VSS rail. Its two drain columns continue
+down past its gate bar to a Metal2 bar, and a Metal2 wire on the centre line carries the tail node
+down to the pair's middle source. The gate bar runs left to the VBN strap.
 
 The three bias nets cross the cell on Metal3, and a Metal2 strap at a fixed x joins the two
 pieces of each net inside the cell (VBN at x = 0.96 um, VBP at 3.84 um, VBPT at 10.56 um). The VBN
 and VBPT straps lie at each other's mirror place near the sides, each over the joint of one load's
 two resistors, which swings half as far as the output. The VBP strap of Y_N's trim is the
 template's, and Y_P's trim has its mirror image. Each bias net is one LEF pin, and a router may
-land on either piece. The pin shapes are 1.44 um of
-each track centred on its strap, and the rest of the track is an obstruction in the LEF. The drawn
-tracks still run to both sides, so abutted cells join their bias nets in metal. OpenROAD's detailed
-router takes pins of one net that touch as joined, and its own connectivity check then fails, so
-the pins of two abutted cells must not touch, and every cell's bias pins are routed. Pins that ran
-across the whole cell also made OpenROAD's pin access take 120 s for this cell, against 5 s now.
+land on either piece. The pin shapes are 1.44 um of each track centred on its strap, and the rest
+of the track is an obstruction in the LEF. The drawn tracks still run to both sides, so abutted
+cells join their bias nets in metal. OpenROAD's detailed router takes pins of one net that touch as
+joined, and its own connectivity check then fails, so the pins of two abutted cells must not touch,
+and every cell's bias pins are routed. Pins that ran across the whole cell made OpenROAD's pin
+access take 120 s for the 22-site drawing of this cell, against 5 s with the short pins.
 
 Magic extracts each resistor body as a net of its own that floats, with about 1 fF to its
 neighbours. The kit's rhigh model carries the body's own capacitance, so this only drops a small
@@ -227,8 +231,8 @@ drc,abutment,lvs,pex,lef,original,logic,spec``.
      - 9.10
    * - tt
      - 24 sites, mirrored halves
-     - 0.94
-     - 369.43
+     - 1.90
+     - 365.96
      - 9.10
    * - ss
      - 22 sites
@@ -237,25 +241,36 @@ drc,abutment,lvs,pex,lef,original,logic,spec``.
      - 16.58
    * - ss
      - 24 sites, mirrored halves
-     - 1.15
-     - 384.46
+     - 2.33
+     - 380.39
      - 16.59
 
 In the 22-site drawing about 2.5 ps of the spread was a difference between rising and falling
 edges, because Y_P's Metal1 row was longer and its resistor lay higher than Y_N's. With the two
-halves drawn alike, the Liberty's rise and fall delays agree within 0.1 ps and the spread falls to
-about 1 ps. The schematic gives under 0.2 ps on the same bench. The report "CML_BUF_X1 PRBS7
-pattern" (``make release-data``) gives PRBS7 at 1 and 2 Gb/s for the datasheet's eye diagrams.
+halves drawn alike, the Liberty's rise and fall delays agree within 0.01 ps, and what is left of
+the spread is the same for both edges. The schematic gives under 0.2 ps on the same bench. The
+report "CML_BUF_X1 PRBS7 pattern" (``make release-data``) gives PRBS7 at 1 and 2 Gb/s for the
+datasheet's eye diagrams.
+
+Most of what is left comes from the tail node's coupling to the inputs and outputs. With every
+wiring capacitor taken out of the extracted netlist the bench gives 0.04 ps at tt. Taking out only
+the two capacitors between the inputs and the tail node (0.16 fF each) gives 1.35 ps, and taking out
+every capacitor to the tail node gives 1.03 ps. The ``pair`` PCell runs its source bar 0.21 um from
+its drain bars and 0.34 um from its gate bars. An earlier drawing of this floor plan with the pair
+and tail of the ``mos`` PCell, whose source bar lay by the VSS rail, had 0.06 fF between each input
+and the tail node, and spread the crossing delay by 0.94 ps at tt and 1.15 ps at ss. The ``pair``
+PCell also adds its gate bars to each input, so the input capacitance rose from 2.47 to 2.81 fF.
 
 The input pair is side by side rather than common-centroid. A common-centroid row (S DA S DB S DB S
 DA S, four fingers of 0.25 um for each device) maps each device onto itself when it is mirrored, so
 it cannot give Y_N and Y_P mirror-image wiring. One drain has to cross the other device on a long
-Metal2 bar, and A's gates need a second bar across the pair. A trial layout of that form, clean in
-DRC and LVS, put 3.11 fF of wiring on Y_N against 1.59 fF on Y_P, 1.34 fF of it from Y_N's bar
-beside the A_P gate bar. The pattern bench then spread the crossing delay by 32.52 ps at tt and
-38.17 ps at ss, past the 10 ps limit, so the side-by-side pair is kept. Its two devices lie 1.44 um
-apart, so a process gradient across the pair is not cancelled and shows as input offset, which the
-pattern bench does not see.
+Metal2 bar, and A's gates need a second bar across the pair. A trial layout of that form, drawn
+with the ``mos`` PCell and clean in DRC and LVS, put 3.11 fF of wiring on Y_N against 1.59 fF on
+Y_P, 1.34 fF of it from Y_N's bar beside the A_P gate bar. The pattern bench then spread the
+crossing delay by 32.52 ps at tt and 38.17 ps at ss, past the 10 ps limit, against 0.92 and 1.12 ps
+for the side-by-side pair drawn the same way, so the side-by-side pair is kept. Its two devices lie
+1.02 um apart, so a process gradient across the pair is not cancelled and shows as input offset,
+which the pattern bench does not see.
 
 Timing and power
 ~~~~~~~~~~~~~~~~
@@ -290,15 +305,15 @@ These figures come from ``make lib`` at the middle of the tables (slew 100 ps, 6
      - Leakage (uW)
      - Energy rise / fall (fJ)
    * - tt
-     - 97.8 / 97.8
-     - 199.4 / 199.4
-     - 2.475 / 2.474
+     - 95.0 / 95.0
+     - 193.6 / 193.6
+     - 2.812 / 2.812
      - 29.58
      - -8.65 / -8.65
    * - ss
-     - 107.6 / 107.6
-     - 213.4 / 213.4
-     - 2.436 / 2.434
+     - 105.0 / 105.0
+     - 207.7 / 207.7
+     - 2.770 / 2.770
      - 25.43
      - -7.01 / -7.01
 
@@ -310,8 +325,8 @@ delays and slews at the crossing (report "Where signoff times a differential cel
 the Liberty within 1 % of it (report "CML_BUF_X1 crossing check").
 
 The report "FO4 delay of CML_BUF_X1 beside sg13g2_buf_1" (``make release-data``) puts each cell
-between a driver and four loads of its own kind, on extracted netlists. CML_BUF_X1 takes 148.7 ps
-at tt and 165.3 ps at ss (mean of both edges, pair crossing to pair crossing), and the kit's
+between a driver and four loads of its own kind, on extracted netlists. CML_BUF_X1 takes 162.6 ps
+at tt and 181.2 ps at ss (mean of both edges, pair crossing to pair crossing), and the kit's
 sg13g2_buf_1 takes 83.8 ps and 134.6 ps at 50 % of VDD. CML_BUF_X1 slows by 11 % from tt to ss,
 because the replica holds its load drop, where the kit's buffer slows by 61 %.
 
