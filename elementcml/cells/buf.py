@@ -65,12 +65,13 @@ def moved(rectangle, x, y):
     return (x1 + x, y1 + y, x2 + x, y2 + y)
 
 
-def instance(cell, pcell, parameters, x, y):
-    """Place a PCell of the elementcml library at x, y."""
+def instance(cell, pcell, parameters, x, y, flip=False):
+    """Place a PCell of the elementcml library at x, y, mirrored about x when flip is set."""
     master = cell.layout().create_cell(pcell, LIBRARY, parameters)
     if master is None:
         raise template.TemplateError(f"the {LIBRARY} library has no PCell {pcell}")
-    cell.insert(db.CellInstArray(master.cell_index(), db.Trans(tech.dbu(x), tech.dbu(y))))
+    rotation = db.Trans.M0 if flip else db.Trans.R0
+    cell.insert(db.CellInstArray(master.cell_index(), db.Trans(rotation, tech.dbu(x), tech.dbu(y))))
 
 
 def via1(cell, x, y, grow="x"):
@@ -92,14 +93,6 @@ def landing(cell, x, y, caps="y"):
 def via2(cell, x, y):
     cut = tech.RULES["Vn.a"] / 2
     rect(cell, "Via2", x - cut, y - cut, x + cut, y + cut)
-
-
-def flipped(cell, pcell, parameters, x, y):
-    """Place a PCell of the elementcml library mirrored about x, its local origin at x, y."""
-    master = cell.layout().create_cell(pcell, LIBRARY, parameters)
-    if master is None:
-        raise template.TemplateError(f"the {LIBRARY} library has no PCell {pcell}")
-    cell.insert(db.CellInstArray(master.cell_index(), db.Trans(db.Trans.M0, tech.dbu(x), tech.dbu(y))))
 
 
 def down(rectangle, x, y):
@@ -138,17 +131,20 @@ def build(layout):
     pair = PairGeometry(**PAIR)
     sources = pair.stripes("S")
     pair_x = tech.snap(centre - (sources[1][0] + sources[1][2]) / 2)
-    flipped(cell, "pair", {"type": pair.kind, "w": pair.w, "l": pair.l, "fingers": pair.fingers,
-                           "pattern": pair.pattern}, pair_x, PAIR_TOP)
+    instance(cell, "pair", {"type": pair.kind, "w": pair.w, "l": pair.l, "fingers": pair.fingers,
+                            "pattern": pair.pattern}, pair_x, PAIR_TOP, flip=True)
 
     # centre source column up past the drain bars to the tail wire
     column = down(sources[1], pair_x, PAIR_TOP)
     rect(cell, "Metal1", column[0], column[1], column[2], SOURCE_VIA_Y + CAP)
     landing(cell, centre, SOURCE_VIA_Y)
 
-    # input pins beside the outer gate pads, clear of the gate bars above them
-    pads = sorted(box for name, box in pair.shapes() if name == "Metal1" and box[1] > 0)
-    for net, mirror, pad in (("A_P", lambda x: x, pads[0]), ("A_N", lambda x: round(width - x, 6), pads[-1])):
+    # input pins beside the outer gate pads, clear of the gate bars
+    gate_pads = sorted(box for name, box in pair.shapes() if name == "Metal1" and box[1] > 0)
+    if len(gate_pads) != 2 * pair.fingers:
+        raise template.TemplateError(f"the pair draws {len(gate_pads)} gate pads, not {2 * pair.fingers}")
+    for net, mirror, pad in (("A_P", lambda x: x, gate_pads[0]),
+                             ("A_N", lambda x: round(width - x, 6), gate_pads[-1])):
         x1, y1, x2, y2 = down(pad, pair_x, PAIR_TOP)
         pin = mirror(INPUT_X)
         rect(cell, "Metal1", min(x1, pin - half), y1, max(x2, pin + half), y2)
@@ -210,8 +206,8 @@ def build(layout):
     tail = TailGeometry(**TAIL)
     tail_sources = tail.stripes("S")
     tail_x = tech.snap(centre - (tail_sources[1][0] + tail_sources[1][2]) / 2)
-    flipped(cell, "tail", {"type": tail.kind, "units": tail.units, "source_bar": tail.source_bar},
-            tail_x, TAIL_TOP)
+    instance(cell, "tail", {"type": tail.kind, "units": tail.units, "source_bar": tail.source_bar},
+             tail_x, TAIL_TOP, flip=True)
     top_rail = template.HEIGHT - rail_edge
     for stripe in tail_sources:
         x1, y1, x2, y2 = down(stripe, tail_x, TAIL_TOP)
