@@ -27,30 +27,19 @@ Worst path
 ==================  =====  ====  ===============  ============  =============  ==========
 Path                Start  End   Edge at the end  Arrival (ps)  Required (ps)  Slack (ps)
 ==================  =====  ====  ===============  ============  =============  ==========
-worst of the block  A_P    YA_P  rise             1168.2        2000.0         831.8
-CMOS                C      Z     fall             166.7         2000.0         1833.3
+worst of the block  A_P    YA_P  rise             1118.2        2000.0         881.8
+CMOS                C      Z     fall             168.5         2000.0         1831.5
 ==================  =====  ====  ===============  ============  =============  ==========
 
-The worst path of the block runs from A_P to YA_P and meets the 2 ns period with 831.8 ps of slack.
-The CMOS path from C to Z through sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_1 arrives after 166.7
+The worst path of the block runs from A_P to YA_P and meets the 2 ns period with 881.8 ps of slack.
+The CMOS path from C to Z through sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_1 arrives after 168.5
 ps.
 
 Limits
 ------
 
-``report_check_types -max_slew -max_capacitance -max_fanout -violators`` lists 2 pins past a limit
-of the Liberty:
-
-========  ========  ======  ========  =========
-Check     Pin       Limit   Value     Slack
-========  ========  ======  ========  =========
-max slew  u_b0/A_P  0.4 ns  0.413 ns  -0.013 ns
-max slew  u_a4/A_P  0.4 ns  0.413 ns  -0.013 ns
-========  ========  ======  ========  =========
-
-The Liberty's max_transition of each CML_BUF_X1 input is the largest input slew of its tables, so a
-slew past it is also timed from a table extrapolated beyond its index. ``signoff/pending`` holds
-each violation as a miss of the block.
+``report_check_types -max_slew -max_capacitance -max_fanout -violators`` lists no pin past a limit
+of the Liberty.
 
 Chain against the Liberty
 -------------------------
@@ -70,41 +59,40 @@ The stages of A_P to YA_P rise, the latest of the four paths, are:
 =====  ========  ===============  =========  =========  ============  ============  ===============
 Stage  Instance  Input slew (ps)  Load (fF)  Ceff (fF)  OpenSTA (ps)  Liberty (ps)  Difference (ps)
 =====  ========  ===============  =========  =========  ============  ============  ===============
-0      u_a0      100.3            4.66       4.66       94.29         94.35         -0.06
-1      u_a1      191.2            4.28       4.28       97.21         97.24         -0.03
-2      u_a2      238.0            5.03       5.02       108.21        108.25        -0.04
-3      u_a3      275.3            12.07      12.06      184.22        184.38        -0.16
-4      u_a4      413.0            4.54       4.53       115.63        115.66        -0.03
-5      u_a5      370.6            3.41       3.41       99.11         99.11         -0.01
-6      u_a6      337.9            4.28       4.27       107.23        107.26        -0.03
-7      u_a7      324.8            3.43       3.43       96.62         96.63         -0.01
-8      u_a8      309.2            4.97       4.96       113.02        113.07        -0.05
-9      u_a9      314.6            8.28       8.27       148.46        148.54        -0.08
+0      u_a0      100.3            5.62       5.61       91.63         91.68         -0.05
+1      u_a1      184.3            8.13       8.10       123.77        124.01        -0.24
+2      u_a2      279.6            5.66       5.65       106.02        106.09        -0.06
+3      u_a3      291.5            9.76       9.74       149.20        149.39        -0.19
+4      u_a4      364.0            6.96       6.95       126.47        126.53        -0.07
+5      u_a5      358.1            5.10       5.09       105.43        105.48        -0.05
+6      u_a6      334.2            4.25       4.25       93.86         93.88         -0.03
+7      u_a7      313.3            5.68       5.68       108.90        108.96        -0.06
+8      u_a8      311.7            4.19       4.19       91.81         91.85         -0.04
+9      u_a9      298.3            6.34       6.33       114.78        114.87        -0.09
 =====  ========  ===============  =========  =========  ============  ============  ===============
 
 ================  ============  =============  ======================  ==========  ====================  ==================  ==================
 Path              Arrival (ps)  Hand sum (ps)  Arrival less hand (ps)  Wires (ps)  Gates less hand (ps)  Largest stage (ps)  Carried slews (ps)
 ================  ============  =============  ======================  ==========  ====================  ==================  ==================
-A_P to YA_P rise  1168.2        1164.5         3.7                     4.2         -0.50                 u_a3 -0.16          1166.2
-A_P to YA_P fall  1153.9        1150.2         3.7                     4.2         -0.53                 u_a3 -0.17          1152.0
-A_N to YA_N rise  1097.5        1094.5         3.0                     3.4         -0.41                 u_a3 -0.13          1095.9
-A_N to YA_N fall  1111.7        1108.6         3.1                     3.5         -0.38                 u_a3 -0.13          1109.9
+A_P to YA_P rise  1118.2        1112.7         5.5                     6.3         -0.88                 u_a1 -0.24          1115.6
+A_P to YA_P fall  1118.2        1112.7         5.5                     6.4         -0.90                 u_a1 -0.24          1115.6
+A_N to YA_N rise  1097.0        1091.7         5.3                     6.3         -0.96                 u_a1 -0.22          1094.5
+A_N to YA_N fall  1097.0        1091.7         5.3                     6.3         -0.94                 u_a1 -0.22          1094.5
 ================  ============  =============  ======================  ==========  ====================  ==================  ==================
 
 The arrival less the hand sum is the delay of the 11 wires on the path, which OpenSTA computes from
-the SPEF (3.4 to 4.2 ps, the arrival less OpenSTA's gate delays), and a change of -0.53 to -0.38 ps
-in the gates, because OpenSTA looks each delay up at its Ceff, which lies up to 0.15 % below the
+the SPEF (6.3 to 6.4 ps, the arrival less OpenSTA's gate delays), and a change of -0.96 to -0.88 ps
+in the gates, because OpenSTA looks each delay up at its Ceff, which lies up to 0.28 % below the
 net's total capacitance.
 
-Looked up at OpenSTA's Ceff instead, the tables give OpenSTA's arc delay within 0.005 ps on every
-one of the 40 stages of the four paths. 2 of these stages (u_a4 of A_P to YA_P rise and u_a4 of A_P
-to YA_P fall) lie outside the table index, so the extrapolation agrees with OpenSTA's too.
+Looked up at OpenSTA's Ceff instead, the tables give OpenSTA's arc delay within 0.006 ps on every
+one of the 40 stages of the four paths. No stage lies outside the table index.
 
 The last column of the totals carries each stage's slew from the previous stage's rise_transition or
 fall_transition table at the total load, starting from the 100.0 ps input transition of the
-constraints, and gives +1.3 to +1.8 ps against the hand sum. OpenSTA passes on the slew of the
-driver waveform that it fits at Ceff, which differs from the table (at u_a3/Y_P on A_P to YA_P fall,
-408.22 ps against 414.09 ps from the table at Ceff).
+constraints, and gives +2.8 to +2.8 ps against the hand sum. OpenSTA passes on the slew of the
+driver waveform that it fits at Ceff, which differs from the table (at u_a3/Y_N on A_N to YA_N fall,
+367.70 ps against 371.75 ps from the table at Ceff).
 
 Thresholds
 ----------
@@ -142,9 +130,9 @@ is the reference.
 =============  ============  ================  =====================  =====================  =================  ============
 Run            Kit slew (%)  Project slew (%)  Slew at u_a0/A_P (ps)  Slew at u_a9/Y_P (ps)  Slew at YA_P (ps)  Arrival (ps)
 =============  ============  ================  =====================  =====================  =================  ============
-reference      20 to 80      20 to 80          100.30                 365.82                 365.82             1168.16
-probe_project  20 to 80      10 to 90          133.97                 355.25                 266.44             1169.22
-probe_both     10 to 90      10 to 90          100.48                 355.17                 355.18             1163.76
+reference      20 to 80      20 to 80          100.33                 311.25                 311.25             1118.20
+probe_project  20 to 80      10 to 90          134.03                 299.05                 224.29             1118.48
+probe_both     10 to 90      10 to 90          100.52                 298.94                 298.95             1112.88
 =============  ============  ================  =====================  =====================  =================  ============
 
 Where a net joins a pin of one library to a pin of another, OpenSTA scales the slew by the ratio of
@@ -155,7 +143,7 @@ as the project's library. OpenSTA's source (thresholdLibrary in dcalc/DelayCalcB
 the library read first, here the kit's.
 
 With both libraries' thresholds moved, the slews at u_a0/A_P and YA_P change by factors of 1.002 and
-1.000, so no slew is scaled. The arrival still moves by -4.40 ps, because the tables are unchanged
+1.000, so no slew is scaled. The arrival still moves by -5.32 ps, because the tables are unchanged
 but the delay calculator reads the slew thresholds of the driving library when it fits the driver's
 waveform to the table slew for Ceff and the wire delays (DmpAlg in OpenSTA's dcalc/DmpCeff.cc
 divides the table slew by the span between the thresholds).

@@ -96,8 +96,8 @@ The bias nets VBN, VBP and VBPT are block pins until CML_BIAS is drawn. The rout
 | --- | --- |
 | Die | 72.96 by 52.92 um |
 | Core | 57.60 by 37.80 um, five CMLSite rows over ten kit rows |
-| Cells | 14 CML_BUF_X1 and 3 kit cells, 52.2 % of the core |
-| Fill | 281 CML_TAPFILL, 1 sg13g2_fill_1 and 5 sg13g2_fill_2 |
+| Cells | 14 CML_BUF_X1 and 3 kit cells, 56.9 % of the core |
+| Fill | 253 CML_TAPFILL, 1 sg13g2_fill_1 and 5 sg13g2_fill_2 |
 | Power | Metal1 rails, a ring of Metal4 and Metal5 |
 | Constraints | a virtual clock of 2 ns on the paths from the inputs to the outputs (`block/cml_block.sdc`) |
 
