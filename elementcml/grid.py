@@ -10,9 +10,10 @@ import tomllib
 
 import klayout.db as db
 
-import elementcml
+import elementcml  # registers the KLayout library
 from elementcml import tech
 from elementcml.primitives import LIBRARY
+from elementcml.primitives.group import MirrorGeometry, PairGeometry, TailGeometry
 from elementcml.primitives.mos import STRIPE, MosError, MosGeometry
 from elementcml.primitives.resistor import ResistorGeometry
 
@@ -74,7 +75,7 @@ def read_table(path=TABLE):
             missing = [name for name, default in known.items() if default is None and name not in parameters]
             if missing:
                 raise GridError(f"{path}: {pcell}.{point} lacks {missing}")
-            KINDS[pcell].geometry({**{k: v for k, v in known.items() if v is not None}, **parameters})
+            KINDS[pcell].geometry(full(pcell, parameters))
     return table
 
 
@@ -178,6 +179,13 @@ def rect(cell, name, box):
         db.Box(tech.dbu(x1), tech.dbu(y1), tech.dbu(x2), tech.dbu(y2)))
 
 
+def label(cell, layer, text, box):
+    """A pin's text at the middle of its box, on the text purpose of its metal."""
+    number, datatype = tech.LAYERS[f"{layer}.text"]
+    middle = db.Trans(tech.dbu((box[0] + box[2]) / 2), tech.dbu((box[1] + box[3]) / 2))
+    cell.shapes(cell.layout().layer(number, datatype)).insert(db.Text(text, middle))
+
+
 def moved(box, x, y):
     return (tech.snap(box[0] + x), tech.snap(box[1] + y), tech.snap(box[2] + x), tech.snap(box[3] + y))
 
@@ -195,12 +203,12 @@ def tie(kind, x1, x2, y):
     """A body tie strip from x1 to x2 with its bottom at y: Activ, contacts, Metal1, and pSD for the substrate."""
     shapes = []
     edge = tech.RULES["Cnt.c"]
-    size = tech.RULES["Cnt.a"]
+    cut = tech.RULES["Cnt.a"]
     shapes.append(("Activ", (x1, y, x2, tech.snap(y + TIE_HEIGHT))))
     x = x1 + edge
-    while x + size <= x2 - edge + 1e-9:
-        shapes.append(("Cont", (tech.snap(x), tech.snap(y + edge), tech.snap(x + size), tech.snap(y + edge + size))))
-        x += size + tech.RULES["Cnt.b"]
+    while x + cut <= x2 - edge + 1e-9:
+        shapes.append(("Cont", (tech.snap(x), tech.snap(y + edge), tech.snap(x + cut), tech.snap(y + edge + cut))))
+        x += cut + tech.RULES["Cnt.b"]
     metal = (x1, y, x2, tech.snap(y + TIE_HEIGHT))
     shapes.append(("Metal1", metal))
     if kind == "nmos":
@@ -396,7 +404,6 @@ def with_source(netlist):
 
 
 def group_kinds():
-    from elementcml.primitives.group import MirrorGeometry, PairGeometry, TailGeometry
     return {
         "pair": GroupPoint("pair", PairGeometry, {"type": None, "w": None, "l": None, "fingers": None,
                                                   "pattern": None, "dummies": 0, "tap": False}, pair_netlist),
@@ -451,10 +458,7 @@ def draw_grid(layout, pcell, points):
                 spine_ends[net] = (min(low, middle), max(high, middle))
                 continue
             rect(cell, f"{layer}.pin", box)
-            label = db.Text(f"{point}_{terminal}", db.Trans(tech.dbu((box[0] + box[2]) / 2),
-                                                             tech.dbu((box[1] + box[3]) / 2)))
-            number, _ = tech.LAYERS[layer]
-            cell.shapes(layout.layer(number, 25)).insert(label)
+            label(cell, layer, f"{point}_{terminal}", box)
         y = tech.snap(y0 + outline[3] + POINT_SPACE)
 
     # spines in Metal2, each with its pin
@@ -467,8 +471,7 @@ def draw_grid(layout, pcell, points):
                  tech.snap(max(high + CAP, low + 1.0)))
         rect(cell, "Metal2", spine)
         rect(cell, "Metal2.pin", spine)
-        cell.shapes(layout.layer(tech.LAYERS["Metal2"][0], 25)).insert(
-            db.Text(net, db.Trans(tech.dbu(x), tech.dbu((spine[1] + spine[3]) / 2))))
+        label(cell, "Metal2", net, spine)
     return cell
 
 
