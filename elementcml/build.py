@@ -21,15 +21,20 @@ def draw(name):
     return layout, cell
 
 
-def write_gds(name, folder):
-    layout, cell = draw(name)
-    path = pathlib.Path(folder) / f"{name}.gds"
+def save(layout, cell, folder):
+    """Write cell alone to FOLDER/CELL.gds, without KLayout's PCell context."""
+    path = pathlib.Path(folder) / f"{cell.name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     options.add_cell(cell.cell_index())
     layout.write(str(path), options)
     return path
+
+
+def write_gds(name, folder):
+    layout, cell = draw(name)
+    return save(layout, cell, folder)
 
 
 def main(argv=None):

@@ -12,6 +12,7 @@ import klayout.db as db
 
 import elementcml  # registers the KLayout library
 from elementcml import tech
+from elementcml.build import save
 from elementcml.primitives import LIBRARY
 from elementcml.primitives.group import MirrorGeometry, PairGeometry, TailGeometry
 from elementcml.primitives.mos import STRIPE, MosError, MosGeometry
@@ -515,6 +516,14 @@ def tail_deck(points, table_path=TABLE):
     return "\n".join(lines)
 
 
+def point_deck(title, pcell, points, nets, sources, measures, table_path):
+    """A deck that prints one figure for each point after the count of points."""
+    lines = deck_head(title, table_path)
+    lines += sources + [instance(pcell, points, nets), "", ".control", "op",
+                        f"echo {pcell}_points = {len(points)}"] + measures + [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
 # current into each mirror's diode for every um of its width
 MIRROR_DENSITY_UA = 10.0
 
@@ -538,10 +547,7 @@ def mirror_deck(points, table_path=TABLE):
             sign = -1
         measures += [f"let {point}_ratio_error_pct = 100*({sign}*i(V{point})/({expected:.6g}*{current:.4f}e-6) - 1)",
                      f"print {point}_ratio_error_pct"]
-    lines = deck_head("Ratio error of every mirror point", table_path)
-    lines += sources + [instance("mirror", points, nets), "", ".control", "op",
-                        f"echo mirror_points = {len(points)}"] + measures + [".endc", "", ".end", ""]
-    return "\n".join(lines)
+    return point_deck("Ratio error of every mirror point", "mirror", points, nets, sources, measures, table_path)
 
 
 RESISTOR_VOLTS = 0.1
@@ -557,10 +563,8 @@ def resistor_deck(points, table_path=TABLE):
                     f"Xref{point} {point}_ref 0 0 {p['type']} w={size(p['w'])} l={size(p['l'])}"]
         measures += [f"let {point}_resistance_error_pct = 100*(i(Vref{point})/i(V{point}) - 1)",
                      f"print {point}_resistance_error_pct"]
-    lines = deck_head("Extracted resistance of every resistor point against the kit's model", table_path)
-    lines += sources + [instance("resistor", points, nets), "", ".control", "op",
-                        f"echo resistor_points = {len(points)}"] + measures + [".endc", "", ".end", ""]
-    return "\n".join(lines)
+    return point_deck("Extracted resistance of every resistor point against the kit's model", "resistor", points,
+                      nets, sources, measures, table_path)
 
 
 DECKS = {"tail": tail_deck, "mirror": mirror_deck, "resistor": resistor_deck}
@@ -610,13 +614,7 @@ def write_gds(pcell, points, folder):
     layout.dbu = tech.DBU
     cell = draw_grid(layout, pcell, points)
     cell.flatten(True)
-    path = pathlib.Path(folder) / f"{cell.name}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    options.add_cell(cell.cell_index())
-    layout.write(str(path), options)
-    return path
+    return save(layout, cell, folder)
 
 
 def build(table_path, gds, out):
