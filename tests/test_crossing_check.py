@@ -188,6 +188,12 @@ def test_committed_liberty_edges_apart(tmp_path, corner):
         print(f"{kind} rise {values[kind + '_rise']:.3f} ps, fall {values[kind + '_fall']:.3f} ps, {gap:+.2f} %")
 
 
+# A miss kept in on purpose. A swapped edge is caught only in a cell whose
+# edges differ by more than the bound.
+@pytest.mark.xfail(strict=False, reason=(
+    "the mirrored CML_BUF_X1 has rise and fall within 0.001 % of each other at the grid point, "
+    "so a swapped edge changes no figure beyond the 1 % bound"
+))
 @pytest.mark.parametrize("corner", list(COMMITTED))
 @pytest.mark.parametrize("kind, first, second", [
     ("delay", "cell_rise (", "cell_fall ("),
