@@ -45,51 +45,56 @@ Choice of the grid point
 
 The point lies off the tables' diagonal, so a table with its rows and columns exchanged gives
 another value there. In the committed Liberty the exchanged entry (row 1, column 0) of Y_P's
-cell_rise is 61.6 ps against 109.0 ps. The point also has a fast input edge, where rise and fall of
-the cell differ by more than the bound. The table gives the Liberty's values at the point and the
-errors of cell_rise and cell_fall (or rise_transition and fall_transition) if the two were
-swapped.
+cell_rise is 51.0 ps against 95.7 ps at tt, and 57.2 ps against 105.9 ps at ss. At the middle of
+the tables (0.1 ns, 6 fF) a transposed table gives the same value, so it would not be caught there.
+
+Y_P's half of CML_BUF_X1 is the mirror image of Y_N's, and its rise and fall agree. Over every
+entry of the committed tables, cell_rise and cell_fall of Y_P differ by at most 0.004 %, and
+rise_transition and fall_transition by at most 0.006 %. The table gives the Liberty's values at the
+point and the errors that the rows would print in the run below if cell_rise and cell_fall (or
+rise_transition and fall_transition) were swapped.
 
 ======  ====================  ===================  ==================  =================
 Corner  Delay rise/fall (ps)  Slew rise/fall (ps)  Swapped delays (%)  Swapped slews (%)
 ======  ====================  ===================  ==================  =================
-tt      108.968 / 106.316     220.326 / 213.143    -2.43 / +2.49       -3.26 / +3.37
-ss      119.934 / 117.596     240.201 / 232.913    -1.95 / +1.99       -3.03 / +3.13
+tt      95.713 / 95.714       194.929 / 194.928    +0.010 / +0.006     +0.002 / +0.001
+ss      105.908 / 105.908     212.293 / 212.292    +0.009 / +0.005     +0.006 / +0.002
 ======  ====================  ===================  ==================  =================
 
-A Liberty with rise and fall swapped, or with its tables transposed, therefore fails the rows.
-``tests/test_crossing_check.py`` shows this on the committed ``lib/elementcml_tt.lib`` and
-``lib/elementcml_ss.lib``. Swapped delays fail the four delay rows, swapped transitions fail the
-four slew rows, and transposed tables fail all eight rows by 43 % to 47 %. At the middle of the
-tables (0.1 ns, 6 fF) a transposed table gives the same value, and the rise and fall delays differ
-by only about 1.2 %, so neither fault would be caught there.
+A Liberty with its tables transposed therefore fails the rows, and one with rise and fall swapped
+passes them. ``tests/test_crossing_check.py`` shows both on the committed ``lib/elementcml_tt.lib``
+and ``lib/elementcml_ss.lib``. Transposed tables fail all eight rows by 46.0 % to 47.6 %. The four
+cases with swapped delays or swapped transitions expect the four rows of their kind to fail, and
+they do not, so they are marked as expected failures and stay in as a known miss. A swapped edge is
+caught only in a cell whose rise and fall differ by more than the bound, and on this cell no grid
+point would catch it.
 
 Results
 -------
 
-The figures come from ``signoff sim signoff/elementcml.toml crossing``, run at both corners in a
-copy of the project with the Liberty files of the current characterisation. Errors are the
-Liberty less ngspice over ngspice.
+The figures come from ``signoff sim signoff/elementcml.toml crossing`` with ``--corner tt`` and
+``--corner ss``, run on commit 4a8ff05 with the Liberty files of the characterisation in commit
+cce46eb. Errors are the Liberty less ngspice over ngspice.
 
 ======  ======  ===============  ============  ============  =========
 Corner  Pin     Table            ngspice (ps)  Liberty (ps)  Error (%)
 ======  ======  ===============  ============  ============  =========
-tt      Y_P     cell_rise        108.955       108.968       +0.012
-tt      Y_P     cell_fall        106.306       106.316       +0.009
-tt      Y_P     rise_transition  220.314       220.326       +0.005
-tt      Y_P     fall_transition  213.144       213.143       -0.001
-tt      Y_N     cell_rise        106.306       106.316       +0.009
-tt      Y_N     cell_fall        108.955       108.968       +0.012
-tt      Y_N     rise_transition  213.144       213.143       -0.001
-tt      Y_N     fall_transition  220.314       220.326       +0.005
-ss      Y_P     cell_rise        119.924       119.934       +0.008
-ss      Y_P     cell_fall        117.591       117.596       +0.004
-ss      Y_P     rise_transition  240.182       240.201       +0.008
-ss      Y_P     fall_transition  232.911       232.913       +0.001
-ss      Y_N     cell_rise        117.591       117.596       +0.004
-ss      Y_N     cell_fall        119.924       119.934       +0.008
-ss      Y_N     rise_transition  232.911       232.913       +0.001
-ss      Y_N     fall_transition  240.182       240.201       +0.008
+tt      Y_P     cell_rise        95.704        95.713        +0.009
+tt      Y_P     cell_fall        95.707        95.714        +0.007
+tt      Y_P     rise_transition  194.923       194.929       +0.003
+tt      Y_P     fall_transition  194.927       194.928       +0.001
+tt      Y_N     cell_rise        95.707        95.714        +0.007
+tt      Y_N     cell_fall        95.704        95.713        +0.009
+tt      Y_N     rise_transition  194.927       194.928       +0.001
+tt      Y_N     fall_transition  194.923       194.929       +0.003
+ss      Y_P     cell_rise        105.898       105.908       +0.009
+ss      Y_P     cell_fall        105.903       105.908       +0.005
+ss      Y_P     rise_transition  212.279       212.293       +0.007
+ss      Y_P     fall_transition  212.288       212.292       +0.002
+ss      Y_N     cell_rise        105.903       105.908       +0.005
+ss      Y_N     cell_fall        105.898       105.908       +0.009
+ss      Y_N     rise_transition  212.288       212.292       +0.002
+ss      Y_N     fall_transition  212.279       212.293       +0.007
 ======  ======  ===============  ============  ============  =========
 
 Every error is within the rows' limits of -1 % to +1 %, and ``signoff sim`` reports the eight
@@ -102,42 +107,41 @@ levels.
 ======  ===============  ===================  ================  ================
 Corner  Rise swing (mV)  Fall swing (mV)      Rise drift (uV)   Fall drift (uV)
 ======  ===============  ===================  ================  ================
-tt      730.66           730.66               +0.9              -0.1
-ss      749.35           749.35               +0.7              -0.5
+tt      730.66           730.66               +0.4              -0.1
+ss      749.42           749.42               +0.2              -0.1
 ======  ===============  ===================  ================  ================
 
 To see that the time step does not set the figures, the deck that signoff ran was run again by
-hand with ngspice at a largest step of 0.2 ps. No figure moved by more than 0.005 ps.
+hand with ngspice at a largest step of 0.2 ps, in one thread. It gave the same figures beside the
+kit's ``.spiceinit`` and beside the one that signoff writes. No figure moved by more than 0.005 ps.
 
 ======  =================  =================  ================  ================
 Corner  Rise delay (ps)    Fall delay (ps)    Rise slew (ps)    Fall slew (ps)
 ======  =================  =================  ================  ================
-tt      108.954            106.302            220.315           213.143
-ss      119.922            117.587            240.184           232.909
+tt      95.702             95.702             194.923           194.925
+ss      105.897            105.899            212.282           212.286
 ======  =================  =================  ================  ================
 
 Leakage
 -------
 
 The cell draws its tail current I_SS from VDD whatever its input, so its leakage is I_SS times VDD.
-The hand figure takes the supply current of the schematic report ``CML_BUF_X1_schematic.rst``
-(equal to its tail current) at the corner's VDD. The deck's supply current at A = 1 (5 ns) and A = 0
-(10 ns) is given beside it.
+The hand figure takes the supply current of the report "CML_BUF_X1 schematic levels" (section
+"Bias", equal to its tail current) at the corner's VDD. The deck's supply current at A = 1 (5 ns)
+and A = 0 (10 ns) is given beside it.
 
 ======  ===========  =======  ==========  ==================  ==================  ============
 Corner  Supply (uA)  VDD (V)  Hand (nW)   Bench A=1/A=0 (nW)  cell_leakage_power  Liberty/hand
 ======  ===========  =======  ==========  ==================  ==================  ============
-tt      24.65        1.20     29580       29576.8 / 29577.1   29556.5 nW          0.9992
-ss      23.55        1.08     25434       25434.2 / 25434.3   25413.2 nW          0.9992
+tt      24.65        1.20     29580       29576.9 / 29577.1   29576.9 nW          0.9999
+ss      23.55        1.08     25434       25434.2 / 25434.3   25434.2 nW          1.0000
 ======  ===========  =======  ==========  ==================  ==================  ============
 
-cell_leakage_power is the mean of the Liberty's two states. Its state A_P&!A_N (29536.1 nW at tt,
-25392.1 nW at ss) lies about 41 nW (0.14 %) below the bench and the other state. The characteriser
-takes each state as the least static power over its nine runs. In its three runs with 24 fF loads
-the supply power falls by 24 to 43 nW after the first edge and stays low until the end of the run,
-in both states, and those runs set the A_P&!A_N figure. The deck run by hand at 0.4 ns and 24 fF
-shows the same drop (29535.9 nW at 5 ns and 29535.6 nW at 10 ns at tt), so it comes from the
-simulation and not from the characteriser's reading. Its cause was not found.
+cell_leakage_power is the mean of the Liberty's two states, and both states carry the same value.
+The characteriser reads them from an operating point of the extracted cell on the same bias
+fixture at the weakest legal levels. They agree with the bench within 0.2 nW. The schematic report
+gives the supply current to 0.01 uA, which is 12 nW at tt, so the hand figure holds the Liberty to
+about 0.04 % and no closer.
 
 What was run
 ------------
@@ -145,15 +149,17 @@ What was run
 =====================================================================  ===========================================
 Command                                                                Result
 =====================================================================  ===========================================
-``signoff sim signoff/elementcml.toml crossing``                       the figures above, eight rows met at tt and ss
-``ngspice -b run.sp`` at a 0.2 ps largest step                         the time step table
-``ngspice -b run.sp`` at 0.4 ns and 24 fF, tt                          the static power after a 24 fF edge
-``build/venv/bin/python -m pytest -q tests/test_crossing_check.py``    74 passed
+``make gds``                                                           the layout that ``signoff sim`` extracts
+``signoff sim signoff/elementcml.toml crossing --corner tt -j 1``      the figures above, eight rows met at tt
+``signoff sim signoff/elementcml.toml crossing --corner ss -j 1``      the figures above, eight rows met at ss
+``ngspice -b run.sp`` at a 0.2 ps largest step, tt and ss              the time step table
+``build/venv/bin/python -m pytest -q tests/test_crossing_check.py``    70 passed, 4 xfailed
 =====================================================================  ===========================================
 
-The whole ``signoff run`` and ``make`` were not run for this report. The check covers one grid
-point. A table with its columns in reverse order keeps the middle load there and is not caught. A
-table with its rows in reverse order is caught. The smallest error of a swapped edge is that of
-the delay at ss, 1.95 % against the bound of 1 %. The second simulation uses the same extracted
-netlist, bias fixture and straight input ramp as the characteriser, so it checks how the tables
-were measured and written, and not those choices.
+The whole ``signoff run``, ``make lib`` and ``make block`` were not run for this report, so the
+Liberty files are those committed and were not written again. The check covers one grid point. A
+table with its columns in reverse order keeps the middle load there and is not caught. A table with
+its rows in reverse order is caught. A Liberty with rise and fall swapped is not caught on this
+cell. The second simulation uses the same extracted netlist, bias fixture and straight input ramp
+as the characteriser, so it checks how the tables were measured and written, and not those
+choices.
