@@ -179,7 +179,7 @@ def committed_run(folder, corner, change):
 
 
 @pytest.mark.parametrize("corner", list(COMMITTED))
-def test_committed_liberty_edges_apart(tmp_path, corner):
+def test_committed_liberty_meets_its_own_run(tmp_path, corner):
     print(f"rise and fall of Y_P in lib/elementcml_{corner}.lib at the grid point")
     values, found = committed_run(tmp_path, corner, lambda text: text)
     assert failing_rows(found) == []
