@@ -64,6 +64,10 @@ right end.
      - A then B in the first row, B then A in the second, flipped above it
      - even
 
+With two fingers for each device, abba draws the columns DA S DB S DA. A's drain then has the two
+outer columns and B's one shared column, so their junction capacitances differ, and a cell that
+needs equal drains (the CML stages' outputs) uses side, as CML_BUF_X1 does.
+
 The mirror spreads A's fingers among B's so that the two centroids lie as close as the counts
 allow. B has ratio times A's fingers, so a ratio that gives no whole number of fingers is refused.
 The diode device has its drain on the gate net G, and D is the other device's drain.
