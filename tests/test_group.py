@@ -31,6 +31,25 @@ POINTS = {
     "abba_long": ("pair", dict(type="nmos", w=3.84, l=2.0, fingers=4, pattern="abba", tap=True)),
     "pmos_quad_narrow": ("pair", dict(type="pmos", w=0.3, l=0.13, fingers=2, pattern="rows")),
     "abba_eight_tap": ("pair", dict(type="nmos", w=4.0, l=0.13, fingers=8, pattern="abba", dummies=2, tap=True)),
+    "buf_pair_metal1": ("pair", dict(type="nmos", w=1.0, l=0.13, fingers=2, pattern="side", gate_join="metal1")),
+    "buf_pair_poly": ("pair", dict(type="nmos", w=1.0, l=0.13, fingers=2, pattern="side", gate_join="poly")),
+    "metal1_least": ("pair", dict(type="nmos", w=0.15, l=0.13, fingers=1, pattern="side", gate_join="metal1")),
+    "poly_narrow": ("pair", dict(type="nmos", w=0.4, l=0.13, fingers=2, pattern="side", gate_join="poly")),
+    "metal1_odd_dummies": ("pair", dict(type="nmos", w=1.5, l=0.13, fingers=3, pattern="side", gate_join="metal1",
+                                        dummies=1, tap=True)),
+    "poly_long_dummies": ("pair", dict(type="nmos", w=2.0, l=1.0, fingers=4, pattern="side", gate_join="poly",
+                                       dummies=2)),
+    "pmos_metal1_tap": ("pair", dict(type="pmos", w=2.48, l=0.3, fingers=2, pattern="side", gate_join="metal1",
+                                     tap=True)),
+    "pmos_poly_dummies": ("pair", dict(type="pmos", w=1.5, l=0.13, fingers=3, pattern="side", gate_join="poly",
+                                       dummies=1, tap=True)),
+    "pair_source_open": ("pair", dict(type="nmos", w=1.0, l=0.13, fingers=2, pattern="side", source_bar=False)),
+    "pair_source_tied": ("pair", dict(type="nmos", w=1.0, l=0.13, fingers=2, pattern="side", source_bar=False,
+                                      gate_join="metal1", tap=True)),
+    "abba_source_dummies": ("pair", dict(type="nmos", w=2.0, l=0.13, fingers=4, pattern="abba", source_bar=False,
+                                         dummies=1)),
+    "pmos_pair_source_tied": ("pair", dict(type="pmos", w=1.0, l=0.13, fingers=2, pattern="side", source_bar=False,
+                                           gate_join="poly", dummies=1, tap=True)),
     "mirror_unit": ("mirror", dict(type="nmos", w=0.96, l=2.0, fingers=1, ratio=1.0, diode="a")),
     "mirror_double": ("mirror", dict(type="nmos", w=1.92, l=2.0, fingers=2, ratio=2.0, diode="b", tap=True,
                                      dummies=1)),
@@ -53,6 +72,12 @@ POINTS = {
     "tail_tied": ("tail", dict(type="nmos", units=4, source_bar=False, tap=True)),
     "pmos_tail_rail": ("tail", dict(type="pmos", units=3, source_bar=False, dummies=1)),
     "pmos_tail_eight": ("tail", dict(type="pmos", units=8, tap=True, dummies=1)),
+    "buf_tail_metal1": ("tail", dict(type="nmos", units=4, source_bar=False, gate_join="metal1")),
+    "buf_tail_poly": ("tail", dict(type="nmos", units=4, source_bar=False, gate_join="poly")),
+    "tail_unit_metal1": ("tail", dict(type="nmos", units=1, gate_join="metal1")),
+    "tail_poly_dummies": ("tail", dict(type="nmos", units=3, gate_join="poly", tap=True, dummies=1)),
+    "pmos_tail_metal1_dummies": ("tail", dict(type="pmos", units=2, gate_join="metal1", tap=True, dummies=2)),
+    "pmos_tail_poly": ("tail", dict(type="pmos", units=4, gate_join="poly", tap=True)),
 }
 
 
@@ -332,7 +357,8 @@ def test_terminals_on_their_layers(group):
     assert ("B" in terminals) == (point.get("tap", False) or point.get("dummies", 0) > 0)
     for name, (layer, box) in terminals.items():
         tied = name == "S" and point.get("source_bar") is False
-        assert layer == ("Metal1" if name == "B" or tied else "Metal2"), f"{name} on {layer}"
+        joined = name.startswith("G") and point.get("gate_join", "bar") != "bar"
+        assert layer == ("Metal1" if name == "B" or tied or joined else "Metal2"), f"{name} on {layer}"
         x1, y1, x2, y2 = box
         assert (kdb.Region(kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2))) - drawn[layer]).is_empty(), \
             f"{name} is not on drawn {layer}"
@@ -341,6 +367,56 @@ def test_terminals_on_their_layers(group):
             # room for a pin and a Via2 with its end caps
             assert x2 - x1 >= RULES["Vn.a"] + 2 * RULES["Vn.c1"] - 1e-9
             assert y2 - y1 >= RULES["Vn.a"] + 2 * RULES["Vn.c"] - 1e-9
+
+
+# gates joined without bars
+JOINED = [name for name, (_, point) in POINTS.items() if point.get("gate_join", "bar") != "bar"]
+
+
+def gate_side_contacts(case):
+    """x of each contact on GatPoly over the driven fingers, beyond the channel."""
+    _, _, _, shapes = case
+    columns = [x for row in shapes.finger_rows for _, x, _ in row]
+    low, high = min(columns), max(columns)
+    poly = [box for name, box in shapes.shapes() if name == "GatPoly"]
+    found = []
+    for name, (x1, y1, x2, y2) in shapes.shapes():
+        on_poly = any(p[0] <= x1 and x2 <= p[2] and p[1] <= y1 and y2 <= p[3] for p in poly)
+        if name == "Cont" and on_poly and low - 0.2 <= x1 and x2 <= high + 0.2 and y1 > shapes.finger_width:
+            found.append(round((x1 + x2) / 2, 4))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("name", JOINED)
+def test_joined_gates_have_no_bars(name):
+    case = Case(name)
+    _, point, _, shapes = case
+    metal2 = [box for layer, box in shapes.shapes() if layer == "Metal2"]
+    gates = [box for terminal, (_, box) in shapes.terminals().items() if terminal.startswith("G")]
+    high = [box for box in metal2 if box[3] > min(gate[1] for gate in gates) + 1e-9]
+    print(f"{name}: {len(metal2)} Metal2 bars, gate terminals {gates}")
+    assert not high, f"Metal2 on the gate side: {high}"
+
+    # a contact on every gate with metal1, one for each device at its outer end with poly
+    fingers = [x for row in shapes.finger_rows for _, x, _ in row]
+    contacts = gate_side_contacts(case)
+    if point["gate_join"] == "metal1":
+        assert contacts == sorted(fingers)
+    else:
+        ends = [min(fingers)] if shapes.NETS == TailGeometry.NETS else [min(fingers), max(fingers)]
+        assert contacts == ends, f"gate contacts at {contacts}, not at the outer ends {ends}"
+
+
+@pytest.mark.parametrize("name", JOINED)
+def test_joined_gate_terminal_covers_its_contacts(name):
+    case = Case(name)
+    _, point, cell, shapes = case
+    fingers, probe = extract(cell)
+    named = terminal_nets(shapes, probe)
+    gates = {gate for *_, gate in fingers}
+    for net in gates:
+        names = named.get(net, set())
+        assert names & {"G", "GA", "GB", "B"}, f"a gate net carries no terminal, only {names}"
 
 
 # patterns, centroids and ratios
@@ -494,6 +570,15 @@ BAD_POINTS = {
     "tail units not a number": ("tail", dict(units="four"), "units"),
     "tail unknown type": ("tail", dict(kind="cmos"), "type"),
     "tail negative dummies": ("tail", dict(dummies=-1), "dummies"),
+    "pair unknown gate_join": ("pair", dict(gate_join="metal2"), "gate_join"),
+    "pair metal1 gates with abba": ("pair", dict(pattern="abba", gate_join="metal1"), "gate_join"),
+    "pair poly gates with abba": ("pair", dict(pattern="abba", gate_join="poly"), "gate_join"),
+    "pair metal1 gates in rows": ("pair", dict(pattern="rows", gate_join="metal1"), "gate_join"),
+    "pair poly gates in rows": ("pair", dict(pattern="rows", gate_join="poly"), "gate_join"),
+    "pair no source bar in rows": ("pair", dict(pattern="rows", source_bar=False), "source_bar"),
+    "pair source_bar not a flag": ("pair", dict(source_bar="no"), "source_bar"),
+    "tail unknown gate_join": ("tail", dict(gate_join="metal3"), "gate_join"),
+    "tail gate_join not a string": ("tail", dict(gate_join=False), "gate_join"),
 }
 
 
@@ -507,7 +592,9 @@ def test_bad_parameters_raise(case):
 
 
 @pytest.mark.parametrize("pcell, point", [("pair", dict(w=0.29, fingers=2)), ("mirror", dict(ratio=1.5)),
-                                          ("tail", dict(units=0))])
+                                          ("tail", dict(units=0)), ("pair", dict(pattern="abba", gate_join="metal1")),
+                                          ("pair", dict(pattern="rows", source_bar=False)),
+                                          ("tail", dict(gate_join="metal3"))])
 def test_bad_parameters_draw_nothing(pcell, point):
     _, cell = drawn(pcell, point)
     assert shape_count(cell) == 0

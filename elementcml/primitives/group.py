@@ -37,6 +37,7 @@ TIE_GAP = max(RULES["Act.b"], RULES["Gat.c"] + RULES["Gat.d"],
 
 PATTERNS = ("side", "abba", "rows")
 DIODES = ("a", "b")
+GATE_JOINS = ("bar", "metal1", "poly")
 
 
 class GroupError(ValueError):
@@ -120,6 +121,17 @@ def assign_tracks(pieces):
     return found
 
 
+def runs(names):
+    """(net, first, last) of each run of equal neighbours in names."""
+    found = []
+    for index, name in enumerate(names):
+        if found and found[-1][0] == name:
+            found[-1] = (name, found[-1][1], index)
+        else:
+            found.append((name, index, index))
+    return found
+
+
 def column_nets(labels, start, drains):
     """Net of each source and drain column of a row of fingers, column 0 of type start."""
     nets = []
@@ -195,9 +207,14 @@ class GroupGeometry:
     below a row sits over the stripes inside the channel where the finger is tall enough.
 
     A net with bars on more than one side or row is joined by a Metal1 strip beyond the right end.
+
+    gate_join other than bar leaves out the gate bars. With metal1 one Metal1 strip runs over the
+    gate pads of each device, and with poly a GatPoly strip joins the gate heads of each device
+    and one contact at the outer end takes it to a Metal1 pad. Either needs every device's fingers
+    side by side in one row.
     """
 
-    def _layout(self, rows, drains, gates, order, source_bar=True):
+    def _layout(self, rows, drains, gates, order, source_bar=True, gate_join="bar"):
         """Lay out rows of (finger labels, type of column 0); drains and gates map a label to its nets."""
         fw, count = self.finger_width, len(rows[0][0])
         device = MosGeometry(kind=self.kind, w=tech.snap(fw * count), l=self.l, fingers=count,
@@ -213,6 +230,11 @@ class GroupGeometry:
         # nets of every row
         nets = [(column_nets(labels, start, drains), [gates[label] for label in labels]) for labels, start in rows]
         centres = [tech.snap((a + b) / 2) for a, b in device.gates]
+        bars = gate_join == "bar"
+        if not bars:
+            found = [net for _, fingers in nets for net, _, _ in runs(fingers)]
+            if len(found) != len(set(found)):
+                raise GroupError(f"gate_join = {gate_join} needs the fingers of each device side by side in one row")
 
         # dummy groups at both ends, an Activ space apart
         shifts = []
@@ -228,7 +250,7 @@ class GroupGeometry:
         # joins beyond the right end for nets that have more than one bar
         places = {}
         for columns, fingers in nets:
-            for net in list(set(columns) - ({"S"} if not source_bar else set())) + list(set(fingers)):
+            for net in list(set(columns) - ({"S"} if not source_bar else set())) + list(set(fingers) if bars else []):
                 places[net] = places.get(net, 0) + 1
         joined = [net for net in order if places.get(net, 0) > 1]
         right = max(x_high, device.columns[-1] + STRIPE / 2)
@@ -244,7 +266,7 @@ class GroupGeometry:
             sd = [(net, *bar_span([x for x, n in zip(device.columns, columns) if n == net], self.joins.get(net)))
                   for net in order if net in columns and (net != "S" or source_bar)]
             gate = [(net, *bar_span([x for x, n in zip(centres, fingers) if n == net], self.joins.get(net)))
-                    for net in order if net in fingers]
+                    for net in order if net in fingers and bars]
             sd_tracks, gate_tracks = assign_tracks(sd), assign_tracks(gate)
             row_tracks.append((
                 {net: (tech.snap(stripe_top - CAP - sd_tracks[net] * TRACK), x1, x2) for net, x1, x2 in sd},
@@ -272,15 +294,26 @@ class GroupGeometry:
             return (x1, tech.snap(y1 - 2 * bulk_y), x2, tech.snap(y2 - 2 * bulk_y))
 
         self._shapes, self._bars, self._stripes, self.finger_rows = [], [], {}, []
+        self._gate_metal = {}
         self._source_bar = source_bar
         for row, ((columns, fingers), (sd_bars, gate_bars)) in enumerate(zip(nets, row_tracks)):
             local = [("Activ", box) for box in [device.active] + device.landing_pads()]
 
-            # gates, their heads and contacts
+            # gates, their heads and contacts; a poly join contacts one head at the outer end of each device
             for index, (a, b) in enumerate(device.gates):
                 y1, y2 = device.gate_poly(index)
                 local.append(("GatPoly", (a, y1, b, y2)))
-            for x, y in device.gate_contacts():
+            heads = device.gate_contacts()
+            devices = runs(fingers)
+            if gate_join == "poly":
+                devices = [(net, first, first) if first == 0 else (net, last, last) for net, first, last in devices]
+                for _, first, last in runs(fingers):
+                    local.append(("GatPoly", (tech.snap(min(device.gates[first][0], centres[first] - PAD)),
+                                              tech.snap(gate_y - PAD),
+                                              tech.snap(max(device.gates[last][1], centres[last] + PAD)),
+                                              tech.snap(gate_y + PAD))))
+                heads = [heads[first] for _, first, _ in devices]
+            for x, y in heads:
                 local += [("GatPoly", square(x, y, PAD)), ("Cont", square(x, y, CONT / 2))]
             for x in device.columns:
                 local += [("Cont", square(x, y, CONT / 2)) for y in device.contact_rows()]
@@ -299,11 +332,19 @@ class GroupGeometry:
                     if side == "sd":
                         stripe_bottoms[net] = tech.snap(min(stripe_low, y - CAP))
 
-            # gate pads up to their bars
-            for x, net in zip(centres, fingers):
-                y = gate_bars[net][0]
-                top = max(tech.snap(y + CAP), tech.snap(pad_bottom + STRIPE_LEAST))
-                local.append(("Metal1", (tech.snap(x - STRIPE / 2), pad_bottom, tech.snap(x + STRIPE / 2), top)))
+            # gate pads up to their bars, or one strip or pad for each device
+            if bars:
+                for x, net in zip(centres, fingers):
+                    y = gate_bars[net][0]
+                    top = max(tech.snap(y + CAP), tech.snap(pad_bottom + STRIPE_LEAST))
+                    local.append(("Metal1", (tech.snap(x - STRIPE / 2), pad_bottom, tech.snap(x + STRIPE / 2), top)))
+            else:
+                for net, first, last in devices:
+                    x1, x2 = tech.snap(centres[first] - STRIPE / 2), tech.snap(centres[last] + STRIPE / 2)
+                    height = max(CONT + 2 * RULES["M1.c1"], up(RULES["M1.d"] / (x2 - x1)))
+                    pad = (x1, pad_bottom, x2, tech.snap(pad_bottom + height))
+                    local.append(("Metal1", pad))
+                    self._gate_metal[net] = place(pad, row)
 
             # stripes down to their bars; a source without a bar runs into the bulk bar or to the edge
             edge = min([stripe_low] + [box[1] for _, box in local])
@@ -414,13 +455,16 @@ class GroupGeometry:
     def terminals(self):
         """Terminal name: (layer name, (x1, y1, x2, y2)), the first Metal2 bar of each net and B on the bulk bar.
 
-        A source without a bar is the bulk bar it is tied to, or else its first stripe.
+        A gate without a bar is its Metal1 strip or pad. A source without a bar is the bulk bar it is
+        tied to, or else its first stripe.
         """
         out = {}
         for name in self.NETS:
             bars = [box for net, box in self._bars if net == name]
             if bars:
                 out[name] = ("Metal2", bars[0])
+            elif name in self._gate_metal:
+                out[name] = ("Metal1", self._gate_metal[name])
         if self._bulk is not None:
             out["B"] = ("Metal1", self._bulk)
         if not self._source_bar:
@@ -434,7 +478,8 @@ class PairGeometry(GroupGeometry):
 
     side puts A's fingers before B's, abba repeats A B B A, and rows draws the first row A then B
     and the second, flipped above it, B then A. Terminals S, DA, DB, GA and GB are Metal2 bars and B
-    is the bulk bar in Metal1, drawn with the tie or when dummies need it.
+    is the bulk bar in Metal1, drawn with the tie or when dummies need it. gate_join metal1 or poly
+    (pattern side only) puts GA and GB on Metal1, and source_bar works as for the mirror.
     """
 
     NETS = ("S", "DA", "DB", "GA", "GB")
@@ -446,6 +491,8 @@ class PairGeometry(GroupGeometry):
     pattern: str = "side"
     dummies: int = 0
     tap: bool = False
+    gate_join: str = "bar"
+    source_bar: bool = True
     implants: bool = True
     finger_width: float = field(init=False)
 
@@ -457,6 +504,13 @@ class PairGeometry(GroupGeometry):
             raise GroupError(f"fingers = {self.fingers} is odd, and pattern {self.pattern} needs an even count")
         check_count("dummies", self.dummies, 0)
         check_flag("tap", self.tap)
+        check_choice("gate_join", self.gate_join, GATE_JOINS)
+        if self.gate_join != "bar" and self.pattern != "side":
+            raise GroupError(f"gate_join = {self.gate_join} needs pattern side, where the fingers of each device "
+                             f"lie side by side, not {self.pattern}")
+        check_flag("source_bar", self.source_bar)
+        if not self.source_bar and self.pattern == "rows":
+            raise GroupError("source_bar = False needs a single row, and pattern rows draws two")
         check_flag("implants", self.implants)
         self.finger_width = check_device(self.w, self.l, self.fingers)
 
@@ -469,7 +523,8 @@ class PairGeometry(GroupGeometry):
         else:
             start = "S" if half % 2 == 0 else "D"
             rows = [(["A"] * half + ["B"] * half, start), (["B"] * half + ["A"] * half, start)]
-        self._layout(rows, {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, self.NETS)
+        self._layout(rows, {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, self.NETS,
+                     source_bar=self.source_bar, gate_join=self.gate_join)
 
 
 
@@ -526,7 +581,7 @@ class TailGeometry(GroupGeometry):
     """A tail of units fingers of tech.TAIL_UNIT in one row, sources at both ends.
 
     The PMOS unit repeats the NMOS unit's geometry until the first p-type stage sizes its own
-    tail. source_bar works as for the mirror.
+    tail. source_bar works as for the mirror, and gate_join metal1 or poly puts G on Metal1.
     """
 
     NETS = ("S", "D", "G")
@@ -536,6 +591,7 @@ class TailGeometry(GroupGeometry):
     dummies: int = 0
     tap: bool = False
     source_bar: bool = True
+    gate_join: str = "bar"
     implants: bool = True
     w: float = field(init=False)
     l: float = field(init=False)
@@ -547,16 +603,19 @@ class TailGeometry(GroupGeometry):
         check_count("dummies", self.dummies, 0)
         check_flag("tap", self.tap)
         check_flag("source_bar", self.source_bar)
+        check_choice("gate_join", self.gate_join, GATE_JOINS)
         check_flag("implants", self.implants)
         self.finger_width, self.l = tech.TAIL_UNIT[self.kind]
         self.w = tech.snap(self.finger_width * self.units)
         self._layout([(["T"] * self.units, "S")], {"T": "D"}, {"T": "G"}, self.NETS,
-                     source_bar=self.source_bar)
+                     source_bar=self.source_bar, gate_join=self.gate_join)
 
 
 
 # PCells
 TYPES = [["nmos", "nmos"], ["pmos", "pmos"]]
+JOINS = [["Metal2 bar for each gate net", "bar"], ["Metal1 strip over each device's gates", "metal1"],
+         ["GatPoly strip, one contact at the outer end", "poly"]]
 
 
 class Pair(db.PCellDeclarationHelper):
@@ -573,6 +632,9 @@ class Pair(db.PCellDeclarationHelper):
                             ["rows (crossed quad)", "rows"]])
         self.param("dummies", self.TypeInt, "Dummy fingers at each end of each row", default=0)
         self.param("tap", self.TypeBoolean, "Body tie under the bulk bar", default=False)
+        self.param("gate_join", self.TypeString, "Gate wiring (metal1 and poly need pattern side)", default="bar",
+                   choices=JOINS)
+        self.param("source_bar", self.TypeBoolean, "Metal2 bar on the source", default=True)
         self.param("implants", self.TypeBoolean, "Draw pSD and NWell of a pmos", default=True)
 
     def display_text_impl(self):
@@ -580,7 +642,8 @@ class Pair(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         draw(self.cell, PairGeometry(kind=self.type, w=self.w, l=self.l, fingers=self.fingers, pattern=self.pattern,
-                                     dummies=self.dummies, tap=self.tap, implants=self.implants))
+                                     dummies=self.dummies, tap=self.tap, gate_join=self.gate_join,
+                                     source_bar=self.source_bar, implants=self.implants))
 
 
 class Mirror(db.PCellDeclarationHelper):
@@ -619,6 +682,7 @@ class Tail(db.PCellDeclarationHelper):
         self.param("dummies", self.TypeInt, "Dummy fingers at each end", default=0)
         self.param("tap", self.TypeBoolean, "Body tie under the bulk bar", default=False)
         self.param("source_bar", self.TypeBoolean, "Metal2 bar on the source", default=True)
+        self.param("gate_join", self.TypeString, "Gate wiring", default="bar", choices=JOINS)
         self.param("implants", self.TypeBoolean, "Draw pSD and NWell of a pmos", default=True)
 
     def display_text_impl(self):
@@ -626,4 +690,4 @@ class Tail(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         draw(self.cell, TailGeometry(kind=self.type, units=self.units, dummies=self.dummies, tap=self.tap,
-                                     source_bar=self.source_bar, implants=self.implants))
+                                     source_bar=self.source_bar, gate_join=self.gate_join, implants=self.implants))
