@@ -374,6 +374,10 @@ class GroupPoint:
     def geometry(self, p):
         if p.get("type") == "pmos" and not p.get("tap"):
             raise GridError(f"a pmos {self.name} point needs its own tie (tap = true)")
+        # the grid pins one source stripe, so the others must meet it on the bulk bar
+        if p.get("source_bar") is False and not (p.get("tap") or p.get("dummies")):
+            raise GridError(f"a {self.name} point without a source bar needs a bulk bar (tap or dummies) "
+                            "to join its sources")
         values = {key: value for key, value in p.items() if key != "type"}
         return self.geometry_class(kind=p["type"], **values)
 
@@ -407,12 +411,14 @@ def with_source(netlist):
 def group_kinds():
     return {
         "pair": GroupPoint("pair", PairGeometry, {"type": None, "w": None, "l": None, "fingers": None,
-                                                  "pattern": None, "dummies": 0, "tap": False}, pair_netlist),
+                                                  "pattern": None, "dummies": 0, "tap": False, "gate_join": "bar",
+                                                  "source_bar": True}, with_source(pair_netlist)),
         "mirror": GroupPoint("mirror", MirrorGeometry, {"type": None, "w": None, "l": None, "fingers": None,
                                                         "ratio": None, "dummies": 0, "diode": "a", "tap": False,
                                                         "source_bar": True}, with_source(mirror_netlist)),
         "tail": GroupPoint("tail", TailGeometry, {"type": None, "units": None, "dummies": 0, "tap": False,
-                                                  "source_bar": True}, with_source(tail_netlist)),
+                                                  "source_bar": True, "gate_join": "bar"},
+                           with_source(tail_netlist)),
     }
 
 

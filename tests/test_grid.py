@@ -72,6 +72,12 @@ def test_point_past_a_limit_fails_before_drawing(tmp_path, point, says):
     ("[mirror.bad]\ntype = 'nmos'\nw = 0.96\nl = 2.0\nfingers = 1\nratio = 1.5", GroupError, "ratio"),
     ("[tail.bad]\ntype = 'nmos'\nunits = 0", GroupError, "units"),
     ("[tail.bad]\ntype = 'pmos'\nunits = 2", grid.GridError, "needs its own tie"),
+    ("[tail.bad]\ntype = 'nmos'\nunits = 2\nsource_bar = false", grid.GridError, "to join its sources"),
+    ("[pair.bad]\ntype = 'nmos'\nw = 1.0\nl = 0.13\nfingers = 2\npattern = 'side'\nsource_bar = false",
+     grid.GridError, "to join its sources"),
+    ("[pair.bad]\ntype = 'nmos'\nw = 1.0\nl = 0.13\nfingers = 2\npattern = 'abba'\ngate_join = 'metal1'",
+     GroupError, "gate_join"),
+    ("[tail.bad]\ntype = 'nmos'\nunits = 2\ngate_join = 'metal2'", GroupError, "gate_join"),
     ("[resistor.bad]\ntype = 'rhigh'\nw = 0.5\nl = 0.45", ResistorError, "below"),
     ("[resistor.bad]\ntype = 'rppd'\nw = 0.45\nl = 2.0", ResistorError, "below"),
 ])
@@ -117,6 +123,67 @@ def test_every_port_labelled(tmp_path):
     ports = {port for port, _ in grid.ports("mos", points)}
     print(f"labels {sorted(labels(cell))}")
     assert labels(cell) == ports
+
+
+JOINED = """
+[pair.metal1]
+type = "nmos"
+w = 1.0
+l = 0.13
+fingers = 2
+pattern = "side"
+gate_join = "metal1"
+
+[pair.poly_tied]
+type = "pmos"
+w = 1.0
+l = 0.13
+fingers = 2
+pattern = "side"
+gate_join = "poly"
+source_bar = false
+tap = true
+
+[tail.poly]
+type = "nmos"
+units = 2
+gate_join = "poly"
+"""
+
+
+@pytest.mark.parametrize("pcell", ["pair", "tail"])
+def test_joined_gates_pinned_on_metal1(tmp_path, pcell):
+    points = grid.read_table(table(tmp_path, JOINED))[pcell]
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell = grid.draw_grid(layout, pcell, points)
+    cell.flatten(True)
+    ports = {port for port, _ in grid.ports(pcell, points)} - {"VSS", "VDD"}
+    print(f"labels {sorted(labels(cell))}")
+    assert labels(cell) - {"VSS", "VDD"} == ports
+
+    # every gate label on a Metal1 pin, every other signal on Metal2
+    texts = {}
+    for name in ("Metal1", "Metal2"):
+        number, _ = tech.LAYERS[name]
+        pins = kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[f"{name}.pin"])))
+        for shape in cell.shapes(layout.layer(number, 25)).each():
+            if shape.is_text():
+                at = kdb.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1)
+                assert pins.interacting(kdb.Region(at)).count() == 1, f"{shape.text.string} is not on a pin"
+                texts[shape.text.string] = name
+    for port in ports:
+        terminal = port.split("_")[-1]
+        assert texts[port] == ("Metal1" if terminal.startswith("G") else "Metal2"), f"{port} on {texts[port]}"
+
+
+def test_pair_source_on_the_bulk_leaves_no_source_port(tmp_path):
+    points = grid.read_table(table(tmp_path, JOINED))["pair"]
+    cdl = grid.write_cdl("pair", points).splitlines()
+    print("\n".join(cdl))
+    assert cdl[1] == ".SUBCKT GRID_PAIR VSS VDD metal1_S metal1_DA metal1_DB metal1_GA metal1_GB " \
+                     "poly_tied_DA poly_tied_DB poly_tied_GA poly_tied_GB"
+    assert "Mpoly_tied_a poly_tied_DA poly_tied_GA VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=2" in cdl
 
 
 # tail bench
