@@ -15,10 +15,10 @@ PINS = {"A_P": "INPUT", "A_N": "INPUT", "Y_P": "OUTPUT", "Y_N": "OUTPUT",
         "VBN": "INPUT", "VBP": "INPUT", "VBPT": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 # device sizes
-PAIR = dict(kind="nmos", w=1.00, l=0.13, fingers=2, pattern="side")
+PAIR = dict(kind="nmos", w=1.00, l=0.13, fingers=2, pattern="side", gate_join="poly")
 TRIM = dict(kind="pmos", w=0.40, l=0.30, fingers=1, pitch=0.72, implants=False)
 RESISTOR = dict(kind="rhigh", w=0.50, l=3.95)
-TAIL = dict(kind="nmos", units=4, source_bar=False)
+TAIL = dict(kind="nmos", units=4, source_bar=False, gate_join="poly")
 
 # the resistors take the lower PMOS band, so its pSD is left out
 PSD_BANDS = template.PSD_PMOS[1:]
@@ -45,13 +45,11 @@ TAIL_TOP = 7.08
 TRIM_Y = 4.32
 RESISTOR_Y = (2.03, 2.73)
 
-# y of the Via1 where the pair's source meets the tail wire, and of the tail's drain bar below its gates
+# y of the Via1 where the pair's source meets the tail wire
 SOURCE_VIA_Y = 2.15
-DRAIN_BAR_Y = 5.455
 
-# half a Metal2 wire, half a bar as tall as the Via1 plates on it, and a Via1's reach with its end cap
+# half a Metal2 wire, and a Via1's reach with its end cap
 WIRE = tech.RULES["Mn.a"] / 2
-BAR = tech.RULES["V1.a"] / 2 + tech.RULES["V1.c"]
 CAP = tech.RULES["V1.a"] / 2 + tech.RULES["V1.c1"]
 
 
@@ -81,11 +79,10 @@ def via1(cell, x, y, grow="x"):
     instance(cell, "via_stack", {"bottom": "Metal1", "top": "Metal2", "grow": grow}, x, y)
 
 
-def landing(cell, x, y, caps="y"):
-    """A Via1 onto Metal1 and Metal2 drawn around it, with its end caps along caps."""
-    inner, cap = tech.RULES["V1.c"], tech.RULES["V1.c1"]
-    parameters = dict(bottom="Metal1", top="Metal2", enclosure_x=cap if caps == "x" else inner,
-                      enclosure_y=cap if caps == "y" else inner, grow="n")
+def landing(cell, x, y):
+    """A Via1 onto Metal1 and Metal2 drawn around it, with its end caps along y."""
+    parameters = dict(bottom="Metal1", top="Metal2", enclosure_x=tech.RULES["V1.c"],
+                      enclosure_y=tech.RULES["V1.c1"], grow="n")
     ViaStack(**parameters)
     instance(cell, "via_stack", parameters, x, y)
 
@@ -132,22 +129,25 @@ def build(layout):
     sources = pair.stripes("S")
     pair_x = tech.snap(centre - (sources[1][0] + sources[1][2]) / 2)
     instance(cell, "pair", {"type": pair.kind, "w": pair.w, "l": pair.l, "fingers": pair.fingers,
-                            "pattern": pair.pattern}, pair_x, PAIR_TOP, flip=True)
+                            "pattern": pair.pattern, "gate_join": pair.gate_join}, pair_x, PAIR_TOP, flip=True)
 
     # centre source column up past the drain bars to the tail wire
     column = down(sources[1], pair_x, PAIR_TOP)
     rect(cell, "Metal1", column[0], column[1], column[2], SOURCE_VIA_Y + CAP)
     landing(cell, centre, SOURCE_VIA_Y)
 
-    # input pins beside the outer gate pads, clear of the gate bars
-    gate_pads = sorted(box for name, box in pair.shapes() if name == "Metal1" and box[1] > 0)
-    if len(gate_pads) != 2 * pair.fingers:
-        raise template.TemplateError(f"the pair draws {len(gate_pads)} gate pads, not {2 * pair.fingers}")
-    for net, mirror, pad in (("A_P", lambda x: x, gate_pads[0]),
-                             ("A_N", lambda x: round(width - x, 6), gate_pads[-1])):
+    # Input pins on the pin grid beside the outer gate pads, as tall as the pads so that a Via1 with
+    # its end caps lands anywhere along them. A bridge of the least Metal1 width joins each pin to
+    # its pad on the side away from the VSS rail, where it adds the least capacitance.
+    terminals = pair.terminals()
+    for net, mirror, gate in (("A_P", lambda x: x, "GA"), ("A_N", lambda x: round(width - x, 6), "GB")):
+        layer, pad = terminals[gate]
+        if layer != "Metal1":
+            raise template.TemplateError(f"the pair's {gate} is on {layer}, not on a Metal1 pad")
         x1, y1, x2, y2 = down(pad, pair_x, PAIR_TOP)
         pin = mirror(INPUT_X)
-        rect(cell, "Metal1", min(x1, pin - half), y1, max(x2, pin + half), y2)
+        rect(cell, "Metal1", pin - half, y1, pin + half, y2)
+        rect(cell, "Metal1", min(x1, pin), y2 - tech.RULES["M1.a"], max(x2, pin), y2)
         rect(cell, "Metal1.pin", pin - half, y1, pin + half, y2)
         template.label(cell, "Metal1.text", net, pin, (y1 + y2) / 2)
 
@@ -206,24 +206,24 @@ def build(layout):
     tail = TailGeometry(**TAIL)
     tail_sources = tail.stripes("S")
     tail_x = tech.snap(centre - (tail_sources[1][0] + tail_sources[1][2]) / 2)
-    instance(cell, "tail", {"type": tail.kind, "units": tail.units, "source_bar": tail.source_bar},
-             tail_x, TAIL_TOP, flip=True)
+    instance(cell, "tail", {"type": tail.kind, "units": tail.units, "source_bar": tail.source_bar,
+                            "gate_join": tail.gate_join}, tail_x, TAIL_TOP, flip=True)
     top_rail = template.HEIGHT - rail_edge
     for stripe in tail_sources:
         x1, y1, x2, y2 = down(stripe, tail_x, TAIL_TOP)
         rect(cell, "Metal1", x1, y1, x2, top_rail)
 
-    # drains down past the gates to a Metal2 bar, and the tail wire on the centre line to the pair
-    tail_drains = [down(stripe, tail_x, TAIL_TOP) for stripe in tail.stripes("D")]
-    for x1, _, x2, y2 in tail_drains:
-        rect(cell, "Metal1", x1, DRAIN_BAR_Y - CAP, x2, y2)
-        landing(cell, (x1 + x2) / 2, DRAIN_BAR_Y, caps="x")
-    first, last = (tail_drains[0][0] + tail_drains[0][2]) / 2, (tail_drains[-1][0] + tail_drains[-1][2]) / 2
-    rect(cell, "Metal2", first - CAP, DRAIN_BAR_Y - BAR, last + CAP, DRAIN_BAR_Y + BAR)
-    rect(cell, "Metal2", centre - WIRE, SOURCE_VIA_Y - CAP, centre + WIRE, DRAIN_BAR_Y + BAR)
+    # tail wire from the drain bar straight down the centre line to the pair, over the gates' poly strip
+    terminals = tail.terminals()
+    _, drain = terminals["D"]
+    rect(cell, "Metal2", centre - WIRE, SOURCE_VIA_Y - CAP, centre + WIRE, down(drain, tail_x, TAIL_TOP)[3])
 
-    # gate bar out to the VBN strap
-    _, gate = tail.terminals()["G"]
-    x1, y1, _, y2 = down(gate, tail_x, TAIL_TOP)
-    rect(cell, "Metal2", STRAPS["VBN"] - WIRE, y1, x1, y2)
+    # gate pad out to the VBN strap
+    layer, gate = terminals["G"]
+    if layer != "Metal1":
+        raise template.TemplateError(f"the tail's G is on {layer}, not on a Metal1 pad")
+    x1, y1, x2, y2 = down(gate, tail_x, TAIL_TOP)
+    vbn = STRAPS["VBN"]
+    rect(cell, "Metal1", vbn - CAP, y1, x2, y2)
+    via1(cell, vbn, (y1 + y2) / 2)
     return cell
