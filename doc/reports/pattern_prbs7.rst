@@ -26,10 +26,10 @@ The limits are those of the spec rows of the de Bruijn bench (ddj_ps at most 10,
 ======  ===========  ============  ==============  =============  ==================================
 Corner  Rate (Gb/s)  DDJ (ps)      Highest 0 (mV)  Lowest 1 (mV)  Run
 ======  ===========  ============  ==============  =============  ==================================
-tt      1            1.90 (meets)  365.96 (meets)  9.10 (meets)   ``build/release-data/prbs7_1g_tt``
-ss      1            2.33 (meets)  380.39 (meets)  16.60 (meets)  ``build/release-data/prbs7_1g_ss``
-tt      2            19.74 (miss)  309.25 (meets)  28.48 (meets)  ``build/release-data/prbs7_2g_tt``
-ss      2            25.45 (miss)  322.18 (meets)  48.91 (meets)  ``build/release-data/prbs7_2g_ss``
+tt      1            0.83 (meets)  370.09 (meets)  9.10 (meets)   ``build/release-data/prbs7_1g_tt``
+ss      1            1.04 (meets)  385.45 (meets)  16.59 (meets)  ``build/release-data/prbs7_1g_ss``
+tt      2            12.25 (miss)  323.89 (meets)  21.56 (meets)  ``build/release-data/prbs7_2g_tt``
+ss      2            15.80 (miss)  336.10 (meets)  38.74 (meets)  ``build/release-data/prbs7_2g_ss``
 ======  ===========  ============  ==============  =============  ==================================
 
 The DDJ holds both the spread of each edge over the sequence and the offset between rising and
@@ -38,10 +38,10 @@ falling edges (A_P rising or falling), which the table separates.
 ======  ===========  =================  ==================
 Corner  Rate (Gb/s)  Rising edges (ps)  Falling edges (ps)
 ======  ===========  =================  ==================
-tt      1            136.07 to 137.96   136.06 to 137.96
-ss      1            148.29 to 150.61   148.29 to 150.61
-tt      2            118.23 to 137.95   118.22 to 137.96
-ss      2            125.17 to 150.60   125.17 to 150.61
+tt      1            119.75 to 120.57   119.74 to 120.57
+ss      1            130.11 to 131.15   130.10 to 131.15
+tt      2            108.33 to 120.57   108.33 to 120.57
+ss      2            115.35 to 131.14   115.35 to 131.15
 ======  ===========  =================  ==================
 
 Each run folder keeps ``pattern.txt`` (the waveforms) and ``eye.csv`` (the differential output of
