@@ -153,17 +153,21 @@ The cell is 24 sites wide (11.52 um, the whole budget) and covers 87.09 um2, the
 Y_N's half of the cell lies left of the vertical centre line, and Y_P's half is its mirror image.
 The resistors, the output plates and pins, the PMOS trims with their wiring and the pair's drains
 are drawn once for Y_N and mirrored for Y_P, so both outputs carry the same wiring. Only the bias
-straps and the tail's gate bar, which runs left to the VBN strap, are not mirrored, and neither
-touches an output net. In the extracted netlist Y_N carries 1.315 fF of wiring capacitance and Y_P
-1.316 fF.
+straps and the tail's gate contact, with its Metal1 run to the VBN strap, are not mirrored, and
+neither touches an output net. In the extracted netlist Y_N carries 1.305 fF of wiring capacitance
+and Y_P 1.306 fF.
 
-The pair is the ``pair`` PCell (side pattern, two fingers of 0.5 um for each device), flipped about
-x in the lower NMOS band, so that its gates face the VSS rail and its drain columns face the
-resistors. MN1 and MN2 share their middle source column on the centre line, and their drains (Y_N
-and Y_P) lie 0.51 um to either side of it and rise straight into the output plates. The middle
-source column rises between them, past the PCell's drain bars, to the Via1 where the tail wire
-lands. The input pins A_P (x = 4.32 um) and A_N (x = 7.20 um) extend the outer gate pads sideways,
-clear of the PCell's gate bars, so that a router can reach them in Metal2.
+The pair is the ``pair`` PCell (side pattern, two fingers of 0.5 um for each device, ``gate_join``
+poly), flipped about x in the lower NMOS band, so that its gates face the VSS rail and its drain
+columns face the resistors. The two gates of each device are joined by a GatPoly strip with one
+contact at the outer end, so the inputs carry no Metal2. MN1 and MN2 share their middle source
+column on the centre line, and their drains (Y_N and Y_P) lie 0.51 um to either side of it and rise
+straight into the output plates. The middle source column rises between them, past the PCell's
+drain bars, to the Via1 where the tail wire lands. The input pins A_P (x = 4.32 um) and A_N
+(x = 7.20 um) lie beside the outer gate pads, clear of the PCell's Metal2 bars, so that a router can
+reach them in Metal2. Each pin is as tall as the pad (0.43 um), so a Via1 with its end caps fits on
+it, and a Metal1 bridge of the least width (0.16 um) joins it to the pad on the side away from the
+VSS rail.
 
 The resistors lie in the lower PMOS band, where the template's pSD band is left out because an
 rhigh resistor's pSD must be exactly its nSD. The two resistors of each load lie one above the
@@ -177,10 +181,11 @@ The PMOS trims sit in the upper PMOS band with their sources on the VDD rail and
 towards the centre line. Each drain drops to its output plate in Metal2. Each gate runs outwards
 in Metal1 to a Metal2 strap that joins both VBP tracks (x = 3.84 and 7.68 um).
 
-The tail is the ``tail`` PCell (four units, no source bar), flipped about x at the top of the upper
-NMOS band, so that its source stripes run up into the top VSS rail. Its two drain columns continue
-down past its gate bar to a Metal2 bar, and a Metal2 wire on the centre line carries the tail node
-down to the pair's middle source. The gate bar runs left to the VBN strap.
+The tail is the ``tail`` PCell (four units, no source bar, ``gate_join`` poly), flipped about x at
+the top of the upper NMOS band, so that its source stripes run up into the top VSS rail. Its gates
+are joined by a GatPoly strip with one contact at the first finger, and a Metal1 run takes that
+contact left to a Via1 on the VBN strap. With no gate bar in the way, a Metal2 wire on the centre
+line drops straight from the PCell's drain bar, over the poly strip, to the pair's middle source.
 
 The three bias nets cross the cell on Metal3, and a Metal2 strap at a fixed x joins the two
 pieces of each net inside the cell (VBN at x = 0.96 um, VBP at 3.84 um, VBPT at 10.56 um). The VBN
@@ -212,9 +217,11 @@ pair's zero crossing.
 
 The signoff bench ``pattern`` drives a de Bruijn sequence of order 5 at 1 Gb/s through the extracted
 cell into four more, at the weakest legal levels. Its limits are 10 ps, 300 mV and 50 mV. The table
-gives the figures of the 22-site drawing, from ``signoff run signoff/elementcml.toml`` on commit
-5c0b9c3, beside those of this drawing, from ``signoff run signoff/elementcml.toml --only
-drc,abutment,lvs,pex,lef,original,logic,spec``.
+gives the figures of three drawings. The 22-site drawing comes from ``signoff run
+signoff/elementcml.toml`` on commit 5c0b9c3. The 24-site drawing with the PCells' Metal2 gate bars
+(commit 4fefc21) comes from ``signoff run signoff/elementcml.toml --only
+drc,abutment,lvs,pex,lef,original,logic,spec``, and this drawing, whose pair and tail join their
+gates in poly, from the same run with ``faults`` added on commit d23de6d.
 
 .. list-table::
    :header-rows: 1
@@ -230,9 +237,14 @@ drc,abutment,lvs,pex,lef,original,logic,spec``.
      - 366.95
      - 9.10
    * - tt
-     - 24 sites, mirrored halves
+     - 24 sites, gate bars
      - 1.90
      - 365.96
+     - 9.10
+   * - tt
+     - 24 sites, gates joined in poly
+     - 0.83
+     - 370.09
      - 9.10
    * - ss
      - 22 sites
@@ -240,9 +252,14 @@ drc,abutment,lvs,pex,lef,original,logic,spec``.
      - 381.57
      - 16.58
    * - ss
-     - 24 sites, mirrored halves
+     - 24 sites, gate bars
      - 2.33
      - 380.39
+     - 16.59
+   * - ss
+     - 24 sites, gates joined in poly
+     - 1.04
+     - 385.45
      - 16.59
 
 In the 22-site drawing about 2.5 ps of the spread was a difference between rising and falling
@@ -252,14 +269,63 @@ the spread is the same for both edges. The schematic gives under 0.2 ps on the s
 report "CML_BUF_X1 PRBS7 pattern" (``make release-data``) gives PRBS7 at 1 and 2 Gb/s for the
 datasheet's eye diagrams.
 
-Most of what is left comes from the tail node's coupling to the inputs and outputs. With every
-wiring capacitor taken out of the extracted netlist the bench gives 0.04 ps at tt. Taking out only
-the two capacitors between the inputs and the tail node (0.16 fF each) gives 1.35 ps, and taking out
-every capacitor to the tail node gives 1.03 ps. The ``pair`` PCell runs its source bar 0.21 um from
-its drain bars and 0.34 um from its gate bars. An earlier drawing of this floor plan with the pair
-and tail of the ``mos`` PCell, whose source bar lay by the VSS rail, had 0.06 fF between each input
-and the tail node, and spread the crossing delay by 0.94 ps at tt and 1.15 ps at ss. The ``pair``
-PCell also adds its gate bars to each input, so the input capacitance rose from 2.47 to 2.81 fF.
+The same floor plan has been drawn three times. The first drawing placed the pair and tail of the
+``mos`` PCell, the pair with one gate contact at the outer end of each device and its source bar by
+the VSS rail. The second placed the ``pair`` and ``tail`` PCells with their Metal2 gate bars. The
+pair's gate bars added their capacitance to each input and ran 0.34 um from the source bar. The
+tail's gate bar lay across the centre line, so the tail's drains dropped past it to a second Metal2
+bar just below it, where the tail wire started. This drawing joins the gates in poly
+(``gate_join`` poly), bridges the input pins to their pads with a narrow strip, and drops the tail
+wire straight from the tail's own drain bar. The table gives each drawing's figures. The earlier two
+were drawn again from the layout code of commits e99a68b and 4fefc21 with the current PCells, whose
+default drawing is unchanged, and measured with ``signoff sim signoff/elementcml.toml pattern``,
+``python -m elementcml.characterise.library`` and ``python -m elementcml.characterise.fo4_kit``.
+This drawing's figures come from the signoff run above, ``make views-update`` and ``make
+release-data`` on commit d23de6d. The other capacitances are Magic's wiring capacitance in the
+extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``mos`` PCell
+     - Gate bars
+     - Gates joined in poly
+   * - A_P and A_N capacitance at tt / ss (fF, Liberty)
+     - 2.475 / 2.436
+     - 2.812 / 2.770
+     - 2.413 / 2.371
+   * - Each input to the tail node (fF)
+     - 0.063
+     - 0.159
+     - 0.052
+   * - A_P to A_N (fF)
+     - 0.011
+     - 0.121
+     - 0.041
+   * - Tail node to VBN (fF)
+     - 0.60
+     - 2.12
+     - 0.37
+   * - Each output to the tail node (fF)
+     - 0.57
+     - 0.58
+     - 0.56
+   * - Pattern spread at tt / ss (ps)
+     - 0.94 / 1.15
+     - 1.90 / 2.33
+     - 0.83 / 1.04
+   * - FO4 delay at tt / ss (ps)
+     - 148.7 / 165.3
+     - 162.6 / 181.2
+     - 144.9 / 160.1
+
+What is left of the spread comes from wiring capacitance. With every wiring capacitor taken out of
+the extracted netlist the bench gives 0.04 ps at tt. Taking out only the two capacitors between the
+inputs and the tail node gives 0.72 ps, and taking out every capacitor to the tail node gives
+0.53 ps, so the tail node's coupling accounts for about a third of it. The largest of those
+capacitors are the ones between each output and the tail node, which are about the same in all
+three drawings.
 
 The input pair is side by side rather than common-centroid. A common-centroid row (S DA S DB S DB S
 DA S, four fingers of 0.25 um for each device) maps each device onto itself when it is mirrored, so
@@ -305,15 +371,15 @@ These figures come from ``make lib`` at the middle of the tables (slew 100 ps, 6
      - Leakage (uW)
      - Energy rise / fall (fJ)
    * - tt
-     - 95.0 / 95.0
-     - 193.6 / 193.6
-     - 2.812 / 2.812
+     - 96.2 / 96.2
+     - 197.2 / 197.2
+     - 2.413 / 2.413
      - 29.58
      - -8.65 / -8.65
    * - ss
-     - 105.0 / 105.0
-     - 207.7 / 207.7
-     - 2.770 / 2.770
+     - 105.3 / 105.3
+     - 210.2 / 210.2
+     - 2.371 / 2.371
      - 25.43
      - -7.01 / -7.01
 
@@ -325,8 +391,8 @@ delays and slews at the crossing (report "Where signoff times a differential cel
 the Liberty within 1 % of it (report "CML_BUF_X1 crossing check").
 
 The report "FO4 delay of CML_BUF_X1 beside sg13g2_buf_1" (``make release-data``) puts each cell
-between a driver and four loads of its own kind, on extracted netlists. CML_BUF_X1 takes 162.6 ps
-at tt and 181.2 ps at ss (mean of both edges, pair crossing to pair crossing), and the kit's
+between a driver and four loads of its own kind, on extracted netlists. CML_BUF_X1 takes 144.9 ps
+at tt and 160.1 ps at ss (mean of both edges, pair crossing to pair crossing), and the kit's
 sg13g2_buf_1 takes 83.8 ps and 134.6 ps at 50 % of VDD. CML_BUF_X1 slows by 11 % from tt to ss,
 because the replica holds its load drop, where the kit's buffer slows by 61 %.
 
