@@ -31,7 +31,7 @@ def unlike(cell, name):
 
 
 def bias_wiring(cell):
-    """The bias straps at both of their mirror places, and the row where the tail's gate bar runs to VBN."""
+    """The bias straps at both of their mirror places, and the row where the tail's gate pad runs to VBN."""
     width = width_of(cell) * tech.DBU
     reach = buf.CAP
     allowed = kdb.Region()
