@@ -45,11 +45,11 @@ Choice of the grid point
 
 The point lies off the tables' diagonal, so a table with its rows and columns exchanged gives
 another value there. In the committed Liberty the exchanged entry (row 1, column 0) of Y_P's
-cell_rise is 51.0 ps against 95.7 ps at tt, and 57.2 ps against 105.9 ps at ss. At the middle of
+cell_rise is 51.1 ps against 96.6 ps at tt, and 57.0 ps against 106.4 ps at ss. At the middle of
 the tables (0.1 ns, 6 fF) a transposed table gives the same value, so it would not be caught there.
 
 Y_P's half of CML_BUF_X1 is the mirror image of Y_N's, and its rise and fall agree. Over every
-entry of the committed tables, cell_rise and cell_fall of Y_P differ by at most 0.004 %, and
+entry of the committed tables, cell_rise and cell_fall of Y_P differ by at most 0.005 %, and
 rise_transition and fall_transition by at most 0.006 %. The table gives the Liberty's values at the
 point and the errors that the rows would print in the run below if cell_rise and cell_fall (or
 rise_transition and fall_transition) were swapped.
@@ -57,13 +57,13 @@ rise_transition and fall_transition) were swapped.
 ======  ====================  ===================  ==================  =================
 Corner  Delay rise/fall (ps)  Slew rise/fall (ps)  Swapped delays (%)  Swapped slews (%)
 ======  ====================  ===================  ==================  =================
-tt      95.713 / 95.714       194.929 / 194.928    +0.010 / +0.006     +0.002 / +0.001
-ss      105.908 / 105.908     212.293 / 212.292    +0.009 / +0.005     +0.006 / +0.002
+tt      96.589 / 96.590       195.641 / 195.640    +0.014 / +0.009     +0.003 / +0.002
+ss      106.374 / 106.375     212.921 / 212.920    +0.013 / +0.007     +0.005 / +0.002
 ======  ====================  ===================  ==================  =================
 
 A Liberty with its tables transposed therefore fails the rows, and one with rise and fall swapped
 passes them. ``tests/test_crossing_check.py`` shows both on the committed ``lib/elementcml_tt.lib``
-and ``lib/elementcml_ss.lib``. Transposed tables fail all eight rows by 46.0 % to 47.6 %. The four
+and ``lib/elementcml_ss.lib``. Transposed tables fail all eight rows by 46.1 % to 47.7 %. The four
 cases with swapped delays or swapped transitions expect the four rows of their kind to fail, and
 they do not, so they are marked as expected failures and stay in as a known miss. A swapped edge is
 caught only in a cell whose rise and fall differ by more than the bound, and on this cell no grid
@@ -73,28 +73,29 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/elementcml.toml crossing`` with ``--corner tt`` and
-``--corner ss``, run on commit 4a8ff05 with the Liberty files of the characterisation in commit
-cce46eb. Errors are the Liberty less ngspice over ngspice.
+``--corner ss``, run on commit 7b2ee23, whose pair and tail join their gates in poly, with the
+Liberty files of the characterisation in commit 43a6ab3. Errors are the Liberty less ngspice over
+ngspice.
 
 ======  ======  ===============  ============  ============  =========
 Corner  Pin     Table            ngspice (ps)  Liberty (ps)  Error (%)
 ======  ======  ===============  ============  ============  =========
-tt      Y_P     cell_rise        95.704        95.713        +0.009
-tt      Y_P     cell_fall        95.707        95.714        +0.007
-tt      Y_P     rise_transition  194.923       194.929       +0.003
-tt      Y_P     fall_transition  194.927       194.928       +0.001
-tt      Y_N     cell_rise        95.707        95.714        +0.007
-tt      Y_N     cell_fall        95.704        95.713        +0.009
-tt      Y_N     rise_transition  194.927       194.928       +0.001
-tt      Y_N     fall_transition  194.923       194.929       +0.003
-ss      Y_P     cell_rise        105.898       105.908       +0.009
-ss      Y_P     cell_fall        105.903       105.908       +0.005
-ss      Y_P     rise_transition  212.279       212.293       +0.007
-ss      Y_P     fall_transition  212.288       212.292       +0.002
-ss      Y_N     cell_rise        105.903       105.908       +0.005
-ss      Y_N     cell_fall        105.898       105.908       +0.009
-ss      Y_N     rise_transition  212.288       212.292       +0.002
-ss      Y_N     fall_transition  212.279       212.293       +0.007
+tt      Y_P     cell_rise        96.576        96.589        +0.014
+tt      Y_P     cell_fall        96.580        96.590        +0.010
+tt      Y_P     rise_transition  195.633       195.641       +0.004
+tt      Y_P     fall_transition  195.637       195.640       +0.002
+tt      Y_N     cell_rise        96.580        96.590        +0.010
+tt      Y_N     cell_fall        96.576        96.589        +0.014
+tt      Y_N     rise_transition  195.637       195.640       +0.002
+tt      Y_N     fall_transition  195.633       195.641       +0.004
+ss      Y_P     cell_rise        106.362       106.374       +0.012
+ss      Y_P     cell_fall        106.367       106.375       +0.008
+ss      Y_P     rise_transition  212.909       212.921       +0.006
+ss      Y_P     fall_transition  212.916       212.920       +0.002
+ss      Y_N     cell_rise        106.367       106.375       +0.008
+ss      Y_N     cell_fall        106.362       106.374       +0.012
+ss      Y_N     rise_transition  212.916       212.920       +0.002
+ss      Y_N     fall_transition  212.909       212.921       +0.006
 ======  ======  ===============  ============  ============  =========
 
 Every error is within the rows' limits of -1 % to +1 %, and ``signoff sim`` reports the eight
@@ -107,7 +108,7 @@ levels.
 ======  ===============  ===================  ================  ================
 Corner  Rise swing (mV)  Fall swing (mV)      Rise drift (uV)   Fall drift (uV)
 ======  ===============  ===================  ================  ================
-tt      730.66           730.66               +0.4              -0.1
+tt      730.66           730.66               +0.4              0.0
 ss      749.42           749.42               +0.2              -0.1
 ======  ===============  ===================  ================  ================
 
@@ -118,8 +119,8 @@ kit's ``.spiceinit`` and beside the one that signoff writes. No figure moved by 
 ======  =================  =================  ================  ================
 Corner  Rise delay (ps)    Fall delay (ps)    Rise slew (ps)    Fall slew (ps)
 ======  =================  =================  ================  ================
-tt      95.702             95.702             194.923           194.925
-ss      105.897            105.899            212.282           212.286
+tt      96.575             96.576             195.635           195.636
+ss      106.361            106.362            212.912           212.914
 ======  =================  =================  ================  ================
 
 Leakage
@@ -156,8 +157,8 @@ Command                                                                Result
 ``build/venv/bin/python -m pytest -q tests/test_crossing_check.py``    70 passed, 4 xfailed
 =====================================================================  ===========================================
 
-The whole ``signoff run``, ``make lib`` and ``make block`` were not run for this report, so the
-Liberty files are those committed and were not written again. The check covers one grid point. A
+The whole ``signoff run`` and ``make block`` were not run for this report. The Liberty files are
+those that ``make views-update`` wrote for this drawing (commit 43a6ab3). The check covers one grid point. A
 table with its columns in reverse order keeps the middle load there and is not caught. A table with
 its rows in reverse order is caught. A Liberty with rise and fall swapped is not caught on this
 cell. The second simulation uses the same extracted netlist, bias fixture and straight input ramp
