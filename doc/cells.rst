@@ -221,7 +221,7 @@ gives the figures of three drawings. The 22-site drawing comes from ``signoff ru
 signoff/elementcml.toml`` on commit 5c0b9c3. The 24-site drawing with the PCells' Metal2 gate bars
 (commit 4fefc21) comes from ``signoff run signoff/elementcml.toml --only
 drc,abutment,lvs,pex,lef,original,logic,spec``, and this drawing, whose pair and tail join their
-gates in poly, from the same run with ``faults`` added on commit d23de6d.
+gates in poly, from the same run with ``faults`` added on commit 743505f.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +281,7 @@ were drawn again from the layout code of commits e99a68b and 4fefc21 with the cu
 default drawing is unchanged, and measured with ``signoff sim signoff/elementcml.toml pattern``,
 ``python -m elementcml.characterise.library`` and ``python -m elementcml.characterise.fo4_kit``.
 This drawing's figures come from the signoff run above, ``make views-update`` and ``make
-release-data`` on commit d23de6d. The other capacitances are Magic's wiring capacitance in the
+release-data`` on commit 743505f. The other capacitances are Magic's wiring capacitance in the
 extracted netlist.
 
 .. list-table::
