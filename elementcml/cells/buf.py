@@ -137,8 +137,8 @@ def build(layout):
     landing(cell, centre, SOURCE_VIA_Y)
 
     # Input pins on the pin grid beside the outer gate pads, as tall as the pads so that a Via1 with
-    # its end caps lands anywhere along them. A bridge of the least Metal1 width joins each pin to
-    # its pad on the side away from the VSS rail, where it adds the least capacitance.
+    # its end caps fits on them. A bridge of the least Metal1 width joins each pin to its pad on the
+    # side away from the VSS rail, where it adds less capacitance to the input.
     terminals = pair.terminals()
     for net, mirror, gate in (("A_P", lambda x: x, "GA"), ("A_N", lambda x: round(width - x, 6), "GB")):
         layer, pad = terminals[gate]

@@ -299,7 +299,7 @@ class GroupGeometry:
         for row, ((columns, fingers), (sd_bars, gate_bars)) in enumerate(zip(nets, row_tracks)):
             local = [("Activ", box) for box in [device.active] + device.landing_pads()]
 
-            # gates, their heads and contacts; a poly join contacts one head at the outer end of each device
+            # gates, their heads and contacts
             for index, (a, b) in enumerate(device.gates):
                 y1, y2 = device.gate_poly(index)
                 local.append(("GatPoly", (a, y1, b, y2)))
