@@ -27,10 +27,10 @@ Findings R1 to R11
      - Each cell draws the three Metal3 bias tracks with an in-cell Metal2 strap that joins the two
        pieces of each net. Each bias net is one LEF pin with one port.
      - Signoff lef passes on CML_BUF_X1 (9 pins). Signoff lvs extracts the two pieces as one net,
-       and lvs:CML_BUF_X1 passes (7 devices and 9 ports match). In the routed block cml_block,
-       rows alternate R0 and MX, and the placement report of ``make block`` lists 15 pairs of
+       and lvs:CML_BUF_X1 passes (9 devices and 9 ports match). In the routed block cml_block,
+       rows alternate R0 and MX, and the placement report of ``make block`` lists 12 pairs of
        CML_BUF_X1 stacked on a shared VSS rail with one mirrored about x (it fails when there is
-       none). Signoff ``routed`` passes its LVS on that block (108 devices match) and its DRC.
+       none). Signoff ``routed`` passes its LVS on that block (136 devices match) and its DRC.
    * - R2
      - Fill placed after routing lands its Metal3 tracks on the router's via stacks in a gap and
        shorts a signal net to a bias net.

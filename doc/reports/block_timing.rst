@@ -27,11 +27,11 @@ Worst path
 ==================  =====  ====  ===============  ============  =============  ==========
 Path                Start  End   Edge at the end  Arrival (ps)  Required (ps)  Slack (ps)
 ==================  =====  ====  ===============  ============  =============  ==========
-worst of the block  A_P    YA_P  rise             1118.2        2000.0         881.8
+worst of the block  A_N    YA_N  fall             1086.5        2000.0         913.5
 CMOS                C      Z     fall             168.5         2000.0         1831.5
 ==================  =====  ====  ===============  ============  =============  ==========
 
-The worst path of the block runs from A_P to YA_P and meets the 2 ns period with 881.8 ps of slack.
+The worst path of the block runs from A_N to YA_N and meets the 2 ns period with 913.5 ps of slack.
 The CMOS path from C to Z through sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_1 arrives after 168.5
 ps.
 
@@ -54,35 +54,35 @@ bilinearly, and extrapolated linearly from the end segments beyond the index, as
 difference is OpenSTA's delay less the table's. The hand sum adds the ten table values and takes
 OpenSTA's input slew at each stage.
 
-The stages of A_P to YA_P rise, the latest of the four paths, are:
+The stages of A_N to YA_N rise, the latest of the four paths, are:
 
 =====  ========  ===============  =========  =========  ============  ============  ===============
 Stage  Instance  Input slew (ps)  Load (fF)  Ceff (fF)  OpenSTA (ps)  Liberty (ps)  Difference (ps)
 =====  ========  ===============  =========  =========  ============  ============  ===============
-0      u_a0      100.3            5.62       5.61       91.63         91.68         -0.05
-1      u_a1      184.3            8.13       8.10       123.77        124.01        -0.24
-2      u_a2      279.6            5.66       5.65       106.02        106.09        -0.06
-3      u_a3      291.5            9.76       9.74       149.20        149.39        -0.19
-4      u_a4      364.0            6.96       6.95       126.47        126.53        -0.07
-5      u_a5      358.1            5.10       5.09       105.43        105.48        -0.05
-6      u_a6      334.2            4.25       4.25       93.86         93.88         -0.03
-7      u_a7      313.3            5.68       5.68       108.90        108.96        -0.06
-8      u_a8      311.7            4.19       4.19       91.81         91.85         -0.04
-9      u_a9      298.3            6.34       6.33       114.78        114.87        -0.09
+0      u_a0      100.4            6.73       6.71       103.76        103.94        -0.18
+1      u_a1      209.0            7.45       7.43       119.85        120.06        -0.21
+2      u_a2      282.7            5.52       5.52       105.53        105.59        -0.06
+3      u_a3      293.4            9.38       9.37       146.58        146.68        -0.10
+4      u_a4      360.2            5.81       5.81       114.82        114.88        -0.06
+5      u_a5      340.9            4.56       4.55       98.44         98.47         -0.03
+6      u_a6      320.2            4.07       4.07       91.50         91.53         -0.03
+7      u_a7      303.3            4.71       4.71       97.82         97.86         -0.03
+8      u_a8      298.1            3.98       3.98       89.21         89.24         -0.03
+9      u_a9      288.1            6.21       6.21       113.49        113.58        -0.08
 =====  ========  ===============  =========  =========  ============  ============  ===============
 
 ================  ============  =============  ======================  ==========  ====================  ==================  ==================
 Path              Arrival (ps)  Hand sum (ps)  Arrival less hand (ps)  Wires (ps)  Gates less hand (ps)  Largest stage (ps)  Carried slews (ps)
 ================  ============  =============  ======================  ==========  ====================  ==================  ==================
-A_P to YA_P rise  1118.2        1112.7         5.5                     6.3         -0.88                 u_a1 -0.24          1115.6
-A_P to YA_P fall  1118.2        1112.7         5.5                     6.4         -0.90                 u_a1 -0.24          1115.6
-A_N to YA_N rise  1097.0        1091.7         5.3                     6.3         -0.96                 u_a1 -0.22          1094.5
-A_N to YA_N fall  1097.0        1091.7         5.3                     6.3         -0.94                 u_a1 -0.22          1094.5
+A_P to YA_P rise  1035.6        1031.7         3.9                     4.4         -0.49                 u_a3 -0.15          1033.8
+A_P to YA_P fall  1035.6        1031.7         3.9                     4.4         -0.51                 u_a3 -0.16          1033.8
+A_N to YA_N rise  1086.5        1081.8         4.7                     5.5         -0.81                 u_a1 -0.21          1084.4
+A_N to YA_N fall  1086.5        1081.8         4.7                     5.5         -0.78                 u_a1 -0.21          1084.4
 ================  ============  =============  ======================  ==========  ====================  ==================  ==================
 
 The arrival less the hand sum is the delay of the 11 wires on the path, which OpenSTA computes from
-the SPEF (6.3 to 6.4 ps, the arrival less OpenSTA's gate delays), and a change of -0.96 to -0.88 ps
-in the gates, because OpenSTA looks each delay up at its Ceff, which lies up to 0.28 % below the
+the SPEF (4.4 to 5.5 ps, the arrival less OpenSTA's gate delays), and a change of -0.81 to -0.49 ps
+in the gates, because OpenSTA looks each delay up at its Ceff, which lies up to 0.27 % below the
 net's total capacitance.
 
 Looked up at OpenSTA's Ceff instead, the tables give OpenSTA's arc delay within 0.006 ps on every
@@ -90,9 +90,9 @@ one of the 40 stages of the four paths. No stage lies outside the table index.
 
 The last column of the totals carries each stage's slew from the previous stage's rise_transition or
 fall_transition table at the total load, starting from the 100.0 ps input transition of the
-constraints, and gives +2.8 to +2.8 ps against the hand sum. OpenSTA passes on the slew of the
-driver waveform that it fits at Ceff, which differs from the table (at u_a3/Y_N on A_N to YA_N fall,
-367.70 ps against 371.75 ps from the table at Ceff).
+constraints, and gives +2.0 to +2.6 ps against the hand sum. OpenSTA passes on the slew of the
+driver waveform that it fits at Ceff, which differs from the table (at u_a3/Y_N on A_N to YA_N rise,
+360.18 ps against 364.01 ps from the table at Ceff).
 
 Thresholds
 ----------
@@ -130,9 +130,9 @@ is the reference.
 =============  ============  ================  =====================  =====================  =================  ============
 Run            Kit slew (%)  Project slew (%)  Slew at u_a0/A_P (ps)  Slew at u_a9/Y_P (ps)  Slew at YA_P (ps)  Arrival (ps)
 =============  ============  ================  =====================  =====================  =================  ============
-reference      20 to 80      20 to 80          100.33                 311.25                 311.25             1118.20
-probe_project  20 to 80      10 to 90          134.03                 299.05                 224.29             1118.48
-probe_both     10 to 90      10 to 90          100.52                 298.94                 298.95             1112.88
+reference      20 to 80      20 to 80          100.36                 306.07                 306.07             1035.64
+probe_project  20 to 80      10 to 90          134.09                 295.33                 221.50             1036.44
+probe_both     10 to 90      10 to 90          100.57                 295.18                 295.18             1030.94
 =============  ============  ================  =====================  =====================  =================  ============
 
 Where a net joins a pin of one library to a pin of another, OpenSTA scales the slew by the ratio of
@@ -143,7 +143,7 @@ as the project's library. OpenSTA's source (thresholdLibrary in dcalc/DelayCalcB
 the library read first, here the kit's.
 
 With both libraries' thresholds moved, the slews at u_a0/A_P and YA_P change by factors of 1.002 and
-1.000, so no slew is scaled. The arrival still moves by -5.32 ps, because the tables are unchanged
+1.000, so no slew is scaled. The arrival still moves by -4.70 ps, because the tables are unchanged
 but the delay calculator reads the slew thresholds of the driving library when it fits the driver's
 waveform to the table slew for Ceff and the wire delays (DmpAlg in OpenSTA's dcalc/DmpCeff.cc
 divides the table slew by the span between the thresholds).
