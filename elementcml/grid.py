@@ -13,6 +13,7 @@ import klayout.db as db
 import elementcml  # registers the KLayout library
 from elementcml import tech
 from elementcml.build import save
+from elementcml.characterise.schematic import FIGURE_LINE, CharacterisationError, parse_figures
 from elementcml.primitives import LIBRARY
 from elementcml.primitives.group import MirrorGeometry, PairGeometry, TailGeometry
 from elementcml.primitives.mos import STRIPE, MosError, MosGeometry
@@ -578,29 +579,18 @@ DECKS = {"tail": tail_deck, "mirror": mirror_deck, "resistor": resistor_deck}
 
 # post of the mirror and resistor benches
 def worst(text, suffix, count_name):
-    """The largest magnitude among the lines NAME_SUFFIX = VALUE, which must number count_name's value."""
-    count, values = None, {}
-    for line in text.splitlines():
-        match = re.match(r"\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$", line)
-        if not match:
-            continue
-        name, value = match.groups()
-        if name == count_name:
-            count = int(value)
-        elif name.endswith(f"_{suffix}"):
-            try:
-                number = float(value)
-            except ValueError:
-                raise GridError(f"{name} = {value} is not a number") from None
-            if not math.isfinite(number):
-                raise GridError(f"{name} = {value} is not finite")
-            values[name] = number
-    if count is None:
-        raise GridError(f"the run printed no {count_name}")
-    if count < 1 or len(values) != count:
-        raise GridError(f"the run printed {len(values)} values of {suffix} for {count_name} = {count}")
-    name = max(values, key=lambda key: abs(values[key]))
-    return abs(values[name]), name
+    """The largest magnitude among the figures NAME_SUFFIX, which must number count_name's value."""
+    names = [match.group(1).lower() for match in map(FIGURE_LINE.match, text.splitlines())
+             if match and match.group(1).lower().endswith(f"_{suffix}")]
+    try:
+        figures = parse_figures(text, [count_name] + sorted(set(names)))
+    except CharacterisationError as error:
+        raise GridError(str(error)) from None
+    count = figures.pop(count_name)
+    if count < 1 or len(figures) != count:
+        raise GridError(f"the run printed {len(figures)} values of {suffix} for {count_name} = {count:g}")
+    name = max(figures, key=lambda key: abs(figures[key]))
+    return abs(figures[name]), name
 
 
 POSTS = {"ratio_error_pct": "mirror_points", "resistance_error_pct": "resistor_points"}

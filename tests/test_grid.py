@@ -232,7 +232,8 @@ def test_worst_is_the_largest_magnitude_in_either_order(first, second):
 
 
 @pytest.mark.parametrize("text, says", [
-    (log("a_ratio_error_pct = 0.1"), "printed no mirror_points"),
+    (log("a_ratio_error_pct = 0.1"), "missing from ngspice output: mirror_points"),
+    (log("mirror_points = 1", "a_ratio_error_pct = 0.1", "a_ratio_error_pct = 0.2"), "printed twice"),
     (log("mirror_points = 2", "a_ratio_error_pct = 0.1"), "printed 1 values"),
     (log("mirror_points = 1", "a_ratio_error_pct = 0.1x"), "is not a number"),
     (log("mirror_points = 1", "a_ratio_error_pct = nan"), "is not finite"),
