@@ -163,7 +163,8 @@ such a point unless a bulk bar (tap or dummies) joins the other stripes to it.
      - 5
      - rhigh and rppd at the least width and length, long bodies (8 um and 31.24 um), a wide rhigh
 
-A run of ``signoff run signoff/primitives.toml`` on commit 743505f passed every check
-(``SIGNOFF PASS primitives``). Its ``tail`` bench gave the X1 tail 23.22 to 23.94 uA at V_DS = 0.3 V and 25.10 to 25.78 uA at 0.6 V
-over tt, ss and ff, against the locked 22.5 and 27.5 uA. The worst mirror ratio error was 0.0007 %
-(ff), and every resistor's extracted resistance equalled the kit model at its drawn w and l.
+``signoff run signoff/primitives.toml`` in the stage signoff-grid of ``.ci/run`` on commit 36fe5af
+passed every check (``SIGNOFF PASS primitives``). Its ``tail`` bench gave the X1 tail 23.22 to
+23.94 uA at V_DS = 0.3 V and 25.10 to 25.78 uA at 0.6 V over tt, ss and ff, against the locked
+22.5 and 27.5 uA. The worst mirror ratio error was 0.0007 % (ff), and every resistor's extracted
+resistance equalled the kit model at its drawn w and l.
