@@ -1,5 +1,5 @@
 """Library cells"""
 
-from elementcml.cells import buf, tapfill
+from elementcml.cells import bias, buf, tapfill
 
-CELLS = {module.NAME: module for module in (buf, tapfill)}
+CELLS = {module.NAME: module for module in (buf, tapfill, bias)}
