@@ -425,3 +425,258 @@ CML cell meets a kit cell.
 OpenROAD's ``filler_placement`` fills single-height rows only. The block's flow therefore places a
 CML_TAPFILL in every CMLSite site that no cell covers (``block/cml_fill.tcl``), and the kit's
 sg13g2_fill_1 and sg13g2_fill_2 then take the single-height gaps beside kit cells.
+
+CML_BIAS
+--------
+
+CML_BIAS makes the three bias voltages of the library from one reference current. IREF (25 uA)
+flows into the diode MN1 of four tail units, and the rhigh resistor XR1 filters its gate voltage
+into VBN, so every tail on VBN copies I_SS. A replica half buffer (MN2, MN3, XR2, XR3 and MP1) runs
+beside a reference stack (MN4, MN5 and 16 kOhm of rppd in XR4 and XR5). A current-mirror OTA
+compares the replica's output ROUT with the reference's REF and drives VBP until the replica's
+load drops I_SS times 16 kOhm. MN11 copies VBN into the PMOS diode MP6, which sets VBPT. MP7, MN12
+and MP8 decouple VBP, VBN and VBPT. The schematic is ``cells/CML_BIAS.cdl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Model
+     - W / L (um)
+     - Fingers
+   * - MN1
+     - VBN diode, four tail units
+     - sg13_lv_nmos
+     - 3.84 / 2.00
+     - 4
+   * - XR1
+     - filter from MN1's gate to VBN
+     - rhigh
+     - 0.50 / 3.95
+     - 1
+   * - MN2, MN4
+     - replica and reference pair devices, gates on VDD
+     - sg13_lv_nmos
+     - 1.00 / 0.13
+     - 2
+   * - MN3, MN5
+     - replica and reference tails on VBN
+     - sg13_lv_nmos
+     - 3.84 / 2.00
+     - 4
+   * - XR2, XR3
+     - replica load resistors
+     - rhigh
+     - 0.50 / 3.95
+     - 1
+   * - MP1
+     - replica load trim on VBP
+     - sg13_lv_pmos
+     - 0.80 / 0.30
+     - 1
+   * - XR4, XR5
+     - 16 kOhm reference
+     - rppd
+     - 0.50 / 15.50
+     - 1
+   * - MN6, MN7
+     - OTA input pair on REF and ROUT
+     - sg13_lv_nmos
+     - 1.92 / 1.00
+     - 2
+   * - MN8
+     - OTA tail on VBN, one tail unit
+     - sg13_lv_nmos
+     - 0.96 / 2.00
+     - 1
+   * - MP2, MP3
+     - OTA load diodes
+     - sg13_lv_pmos
+     - 2.00 / 1.00
+     - 2
+   * - MP4, MP5
+     - OTA mirror outputs, half of each diode
+     - sg13_lv_pmos
+     - 1.00 / 1.00
+     - 1
+   * - MN9, MN10
+     - OTA output mirror, MN10 drives VBP
+     - sg13_lv_nmos
+     - 0.96 / 4.00
+     - 1
+   * - MN11
+     - VBN copy into the VBPT diode
+     - sg13_lv_nmos
+     - 3.84 / 2.00
+     - 4
+   * - MP6
+     - VBPT diode, four PMOS tail units
+     - sg13_lv_pmos
+     - 3.84 / 2.00
+     - 4
+   * - MP7
+     - VBP decoupling, 27.0 um2 of gate
+     - sg13_lv_pmos
+     - 1.64 / 16.47
+     - 2
+   * - MN12
+     - VBN decoupling, 23.5 um2 of gate
+     - sg13_lv_nmos
+     - 0.96 / 24.50
+     - 1
+   * - MP8
+     - VBPT decoupling, 9.05 um2 of gate
+     - sg13_lv_pmos
+     - 1.24 / 7.30
+     - 1
+
+The two rppd resistors of 15.50 um add up to 16.017 kOhm at res_typ and 25 C, heads included
+(+0.11 % on 16 kOhm), from an ngspice operating point of the kit's rppd subcircuit. One resistor of
+31.24 um, as in ``benches/fixture.sp``, gives 15.999 kOhm.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Use
+   * - IREF
+     - input
+     - Metal1
+     - 25 uA reference current into MN1
+   * - VBN, VBP, VBPT
+     - output
+     - Metal3
+     - bias tracks, each driven through its strap
+   * - VDD, VSS
+     - inout
+     - Metal1
+     - rails
+
+Floor plan
+~~~~~~~~~~
+
+The cell is 135 sites wide (64.80 um) and covers 489.89 um2, the figure ``CML_BIAS.area_um2`` of
+``signoff run`` on a configuration that lists its schematic and layout. Every device is a PCell of
+the library, and internal wiring runs on Metal1 and Metal2 only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Devices, left to right
+   * - upper NMOS (6.12 to 7.08 um)
+     - MN12, MN9/MN10
+   * - upper PMOS (4.26 to 5.50 um)
+     - MP6, MP8, MP7, MP1, MP3/MP5, MP2/MP4
+   * - lower PMOS (2.06 to 3.30 um)
+     - XR1, XR5, XR4, XR2, XR3, with the band's pSD left out
+   * - lower NMOS (0.48 to 1.44 um)
+     - MN11, MN1, MN3, MN5, MN4, MN2, MN6/MN7, MN8
+
+The lower PMOS band holds the resistors in one row, as CML_BUF_X1 does, so every resistor lies in
+the NWell and its third terminal is VDD. The 33.4 um of rppd with its heads is the longest object in
+the cell, and REF sits at its right end over MN4. A second row of resistors does not fit over the
+lower NMOS band, because the gate heads of the 0.96 um tail units come up to 1.81 um and the
+SalBlock of a resistor must keep 0.20 um from them.
+
+The upper PMOS band sets the width. A device of 0.96 um fingers has no room for its gate heads
+inside its band, so each NMOS band faces its gates into the gap beside the PMOS band next to it, and
+a PMOS device in the same column has to face its gates the other way, towards the VDD rail. That is
+possible only for fingers of 0.82 um or less, because the gate strip must keep 0.22 um from the rail
+along its run and its poly ends must keep 0.18 um from the NMOS gate heads above. MP7 is therefore
+drawn with two fingers of 0.82 um towards the rail, so that MN12 and MN9/MN10 can face their gates
+down over it. MP6, MP8 and the OTA mirrors face theirs up, and nothing faces down over them. MN12
+runs on until it meets MN9/MN10, so it has 23.5 um2 of gate where 18 um2 are needed. MP7 and MP8
+keep the least gate area that the band allows.
+
+The replica stack lies beside the reference stack. MN3 and MN5 are two tail PCells side by side, and
+MN4 and MN2 are two ``mos`` PCells side by side next to them, mirror images of each other with their
+gate contacts on their outer sources. REF rises from MN4's drain straight into XR4's head, and ROUT
+from MN2's drain into XR2's head, with MP1's drain directly above it. The OTA pair MN6/MN7 is one
+``pair`` PCell right of MN2, with MN7 (ROUT) on the left and MN6 (REF) on the right. Its drains rise
+over the replica resistors and the VDD rail to the gate bars of the ``mirror`` PCells MP3/MP5 and
+MP2/MP4 straight above it. MN9/MN10 is a ``mirror`` PCell in the upper NMOS band over MP7, so VBP
+joins MN10, MP7, MP1, its strap and MP5 within 16 um. MN11 lies under MP6 and MP8, so VBPT stays in
+the left end of the cell with its strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - x (um)
+     - Place
+   * - VBPT
+     - 0.48
+     - left of MN11 and MP6
+   * - VBN
+     - 18.24
+     - between MN1's drain bar and MN3, and at MN12's gate pad
+   * - VBP
+     - 52.80
+     - between MP7 and MP1, over the gap between REF and ROUT
+
+Matching
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Drawing
+     - Distance between centroids (um)
+   * - MN3, MN5
+     - two tail PCells side by side
+     - 10.12
+   * - MN4, MN2
+     - two ``mos`` PCells side by side, mirror images
+     - 1.62
+   * - MN6, MN7
+     - ``pair`` PCell, pattern side
+     - 2.76
+   * - MP3/MP5, MP2/MP4
+     - ``mirror`` PCell, fingers B B A, diode on B
+     - 2.07
+   * - MN9, MN10
+     - ``mirror`` PCell, one finger each
+     - 4.38
+
+The PCells draw no dummies by default, so no device group has them. The tail PCell
+draws one device, so MN3 and MN5 cannot be interleaved, and a gradient across their 10 um shows as
+a difference between the replica and reference currents. The replica's load is rhigh and the
+reference is rppd, as the schematic has them.
+
+Wiring
+~~~~~~
+
+``signoff run`` extracts 115.7 fF of wiring in all. The table gives the nets of the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance (fF)
+     - Route
+   * - REF
+     - 4.59
+     - 8 um of Metal2 track from XR4's head to MN6's gate pad
+   * - ROUT
+     - 2.92
+     - 2 um of Metal2 track to MN7's gate pad, MP1's drain straight above
+   * - D1, D2
+     - 4.19, 4.16
+     - straight up from the OTA's drains to the PMOS mirrors
+   * - N1
+     - 7.65
+     - 17 um of Metal2 round the right end of MP2/MP4 to MN9's gate bar
+   * - VBP
+     - 46.72
+     - about 19 um of Metal2, and the Metal3 tracks across the cell
+
+Most of VBP's wiring capacitance is 27.7 fF to VBPT, because their Metal3 tracks run 0.22 um apart
+over the whole 64.8 um of the cell. REF carries 1.94 fF to VBN where its track runs beside VBN's.
