@@ -36,11 +36,11 @@ VBP_DECAP = dict(kind="pmos", w=1.64, l=16.47, fingers=2, gate_side="bottom", im
 VBN_DECAP = dict(kind="nmos", w=0.96, l=24.50, fingers=1, gate_contact="first")
 VBPT_DECAP = dict(kind="pmos", w=1.24, l=7.30, fingers=1, implants=False)
 
-# Metal2 straps of the bias tracks, each at a gap in every band it crosses
+# bias straps, each where Metal2 is free in every band it crosses
 STRAPS = {"VBN": 18.24, "VBP": 52.80, "VBPT": 0.48}
 
-# y of the channels: the lower NMOS band faces its gates up and the upper one down, into the gaps
-# beside the PMOS bands; the PMOS devices that face theirs up end at the band's top
+# Channel y. Both NMOS bands face their gates into the gaps beside the PMOS bands, the lower one up
+# and the upper one down.
 LOWER = 0.48
 PAIR_DEVICE_BOTTOM = 0.50
 UPPER = 7.08
@@ -70,29 +70,29 @@ XR1_X = 9.22     # x of the body starts
 XR5_X = 19.89
 XR2_X = 54.29
 
-# Metal2 tracks across the gap above the lower NMOS band and the resistors
+# Metal2 tracks above the lower NMOS band
 TRACK_REF = 2.070
 TRACK_ROUT = 1.655
 TRACK_VBN = 2.485
 
-# Metal2 tracks over the lower NMOS band, below the tails' drain bars
+# Metal2 track under the tails' drain bars
 TRACK_RTAIL = 0.205
 
-# y of the Via1s that take the OTA drains and ROUT over the VDD rail, above the resistor heads
+# Via1s above the resistor heads
 OVER_HEADS = 3.10
 
-# the IREF pin on the Metal2 track grid, and the x where MN1's drain bar rises to its gate strip
+# IREF pin and MN1's diode tie
 IREF_X = 12.48
 IREF_TIE_X = 15.00
 PIN_HEIGHT = 0.43
 
-# y of the Via1s on MN2's and MN4's sources
+# Via1s on MN2's and MN4's sources
 SOURCE_VIA_Y = 0.66
 
-# height of a Metal1 run from a gate pad of the least area
+# Metal1 run from a gate pad
 PAD_HEIGHT = 0.26
 
-# N1 turns up this far inside the right side, and VBP drops this far left of MN10's drain bar
+# turns of N1 and VBP
 N1_INSET = 0.40
 VBP_DROP = 0.78
 
@@ -227,7 +227,7 @@ def build(layout):
     ota = pair(cell, OTA_PAIR, OTA_PAIR_X, LOWER)
     mn8 = tail(cell, OTA_TAIL, MN8_X, LOWER)
 
-    # resistors: XR1, then the reference XR5 and XR4 ending at REF, and the replica XR2 and XR3 from ROUT
+    # resistor row
     xr1 = resistor(cell, REPLICA_RESISTOR, XR1_X, RESISTOR_Y)
     reference = ResistorGeometry(**REFERENCE_RESISTOR)
     xr5 = resistor(cell, REFERENCE_RESISTOR, XR5_X, RESISTOR_Y)
@@ -249,7 +249,7 @@ def build(layout):
     mn12 = mos(cell, VBN_DECAP, MN12_X, UPPER, turn="M0")
     mn910 = mirror(cell, NMOS_MIRROR, MN910_X, UPPER, turn="R180")
 
-    # supply ties: NMOS sources into the VSS rails, PMOS sources into the VDD rail
+    # supply ties
     for device in (mn11, mn1, mn3, mn5, mn8):
         for stripe in device.stripes("S"):
             column(cell, stripe, RAIL_EDGE)
@@ -268,7 +268,7 @@ def build(layout):
         landing(cell, x, joint_y)
     along(cell, joint_y, *joint)
 
-    # resistor heads: VDD ends up to the rail, and the joints of the series pairs
+    # resistor heads
     heads = {name: {terminal: placed.box(box) for terminal, (_, box) in placed.geometry.terminals().items()}
              for name, placed in (("XR1", xr1), ("XR2", xr2), ("XR3", xr3), ("XR4", xr4), ("XR5", xr5))}
     for name, terminal in (("XR5", "1"), ("XR3", "2")):
@@ -277,13 +277,13 @@ def build(layout):
     for (left, right) in ((heads["XR5"]["2"], heads["XR4"]["1"]), (heads["XR2"]["2"], heads["XR3"]["1"])):
         metal1(cell, left[0], left[1], right[2], left[3])
 
-    # MN2 and MN4 have their gates on VDD, each pad straight up to the rail
+    # MN2 and MN4 gates to VDD
     for device in (mn4, mn2):
         x1, y1, x2, y2 = device.box(device.geometry.gate_metal())
         x = centre((x1, y1, x2, y2))[0]
         metal1(cell, x - HALF, y1, x + HALF, vdd_low)
 
-    # IREF: XR1's right head down to MN1's gate strip, MN1's drain bar up to it, and the pin
+    # IREF
     _, iref_gate = mn1.terminal("G")
     head = heads["XR1"]["2"]
     metal1(cell, head[0], iref_gate[1], head[2], head[3])
@@ -296,7 +296,7 @@ def build(layout):
     rect(cell, "Metal1.pin", *pin)
     template.label(cell, "Metal1.text", "IREF", IREF_X, centre(pin)[1])
 
-    # VBN: XR1's left head down to MN11's gate strip, and along its track to the strap, the tails and MN8
+    # VBN
     head = heads["XR1"]["1"]
     _, mn11_gate = mn11.terminal("G")
     metal1(cell, head[0], mn11_gate[1], head[2], head[3])
@@ -314,14 +314,13 @@ def build(layout):
     up(cell, mn8_x, mn8_gate[1], TRACK_VBN + WIRE)
     along(cell, TRACK_VBN, vbn_x - CAP, mn8_x + PLATE)
 
-    # MN12's gate pad across to the VBN strap
+    # MN12's gate to the VBN strap
     x1, y1, x2, y2 = mn12.box(mn12.geometry.gate_metal())
     strap = STRAPS["VBN"]
     metal1(cell, strap - CAP, y1, x2, y1 + PAD_HEIGHT)
     across(cell, strap, y1 + PAD_HEIGHT / 2)
 
-    # VBPT: MN11's and MP6's drain bars out to the strap, MP6's gate pad onto its drain bar,
-    # and MP8's gate pad along the gap to MP6's
+    # VBPT
     strap = STRAPS["VBPT"]
     _, mn11_drain = mn11.terminal("D")
     metal2(cell, strap - WIRE, mn11_drain[1], mn11_drain[0], mn11_drain[3])
@@ -335,7 +334,7 @@ def build(layout):
     mp8_gate = mp8.box(mp8.geometry.gate_metal())
     metal1(cell, mp6_gate[0], mp8_gate[1], mp8_gate[2], mp8_gate[1] + PAD_HEIGHT)
 
-    # RTAIL under the lower band from MN3's drain bar to MN2's sources, FTAIL from MN5's drain bar over MN4
+    # RTAIL and FTAIL
     _, mn3_drain = mn3.terminal("D")
     drop = tech.snap(mn3_drain[2] - CAP)
     up(cell, drop, TRACK_RTAIL - WIRE, mn3_drain[3])
@@ -351,7 +350,7 @@ def build(layout):
         landing(cell, x, SOURCE_VIA_Y)
         up(cell, x, SOURCE_VIA_Y - CAP, mn5_drain[3])
 
-    # REF: MN4's drain up to XR4's head, along its track to the OTA's GB pad
+    # REF
     ref = mn4.box(columns(mn4)[1])
     head = heads["XR4"]["2"]
     ref_x = centre(ref)[0]
@@ -365,8 +364,7 @@ def build(layout):
     up(cell, gb_x, gb[1], TRACK_REF + WIRE)
     along(cell, TRACK_REF, ref_x - CAP, gb_x + PLATE)
 
-    # ROUT: MN2's drain up past XR2's head, where MP1's drain comes down over the rail, and along its
-    # track to the OTA's GA pad
+    # ROUT, with MP1's drain straight above MN2's
     rout = mn2.box(columns(mn2)[1])
     head = heads["XR2"]["1"]
     rout_x = centre(rout)[0]
@@ -385,12 +383,12 @@ def build(layout):
     across(cell, ga_x, TRACK_ROUT)
     along(cell, TRACK_ROUT, rout_x - CAP, ga_x + CAP)
 
-    # OTAIL: the OTA's source bar on to MN8's drain bar
+    # OTAIL
     _, ota_source = ota.terminal("S")
     _, mn8_drain = mn8.terminal("D")
     metal2(cell, ota_source[2] - CAP, ota_source[1], mn8_drain[0] + CAP, ota_source[3])
 
-    # D2 and D1: the OTA's drains up over the resistors and the rail to the PMOS mirrors' gate bars
+    # D1 and D2 up to the PMOS mirrors
     for drain, load in (("DA", mp35), ("DB", mp24)):
         stripe = ota.stripes(drain)[0]
         x = centre(stripe)[0]
@@ -401,7 +399,7 @@ def build(layout):
             raise template.TemplateError(f"the OTA's {drain} at x = {x} um misses the gate bar above it")
         up(cell, x, OVER_HEADS - CAP, gate[3])
 
-    # N1: MP4's drain bar out past the right end of MP2/MP4, up and back over to MN9/MN10's gate bar
+    # N1 round the right end of MP2/MP4
     _, n1 = mp24.terminal("D")
     _, mn9_gate = mn910.terminal("G")
     turn_x = tech.snap(width - N1_INSET)
@@ -409,8 +407,7 @@ def build(layout):
     metal2(cell, turn_x - WIRE, n1[1], turn_x + WIRE, mn9_gate[3])
     metal2(cell, mn9_gate[2] - CAP, mn9_gate[1], turn_x + WIRE, mn9_gate[3])
 
-    # VBP: MP5's drain bar over to MP1's gate and the strap, MN10's drain bar out to the left and down
-    # over MP7 to its gate strip, and along under MP7 to the strap
+    # VBP
     _, vbp = mp35.terminal("D")
     load_gate = mp1.box(mp1.geometry.gate_metal())
     gate_x, gate_y = centre(load_gate)
