@@ -32,6 +32,6 @@ MN11 VBPT VBN VSS VSS sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
 MP6 VBPT VBPT VDD VDD sg13_lv_pmos m=1 w=3.84u l=2.00u ng=4
 * decoupling
 MP7 VDD VBP VDD VDD sg13_lv_pmos m=1 w=1.64u l=16.47u ng=2
-MN12 VSS VBN VSS VSS sg13_lv_nmos m=1 w=0.96u l=24.50u ng=1
+MN12 VSS VBN VSS VSS sg13_lv_nmos m=1 w=4.80u l=4.50u ng=5
 MP8 VDD VBPT VDD VDD sg13_lv_pmos m=1 w=1.24u l=7.30u ng=1
 .ENDS

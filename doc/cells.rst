@@ -521,10 +521,10 @@ and MP8 decouple VBP, VBN and VBPT. The schematic is ``cells/CML_BIAS.cdl``.
      - 1.64 / 16.47
      - 2
    * - MN12
-     - VBN decoupling, 23.5 um2 of gate
+     - VBN decoupling, 21.6 um2 of gate
      - sg13_lv_nmos
-     - 0.96 / 24.50
-     - 1
+     - 4.80 / 4.50
+     - 5
    * - MP8
      - VBPT decoupling, 9.05 um2 of gate
      - sg13_lv_pmos
@@ -592,8 +592,9 @@ possible only for fingers of 0.82 um or less, because the gate strip must keep 0
 along its run and its poly ends must keep 0.18 um from the NMOS gate heads above. MP7 is therefore
 drawn with two fingers of 0.82 um towards the rail, so that MN12 and MN9/MN10 can face their gates
 down over it. MP6, MP8 and the OTA mirrors face theirs up, and nothing faces down over them. MN12
-runs on until it meets MN9/MN10, so it has 23.5 um2 of gate where 18 um2 are needed. MP7 and MP8
-keep the least gate area that the band allows.
+fills the run up to MN9/MN10 with five fingers of the schematic's 4.5 um length, so it has
+21.6 um2 of gate where 18 um2 are needed. MP7 and MP8 keep the least gate area that the band
+allows, with one or two long fingers, because every finger costs 0.38 um of the band.
 
 The replica stack lies beside the reference stack. MN3 and MN5 are two tail PCells side by side, and
 MN4 and MN2 are two ``mos`` PCells side by side next to them, mirror images of each other with their

@@ -31,9 +31,10 @@ REFERENCE_RESISTOR = dict(kind="rppd", w=0.50, l=15.50)
 # Decoupling. MP7 faces its gates towards the VDD rail, so that MN9/MN10 and MN12 above it can face
 # theirs down into the gap between the upper bands. Its 0.82 um fingers are the widest that fit: the
 # gate strip keeps 0.22 um from the rail along its whole run (M1.e), and the poly ends keep 0.18 um
-# from the gate heads above. MN12 runs on to MN9/MN10, past the 18 um2 it needs.
+# from the gate heads above. MN12 fills the run up to MN9/MN10 with fingers as short as the
+# schematic's, past the 18 um2 it needs.
 VBP_DECAP = dict(kind="pmos", w=1.64, l=16.47, fingers=2, gate_side="bottom", implants=False)
-VBN_DECAP = dict(kind="nmos", w=0.96, l=24.50, fingers=1, gate_contact="first")
+VBN_DECAP = dict(kind="nmos", w=4.80, l=4.50, fingers=5)
 VBPT_DECAP = dict(kind="pmos", w=1.24, l=7.30, fingers=1, implants=False)
 
 # bias straps, each where Metal2 is free in every band it crosses
