@@ -655,7 +655,7 @@ reference is rppd, as the schematic has them.
 Wiring
 ~~~~~~
 
-``signoff run`` extracts 115.7 fF of wiring in all. The table gives the nets of the loop.
+``signoff run`` extracts 116.9 fF of wiring in all. The table gives the nets of the loop.
 
 .. list-table::
    :header-rows: 1
@@ -673,10 +673,10 @@ Wiring
      - 4.19, 4.16
      - straight up from the OTA's drains to the PMOS mirrors
    * - N1
-     - 7.65
+     - 7.59
      - 17 um of Metal2 round the right end of MP2/MP4 to MN9's gate bar
    * - VBP
-     - 46.72
+     - 47.25
      - about 19 um of Metal2, and the Metal3 tracks across the cell
 
 Most of VBP's wiring capacitance is 27.7 fF to VBPT, because their Metal3 tracks run 0.22 um apart
