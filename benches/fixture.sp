@@ -14,7 +14,7 @@ Vhigh VDD high 0.05
 Xreplica_pair rout high rtail VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=2
 Xreplica_resistor1 rout rmid VDD rhigh w=0.50u l=3.95u
 Xreplica_resistor2 rmid VDD VDD rhigh w=0.50u l=3.95u
-Xreplica_load rout VBP VDD VDD sg13_lv_pmos m=1 w=0.40u l=300.00n ng=1
+Xreplica_load rout VBP VDD VDD sg13_lv_pmos m=1 w=0.80u l=300.00n ng=1
 Xreplica_tail rtail VBN VSS VSS sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
 
 * reference VDD - I_SS R: 16 kOhm of rppd at res_typ and 25 C over the same stack

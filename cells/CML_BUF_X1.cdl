@@ -10,8 +10,8 @@ XR1 Y_N Y_N_MID VDD rhigh w=0.50u l=3.95u
 XR2 Y_N_MID VDD VDD rhigh w=0.50u l=3.95u
 XR3 Y_P Y_P_MID VDD rhigh w=0.50u l=3.95u
 XR4 Y_P_MID VDD VDD rhigh w=0.50u l=3.95u
-MP1 Y_N VBP VDD VDD sg13_lv_pmos m=1 w=0.40u l=300.00n ng=1
-MP2 Y_P VBP VDD VDD sg13_lv_pmos m=1 w=0.40u l=300.00n ng=1
+MP1 Y_N VBP VDD VDD sg13_lv_pmos m=1 w=0.80u l=300.00n ng=1
+MP2 Y_P VBP VDD VDD sg13_lv_pmos m=1 w=0.80u l=300.00n ng=1
 * tail
 MN3 TAIL VBN VSS VSS sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
 .ENDS

@@ -193,6 +193,7 @@ def test_replica_copies_cell_devices():
     ("rout rmid VDD rhigh w=0.50u l=3.95u", "rout rmid VDD rhigh w=0.50u l=3.90u"),
     ("rmid VDD VDD rhigh w=0.50u l=3.95u", "rmid VDD VDD rhigh w=0.50u l=4.00u"),
     ("rout rmid VDD rhigh", "rout rmid VDD rppd"),
+    ("rout VBP VDD VDD sg13_lv_pmos m=1 w=0.80u", "rout VBP VDD VDD sg13_lv_pmos m=1 w=0.40u"),
     ("Xreplica_resistor2", "Xreplica_resistor"),
     ("Xreference_tail", "Xreference_sink"),
 ])

@@ -16,7 +16,7 @@ PINS = {"A_P": "INPUT", "A_N": "INPUT", "Y_P": "OUTPUT", "Y_N": "OUTPUT",
 
 # device sizes
 PAIR = dict(kind="nmos", w=1.00, l=0.13, fingers=2, pattern="side", gate_join="poly")
-TRIM = dict(kind="pmos", w=0.40, l=0.30, fingers=1, pitch=0.72, implants=False)
+TRIM = dict(kind="pmos", w=0.80, l=0.30, fingers=1, pitch=0.72, implants=False)
 RESISTOR = dict(kind="rhigh", w=0.50, l=3.95)
 TAIL = dict(kind="nmos", units=4, source_bar=False, gate_join="poly")
 
