@@ -21,8 +21,8 @@ module CML_BUF_X1 (A_P, A_N, Y_P, Y_N, VBN, VBP, VBPT);
 
   // delays of the Liberty at slew 0.1 ns into 6 fF
   specify
-    (A_P => Y_P) = (0.0962, 0.0962);
-    (A_N => Y_N) = (0.0962, 0.0962);
+    (A_P => Y_P) = (0.1013, 0.1013);
+    (A_N => Y_N) = (0.1013, 0.1013);
   endspecify
 endmodule
 `endcelldefine
