@@ -33,8 +33,8 @@ XR1     load  rhigh         0.50    3.95    1
 XR2     load  rhigh         0.50    3.95    1
 XR3     load  rhigh         0.50    3.95    1
 XR4     load  rhigh         0.50    3.95    1
-MP1     load  sg13_lv_pmos  0.40    0.30    1
-MP2     load  sg13_lv_pmos  0.40    0.30    1
+MP1     load  sg13_lv_pmos  0.80    0.30    1
+MP2     load  sg13_lv_pmos  0.80    0.30    1
 MN3     tail  sg13_lv_nmos  3.84    2.00    4
 ======  ====  ============  ======  ======  =======
 
@@ -60,8 +60,8 @@ buffer at A = 1 with the weakest inputs.
 ======  =======  =======  =============  ===========  ==================  =========  ===========
 Corner  VBN (V)  VBP (V)  Reference (V)  Replica (V)  Replica error (mV)  Tail (uA)  Supply (uA)
 ======  =======  =======  =============  ===========  ==================  =========  ===========
-tt      0.5118   0.4023   0.8061         0.8059       -0.17               24.65      24.65
-ss      0.5742   0.2995   0.6594         0.6592       -0.24               23.55      23.55
+tt      0.5118   0.5245   0.8061         0.8060       -0.06               24.65      24.65
+ss      0.5742   0.4270   0.6594         0.6593       -0.11               23.55      23.55
 ======  =======  =======  =============  ===========  ==================  =========  ===========
 
 Levels
@@ -73,14 +73,14 @@ VDD - 0.05 V (the stated levels). A positive margin passes.
 ======  =====  ======  =====  =========  =========  ===========  ======
 Corner  Input  Output  Logic  Level (V)  Limit (V)  Margin (mV)  Result
 ======  =====  ======  =====  =========  =========  ===========  ======
-tt      A=1    Y_P     1      1.1909     >= 1.1500  +40.9        pass
-tt      A=1    Y_N     0      0.8256     <= 0.9000  +74.4        pass
-tt      A=0    Y_P     0      0.8256     <= 0.9000  +74.4        pass
-tt      A=0    Y_N     1      1.1909     >= 1.1500  +40.9        pass
-ss      A=1    Y_P     1      1.0634     >= 1.0300  +33.4        pass
-ss      A=1    Y_N     0      0.6887     <= 0.7800  +91.3        pass
-ss      A=0    Y_P     0      0.6887     <= 0.7800  +91.3        pass
-ss      A=0    Y_N     1      1.0634     >= 1.0300  +33.4        pass
+tt      A=1    Y_P     1      1.1923     >= 1.1500  +42.3        pass
+tt      A=1    Y_N     0      0.8263     <= 0.9000  +73.7        pass
+tt      A=0    Y_P     0      0.8263     <= 0.9000  +73.7        pass
+tt      A=0    Y_N     1      1.1923     >= 1.1500  +42.3        pass
+ss      A=1    Y_P     1      1.0656     >= 1.0300  +35.6        pass
+ss      A=1    Y_N     0      0.6895     <= 0.7800  +90.5        pass
+ss      A=0    Y_P     0      0.6895     <= 0.7800  +90.5        pass
+ss      A=0    Y_N     1      1.0656     >= 1.0300  +35.6        pass
 ======  =====  ======  =====  =========  =========  ===========  ======
 
 The worst levels at each corner are the highest 0 and the lowest 1 of both outputs and both inputs.
@@ -88,8 +88,8 @@ The worst levels at each corner are the highest 0 and the lowest 1 of both outpu
 ======  =============  ===========  ============  ===========  ===============
 Corner  Highest 0 (V)  Margin (mV)  Lowest 1 (V)  Margin (mV)  Full swing (mV)
 ======  =============  ===========  ============  ===========  ===============
-tt      0.8256         +74.4        1.1909        +40.9        797.2
-ss      0.6887         +91.3        1.0634        +33.4        857.0
+tt      0.8263         +73.7        1.1923        +42.3        797.3
+ss      0.6895         +90.5        1.0656        +35.6        857.2
 ======  =============  ===========  ============  ===========  ===============
 
 Swing against eq. 1
@@ -103,8 +103,8 @@ schematic's differential swing at tt.
 Quantity                             Value
 ===================================  =============
 eq. 1 by hand (2 x 25 uA x 16 kOhm)  800.0 mV
-schematic at tt, full inputs         797.2 mV
-schematic over eq. 1                 0.996
+schematic at tt, full inputs         797.3 mV
+schematic over eq. 1                 0.997
 locked window at tt                  720 to 880 mV
 result                               pass
 ===================================  =============
@@ -119,6 +119,6 @@ buffer, alike in every other way, has 0.5 uA fed into Y_N past its load.
 ======  ===================  ==================  =============================
 Corner  Large-signal (kOhm)  Incremental (kOhm)  Incremental over large-signal
 ======  ===================  ==================  =============================
-tt      16.06                23.52               1.47
-ss      17.99                23.83               1.32
+tt      16.06                24.23               1.51
+ss      17.99                24.22               1.35
 ======  ===================  ==================  =============================
