@@ -31,8 +31,8 @@ four levels, and the last column gives the output voltage at which the pair cros
 ======  ============  ===========  ============  ===========  =================  ===================  =================
 Corner  Y_P high (V)  Y_P low (V)  Y_N high (V)  Y_N low (V)  Real midpoint (V)  Stated midpoint (V)  Pair crossing (V)
 ======  ============  ===========  ============  ===========  =================  ===================  =================
-tt      1.1909        0.8256       1.1909        0.8256       1.0082             1.0250               1.020
-ss      1.0634        0.6887       1.0634        0.6887       0.8761             0.9050               0.883
+tt      1.1923        0.8263       1.1923        0.8263       1.0093             1.0250               1.028
+ss      1.0656        0.6895       1.0656        0.6895       0.8775             0.9050               0.890
 ======  ============  ===========  ============  ===========  =================  ===================  =================
 
 Delays at tt (mos_tt, VDD 1.20 V, 25 C)
@@ -41,12 +41,12 @@ Delays at tt (mos_tt, VDD 1.20 V, 25 C)
 ========  =========================  ==========  =========
 Event     Measured where             Delay (ps)  Error (%)
 ========  =========================  ==========  =========
-A 0 to 1  Y_P crosses Y_N            71.9        reference
-A 0 to 1  Y_N falls through 1.025 V  68.7        -4.5
-A 0 to 1  Y_P rises through 1.025 V  74.4        +3.4
-A 1 to 0  Y_P crosses Y_N            71.9        reference
-A 1 to 0  Y_P falls through 1.025 V  68.7        -4.5
-A 1 to 0  Y_N rises through 1.025 V  74.4        +3.4
+A 0 to 1  Y_P crosses Y_N            77.6        reference
+A 0 to 1  Y_N falls through 1.025 V  79.8        +2.9
+A 0 to 1  Y_P rises through 1.025 V  76.0        -2.0
+A 1 to 0  Y_P crosses Y_N            77.6        reference
+A 1 to 0  Y_P falls through 1.025 V  79.8        +2.9
+A 1 to 0  Y_N rises through 1.025 V  76.0        -2.0
 ========  =========================  ==========  =========
 
 Delays at ss (mos_ss, VDD 1.08 V, 125 C)
@@ -55,20 +55,20 @@ Delays at ss (mos_ss, VDD 1.08 V, 125 C)
 ========  =========================  ==========  =========
 Event     Measured where             Delay (ps)  Error (%)
 ========  =========================  ==========  =========
-A 0 to 1  Y_P crosses Y_N            78.4        reference
-A 0 to 1  Y_N falls through 0.905 V  65.6        -16.4
-A 0 to 1  Y_P rises through 0.905 V  90.7        +15.7
-A 1 to 0  Y_P crosses Y_N            78.4        reference
-A 1 to 0  Y_P falls through 0.905 V  65.6        -16.4
-A 1 to 0  Y_N rises through 0.905 V  90.7        +15.7
+A 0 to 1  Y_P crosses Y_N            84.5        reference
+A 0 to 1  Y_N falls through 0.905 V  74.5        -11.8
+A 0 to 1  Y_P rises through 0.905 V  93.1        +10.2
+A 1 to 0  Y_P crosses Y_N            84.5        reference
+A 1 to 0  Y_P falls through 0.905 V  74.5        -11.8
+A 1 to 0  Y_N rises through 0.905 V  93.1        +10.2
 ========  =========================  ==========  =========
 
 Result
 ------
 
-At tt the pair crosses at 1.020 V, below the stated midpoint of 1.025 V, and a single-ended delay
-differs from the crossing delay by up to 4.5 %.
-At ss the pair crosses at 0.883 V, below the stated midpoint of 0.905 V, and a single-ended delay
-differs from the crossing delay by up to 16.4 %.
-For each event the falling output gives an earlier delay than the pair crossing and the rising
-output a later one, so the single-ended midpoint gives two delays for one event.
+At tt the pair crosses at 1.028 V, above the stated midpoint of 1.025 V, and a single-ended delay
+differs from the crossing delay by up to 2.9 %.
+At ss the pair crosses at 0.890 V, below the stated midpoint of 0.905 V, and a single-ended delay
+differs from the crossing delay by up to 11.8 %.
+For each event the two outputs give delays on either side of the pair crossing, in no fixed order,
+so the single-ended midpoint gives two delays for one event.

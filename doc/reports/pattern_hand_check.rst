@@ -22,10 +22,10 @@ Result
 =======  ========  =========================  =====================  ================  ==================
 UI (ps)  tau (ps)  Edge after the single bit  Measured advance (ps)  Hand figure (ps)  Measured over hand
 =======  ========  =========================  =====================  ================  ==================
-1000     130.7     falling                    0.0062                 0.0622            0.10
-1000     130.7     rising                     0.0063                 0.0622            0.10
-250      130.7     falling                    17.1364                20.8926           0.82
-250      130.7     rising                     17.1366                20.8926           0.82
+1000     133.9     falling                    0.0064                 0.0763            0.08
+1000     133.9     rising                     0.0064                 0.0763            0.08
+250      133.9     falling                    18.3576                22.4687           0.82
+250      133.9     rising                     18.3579                22.4687           0.82
 =======  ========  =========================  =====================  ================  ==================
 
 At 1 Gb/s both figures are far below a picosecond. The hand figure there goes with e^(-UI/tau), so
@@ -37,6 +37,6 @@ shorter unit interval compares the formula where it is well conditioned.
 =======  ====================  ===========
 UI (ps)  Share left, measured  e^(-UI/tau)
 =======  ====================  ===========
-1000     4.46e-05              4.76e-04
-250      1.87e-01              1.48e-01
+1000     9.46e-06              5.70e-04
+250      1.87e-01              1.55e-01
 =======  ====================  ===========
