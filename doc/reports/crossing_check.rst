@@ -45,25 +45,25 @@ Choice of the grid point
 
 The point lies off the tables' diagonal, so a table with its rows and columns exchanged gives
 another value there. In the committed Liberty the exchanged entry (row 1, column 0) of Y_P's
-cell_rise is 51.1 ps against 96.6 ps at tt, and 57.0 ps against 106.4 ps at ss. At the middle of
+cell_rise is 56.0 ps against 102.5 ps at tt, and 62.2 ps against 112.8 ps at ss. At the middle of
 the tables (0.1 ns, 6 fF) a transposed table gives the same value, so it would not be caught there.
 
 Y_P's half of CML_BUF_X1 is the mirror image of Y_N's, and its rise and fall agree. Over every
-entry of the committed tables, cell_rise and cell_fall of Y_P differ by at most 0.005 %, and
-rise_transition and fall_transition by at most 0.006 %. The table gives the Liberty's values at the
+entry of the committed tables, cell_rise and cell_fall of Y_P differ by at most 0.007 %, and
+rise_transition and fall_transition by at most 0.008 %. The table gives the Liberty's values at the
 point and the errors that the rows would print in the run below if cell_rise and cell_fall (or
 rise_transition and fall_transition) were swapped.
 
 ======  ====================  ===================  ==================  =================
 Corner  Delay rise/fall (ps)  Slew rise/fall (ps)  Swapped delays (%)  Swapped slews (%)
 ======  ====================  ===================  ==================  =================
-tt      96.589 / 96.590       195.641 / 195.640    +0.014 / +0.009     +0.003 / +0.002
-ss      106.374 / 106.375     212.921 / 212.920    +0.013 / +0.007     +0.005 / +0.002
+tt      102.480 / 102.482     205.777 / 205.775    +0.010 / +0.008     +0.003 / +0.003
+ss      112.788 / 112.789     223.181 / 223.179    +0.009 / +0.005     +0.006 / +0.003
 ======  ====================  ===================  ==================  =================
 
 A Liberty with its tables transposed therefore fails the rows, and one with rise and fall swapped
 passes them. ``tests/test_crossing_check.py`` shows both on the committed ``lib/elementcml_tt.lib``
-and ``lib/elementcml_ss.lib``. Transposed tables fail all eight rows by 46.1 % to 47.7 %. The four
+and ``lib/elementcml_ss.lib``. Transposed tables fail all eight rows by 44.8 % to 47.4 %. The four
 cases with swapped delays or swapped transitions expect the four rows of their kind to fail, and
 they do not, so they are marked as expected failures and stay in as a known miss. A swapped edge is
 caught only in a cell whose rise and fall differ by more than the bound, and on this cell no grid
@@ -73,29 +73,29 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/elementcml.toml crossing`` with ``--corner tt`` and
-``--corner ss``, run on commit 7b2ee23, whose pair and tail join their gates in poly, with the
-Liberty files of the characterisation in commit 43a6ab3. Errors are the Liberty less ngspice over
+``--corner ss``, run on commit f5ec3db, whose trims are 0.80 / 0.30 um, with the Liberty files of
+the characterisation in that commit. Errors are the Liberty less ngspice over
 ngspice.
 
 ======  ======  ===============  ============  ============  =========
 Corner  Pin     Table            ngspice (ps)  Liberty (ps)  Error (%)
 ======  ======  ===============  ============  ============  =========
-tt      Y_P     cell_rise        96.576        96.589        +0.014
-tt      Y_P     cell_fall        96.580        96.590        +0.010
-tt      Y_P     rise_transition  195.633       195.641       +0.004
-tt      Y_P     fall_transition  195.637       195.640       +0.002
-tt      Y_N     cell_rise        96.580        96.590        +0.010
-tt      Y_N     cell_fall        96.576        96.589        +0.014
-tt      Y_N     rise_transition  195.637       195.640       +0.002
-tt      Y_N     fall_transition  195.633       195.641       +0.004
-ss      Y_P     cell_rise        106.362       106.374       +0.012
-ss      Y_P     cell_fall        106.367       106.375       +0.008
-ss      Y_P     rise_transition  212.909       212.921       +0.006
-ss      Y_P     fall_transition  212.916       212.920       +0.002
-ss      Y_N     cell_rise        106.367       106.375       +0.008
-ss      Y_N     cell_fall        106.362       106.374       +0.012
-ss      Y_N     rise_transition  212.916       212.920       +0.002
-ss      Y_N     fall_transition  212.909       212.921       +0.006
+tt      Y_P     cell_rise        102.472       102.480       +0.008
+tt      Y_P     cell_fall        102.472       102.482       +0.010
+tt      Y_P     rise_transition  205.770       205.777       +0.003
+tt      Y_P     fall_transition  205.771       205.775       +0.002
+tt      Y_N     cell_rise        102.472       102.482       +0.010
+tt      Y_N     cell_fall        102.472       102.480       +0.008
+tt      Y_N     rise_transition  205.771       205.775       +0.002
+tt      Y_N     fall_transition  205.770       205.777       +0.003
+ss      Y_P     cell_rise        112.779       112.788       +0.008
+ss      Y_P     cell_fall        112.782       112.789       +0.006
+ss      Y_P     rise_transition  223.165       223.181       +0.007
+ss      Y_P     fall_transition  223.174       223.179       +0.002
+ss      Y_N     cell_rise        112.782       112.789       +0.006
+ss      Y_N     cell_fall        112.779       112.788       +0.008
+ss      Y_N     rise_transition  223.174       223.179       +0.002
+ss      Y_N     fall_transition  223.165       223.181       +0.007
 ======  ======  ===============  ============  ============  =========
 
 Every error is within the rows' limits of -1 % to +1 %, and ``signoff sim`` reports the eight
@@ -108,19 +108,19 @@ levels.
 ======  ===============  ===================  ================  ================
 Corner  Rise swing (mV)  Fall swing (mV)      Rise drift (uV)   Fall drift (uV)
 ======  ===============  ===================  ================  ================
-tt      730.66           730.66               +0.4              0.0
-ss      749.42           749.42               +0.2              -0.1
+tt      731.95           731.95               +0.5              -0.1
+ss      752.30           752.30               +0.5              -0.3
 ======  ===============  ===================  ================  ================
 
 To see that the time step does not set the figures, the deck that signoff ran was run again by
 hand with ngspice at a largest step of 0.2 ps, in one thread. It gave the same figures beside the
-kit's ``.spiceinit`` and beside the one that signoff writes. No figure moved by more than 0.005 ps.
+kit's ``.spiceinit`` and beside the one that signoff writes. No figure moved by more than 0.006 ps.
 
 ======  =================  =================  ================  ================
 Corner  Rise delay (ps)    Fall delay (ps)    Rise slew (ps)    Fall slew (ps)
 ======  =================  =================  ================  ================
-tt      96.575             96.576             195.635           195.636
-ss      106.361            106.362            212.912           212.914
+tt      102.467            102.469            205.771           205.771
+ss      112.776            112.778            223.170           223.173
 ======  =================  =================  ================  ================
 
 Leakage
@@ -134,13 +134,13 @@ and A = 0 (10 ns) is given beside it.
 ======  ===========  =======  ==========  ==================  ==================  ============
 Corner  Supply (uA)  VDD (V)  Hand (nW)   Bench A=1/A=0 (nW)  cell_leakage_power  Liberty/hand
 ======  ===========  =======  ==========  ==================  ==================  ============
-tt      24.65        1.20     29580       29576.9 / 29577.1   29576.9 nW          0.9999
-ss      23.55        1.08     25434       25434.2 / 25434.3   25434.2 nW          1.0000
+tt      24.65        1.20     29580       29577.3 / 29577.5   29577.3 nW          0.9999
+ss      23.55        1.08     25434       25435.1 / 25435.2   25435.0 nW          1.0000
 ======  ===========  =======  ==========  ==================  ==================  ============
 
 cell_leakage_power is the mean of the Liberty's two states, and both states carry the same value.
 The characteriser reads them from an operating point of the extracted cell on the same bias
-fixture at the weakest legal levels. They agree with the bench within 0.2 nW. The schematic report
+fixture at the weakest legal levels. They agree with the bench within 0.3 nW. The schematic report
 gives the supply current to 0.01 uA, which is 12 nW at tt, so the hand figure holds the Liberty to
 about 0.04 % and no closer.
 
@@ -158,7 +158,7 @@ Command                                                                Result
 =====================================================================  ===========================================
 
 The whole ``signoff run`` and ``make block`` were not run for this report. The Liberty files are
-those that ``make views-update`` wrote for this drawing (commit 43a6ab3). The check covers one grid point. A
+those that ``make views-update`` wrote for this drawing (commit f5ec3db). The check covers one grid point. A
 table with its columns in reverse order keeps the middle load there and is not caught. A table with
 its rows in reverse order is caught. A Liberty with rise and fall swapped is not caught on this
 cell. The second simulation uses the same extracted netlist, bias fixture and straight input ramp
