@@ -191,7 +191,7 @@ def test_committed_liberty_meets_its_own_run(tmp_path, corner):
 # A miss kept in on purpose. A swapped edge is caught only in a cell whose
 # edges differ by more than the bound.
 @pytest.mark.xfail(strict=False, reason=(
-    "the mirrored CML_BUF_X1 has rise and fall within 0.001 % of each other at the grid point, "
+    "the mirrored CML_BUF_X1 has rise and fall within 0.002 % of each other at the grid point, "
     "so a swapped edge changes no figure beyond the 1 % bound"
 ))
 @pytest.mark.parametrize("corner", list(COMMITTED))
