@@ -46,22 +46,22 @@ Results
 ============  ======  =========  =========  =========  ===============  ===============
 Cell          Corner  Rise (ps)  Fall (ps)  Mean (ps)  Input rise (ps)  Input fall (ps)
 ============  ======  =========  =========  =========  ===============  ===============
-CML_BUF_X1    tt      144.9      144.9      144.9      282.3            282.3
-CML_BUF_X1    ss      160.1      160.1      160.1      302.0            302.0
+CML_BUF_X1    tt      150.9      150.9      150.9      294.2            294.2
+CML_BUF_X1    ss      165.7      165.7      165.7      312.7            312.8
 sg13g2_buf_1  tt      87.1       80.5       83.8       50.8             36.0
 sg13g2_buf_1  ss      139.3      129.9      134.6      71.3             56.5
 ============  ======  =========  =========  =========  ===============  ===============
 
-CML_BUF_X1 takes 1.73 times the delay of sg13g2_buf_1 at tt and 1.19 times at ss. From tt to ss its
-delay grows by 11 % and that of sg13g2_buf_1 by 61 %, because the bias holds the tail current and
+CML_BUF_X1 takes 1.80 times the delay of sg13g2_buf_1 at tt and 1.23 times at ss. From tt to ss its
+delay grows by 10 % and that of sg13g2_buf_1 by 61 %, because the bias holds the tail current and
 the load's drop of CML_BUF_X1 at every corner. The two delays are each cell's own measure of a stage
 and are not taken at the same threshold. CML_BUF_X1 is timed where its differential output crosses
 zero, and sg13g2_buf_1 at the middle of a full-swing edge.
 
 The PRBS7 release data (``doc/reports/pattern_prbs7.rst``) time CML_BUF_X1 into the same FO4 from
 ideal 30 ps edges at the weakest legal levels (500 mV differential step), and give a shorter delay
-than this bench. Here the input of the cell under test is the driver's output, a larger step (731 mV
-at tt) with a 20 to 80 % time of 282.3 ps. An RC output node crosses 0.69 R C after a step but lags
+than this bench. Here the input of the cell under test is the driver's output, a larger step (732 mV
+at tt) with a 20 to 80 % time of 294.2 ps. An RC output node crosses 0.69 R C after a step but lags
 the middle of a slow ramp by up to R C, so the slower edge adds to the delay.
 
 Kit Liberty
@@ -94,20 +94,20 @@ zero bias from ad, as, pd and ps with the kit's cjorbot and cjorsti.
 ================  ======
 Part of C at Y_P  C (fF)
 ================  ======
-output wiring     1.36
-output junctions  0.40
+output wiring     1.40
+output junctions  0.55
 4 x input wiring  1.98
 4 x input gates   8.01
-total C           11.76
+total C           11.95
 ================  ======
 
 =====================  =====
 Quantity               Value
 =====================  =====
 R (design load, kOhm)  16
-0.69 R C (ps)          130.4
-bench mean at tt (ps)  144.9
-bench over hand        1.11
+0.69 R C (ps)          132.5
+bench mean at tt (ps)  150.9
+bench over hand        1.14
 =====================  =====
 
 The estimate leaves out the overlap capacitance and the rhigh body, which would raise it, and the

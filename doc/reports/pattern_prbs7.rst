@@ -26,10 +26,10 @@ The limits are those of the spec rows of the de Bruijn bench (ddj_ps at most 10,
 ======  ===========  ============  ==============  =============  ==================================
 Corner  Rate (Gb/s)  DDJ (ps)      Highest 0 (mV)  Lowest 1 (mV)  Run
 ======  ===========  ============  ==============  =============  ==================================
-tt      1            0.83 (meets)  370.09 (meets)  9.10 (meets)   ``build/release-data/prbs7_1g_tt``
-ss      1            1.04 (meets)  385.45 (meets)  16.59 (meets)  ``build/release-data/prbs7_1g_ss``
-tt      2            12.25 (miss)  323.89 (meets)  21.56 (meets)  ``build/release-data/prbs7_2g_tt``
-ss      2            15.80 (miss)  336.10 (meets)  38.74 (meets)  ``build/release-data/prbs7_2g_ss``
+tt      1            1.21 (meets)  367.83 (meets)  7.70 (meets)   ``build/release-data/prbs7_1g_tt``
+ss      1            1.45 (meets)  383.32 (meets)  14.39 (meets)  ``build/release-data/prbs7_1g_ss``
+tt      2            15.44 (miss)  314.83 (meets)  19.59 (meets)  ``build/release-data/prbs7_2g_tt``
+ss      2            19.22 (miss)  327.45 (meets)  35.48 (meets)  ``build/release-data/prbs7_2g_ss``
 ======  ===========  ============  ==============  =============  ==================================
 
 The DDJ holds both the spread of each edge over the sequence and the offset between rising and
@@ -38,10 +38,10 @@ falling edges (A_P rising or falling), which the table separates.
 ======  ===========  =================  ==================
 Corner  Rate (Gb/s)  Rising edges (ps)  Falling edges (ps)
 ======  ===========  =================  ==================
-tt      1            119.75 to 120.57   119.74 to 120.57
-ss      1            130.11 to 131.15   130.10 to 131.15
-tt      2            108.33 to 120.57   108.33 to 120.57
-ss      2            115.35 to 131.14   115.35 to 131.15
+tt      1            124.64 to 125.85   124.63 to 125.84
+ss      1            135.41 to 136.86   135.41 to 136.86
+tt      2            110.40 to 125.84   110.40 to 125.85
+ss      2            117.65 to 136.86   117.65 to 136.86
 ======  ===========  =================  ==================
 
 Each run folder keeps ``pattern.txt`` (the waveforms) and ``eye.csv`` (the differential output of
