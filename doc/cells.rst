@@ -36,7 +36,7 @@ Voltage Topology to implement MCML XOR Gates" (section II.A).
    * - MP1, MP2
      - load trim on VBP
      - sg13_lv_pmos
-     - 0.40 / 0.30
+     - 0.80 / 0.30
      - 1
    * - MN3
      - tail on VBN
@@ -60,6 +60,32 @@ res_typ and 25 C (the kit's model in an ngspice DC run), so they carry about 15 
 the PMOS carries the rest. The replica of CML_BIAS holds the same resistors and PMOS, and its loop
 sets VBP so that the load drops I_SS times the 16 kOhm rppd reference at every corner. The swing
 still follows the reference, and the PMOS trims away the rhigh spread, which is wider than rppd's.
+
+The trim's width sets how low VBP must go. CML_BIAS drives VBP from a current-mirror OTA, whose
+NMOS output device loses its margin when VBP comes close to ground. The table gives VBP as the ideal
+loop of the bench fixture sets it in the schematic deck of the report "CML_BUF_X1 schematic levels",
+at tt, at ss, and at ss with its temperature changed to -40 C and 25 C. A trim of 0.40 / 0.30 um
+needs 0.184 V at ss and -40 C, so the trim is 0.80 / 0.30 um, which keeps VBP above 0.31 V. The
+replica holds the same drop with either trim, and the levels and the swing move by less than 3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBP with 0.40 / 0.30 um (V)
+     - VBP with 0.80 / 0.30 um (V)
+   * - tt, 25 C
+     - 0.402
+     - 0.525
+   * - ss, -40 C
+     - 0.184
+     - 0.312
+   * - ss, 25 C
+     - 0.201
+     - 0.335
+   * - ss, 125 C
+     - 0.300
+     - 0.427
 
 rhigh is used instead of rppd because of its area. At 1360 instead of 260 ohm per square, a 26 kOhm
 load is 8 um long at the least width of 0.5 um, where rppd would need about 50 um.
@@ -94,7 +120,10 @@ holds the same two resistors, so it stays an exact copy of one load.
 
 The report "CML_BUF_X1 schematic levels" (``python -m elementcml.characterise.schematic``) gives the
 load's resistance at the low level, where it carries the full tail current. The incremental value
-stays close to the resistor's own, because the PMOS adds little conductance near saturation.
+stays close to the resistor's own, because the PMOS adds little conductance near saturation. The
+0.80 um trim runs at a smaller overdrive than the 0.40 um one, so it sits nearer saturation and the
+ratio rises from 1.47 to 1.51 at tt and from 1.32 to 1.35 at ss, and from 1.77 to 1.86 at ss and
+-40 C.
 
 .. list-table::
    :header-rows: 1
@@ -105,12 +134,12 @@ stays close to the resistor's own, because the PMOS adds little conductance near
      - Incremental over large-signal
    * - tt
      - 16.06
-     - 23.52
-     - 1.47
+     - 24.23
+     - 1.51
    * - ss
      - 17.99
-     - 23.83
-     - 1.32
+     - 24.22
+     - 1.35
 
 The pair is narrow (two fingers of 0.5 um) because the four inputs of a fan-out of four and the
 pair's own drains are most of the output capacitance. The weakest legal input (250 mV between A_P
@@ -154,8 +183,8 @@ Y_N's half of the cell lies left of the vertical centre line, and Y_P's half is 
 The resistors, the output plates and pins, the PMOS trims with their wiring and the pair's drains
 are drawn once for Y_N and mirrored for Y_P, so both outputs carry the same wiring. Only the bias
 straps and the tail's gate contact, with its Metal1 run to the VBN strap, are not mirrored, and
-neither touches an output net. In the extracted netlist Y_N carries 1.305 fF of wiring capacitance
-and Y_P 1.306 fF.
+neither touches an output net. In the extracted netlist Y_N carries 1.344 fF of wiring capacitance
+and Y_P 1.345 fF.
 
 The pair is the ``pair`` PCell (side pattern, two fingers of 0.5 um for each device, ``gate_join``
 poly), flipped about x in the lower NMOS band, so that its gates face the VSS rail and its drain
@@ -179,7 +208,10 @@ the lower resistor's inner head.
 
 The PMOS trims sit in the upper PMOS band with their sources on the VDD rail and their drains
 towards the centre line. Each drain drops to its output plate in Metal2. Each gate runs outwards
-in Metal1 to a Metal2 strap that joins both VBP tracks (x = 3.84 and 7.68 um).
+in Metal1 to a Metal2 strap that joins both VBP tracks (x = 3.84 and 7.68 um). A trim's channel
+runs from y = 4.32 to 5.12 um, inside the band's 4.26 to 5.50 um, with two contacts in each source
+and drain column. Its gate contact lies above the channel, and its gate poly ends 0.26 um below the
+tail's poly strip, where the rule asks for 0.18 um.
 
 The tail is the ``tail`` PCell (four units, no source bar, ``gate_join`` poly), flipped about x at
 the top of the upper NMOS band, so that its source stripes run up into the top VSS rail. Its gates
@@ -208,20 +240,22 @@ Results
 
 Every bench biases the cell with ``benches/fixture.sp``, an ideal stand-in for CML_BIAS with the
 same replica and rppd reference. The report "CML_BUF_X1 schematic levels" gives the schematic's
-levels at the weakest legal inputs. The lowest 1 keeps 40.9 mV (tt) and 33.4 mV (ss) above
-VDD - 0.05 V, and the highest 0 keeps 74.4 mV (tt) and 91.3 mV (ss) below VDD - 0.30 V. The tail
-carries 24.65 uA at tt and 23.55 uA at ss, and the differential swing at tt is 797.2 mV, against
+levels at the weakest legal inputs. The lowest 1 keeps 42.3 mV (tt) and 35.6 mV (ss) above
+VDD - 0.05 V, and the highest 0 keeps 73.7 mV (tt) and 90.5 mV (ss) below VDD - 0.30 V. The tail
+carries 24.65 uA at tt and 23.55 uA at ss, and the differential swing at tt is 797.3 mV, against
 800 mV by eq. 1. The report "Delay threshold case on CML_BUF_X1" shows that the pair crosses at
-1.020 V (tt) and 0.883 V (ss), off the middle of the stated swing, so delays are taken at the
+1.028 V (tt) and 0.890 V (ss), off the middle of the stated swing, so delays are taken at the
 pair's zero crossing.
 
 The signoff bench ``pattern`` drives a de Bruijn sequence of order 5 at 1 Gb/s through the extracted
 cell into four more, at the weakest legal levels. Its limits are 10 ps, 300 mV and 50 mV. The table
-gives the figures of three drawings. The 22-site drawing comes from ``signoff run
-signoff/elementcml.toml`` on commit 5c0b9c3. The 24-site drawing with the PCells' Metal2 gate bars
-(commit 4fefc21) comes from ``signoff run signoff/elementcml.toml --only
+gives the figures of three drawings, the last with either trim. The 22-site drawing comes from
+``signoff run signoff/elementcml.toml`` on commit 5c0b9c3. The 24-site drawing with the PCells'
+Metal2 gate bars (commit 4fefc21) comes from ``signoff run signoff/elementcml.toml --only
 drc,abutment,lvs,pex,lef,original,logic,spec``, and this drawing, whose pair and tail join their
-gates in poly, from the same run with ``faults`` added on commit 743505f.
+gates in poly, from the same run with ``faults`` added on commit 743505f. These three have the
+0.40 / 0.30 um trim. The figures of the 0.80 / 0.30 um trim come from ``signoff sim
+signoff/elementcml.toml pattern`` at tt and ss on commit f5ec3db.
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +280,11 @@ gates in poly, from the same run with ``faults`` added on commit 743505f.
      - 0.83
      - 370.09
      - 9.10
+   * - tt
+     - 24 sites, gates joined in poly, 0.80 um trim
+     - 1.21
+     - 367.84
+     - 7.70
    * - ss
      - 22 sites
      - 4.10
@@ -261,13 +300,19 @@ gates in poly, from the same run with ``faults`` added on commit 743505f.
      - 1.04
      - 385.45
      - 16.59
+   * - ss
+     - 24 sites, gates joined in poly, 0.80 um trim
+     - 1.45
+     - 383.32
+     - 14.39
 
 In the 22-site drawing about 2.5 ps of the spread was a difference between rising and falling
 edges, because Y_P's Metal1 row was longer and its resistor lay higher than Y_N's. With the two
 halves drawn alike, the Liberty's rise and fall delays agree within 0.01 ps, and what is left of
-the spread is the same for both edges. The schematic gives under 0.2 ps on the same bench. The
-report "CML_BUF_X1 PRBS7 pattern" (``make release-data``) gives PRBS7 at 1 and 2 Gb/s for the
-datasheet's eye diagrams.
+the spread is the same for both edges. The schematic gives under 0.2 ps on the same bench (0.15 ps
+at tt with the 0.80 um trim). The wider trim adds 0.38 ps at tt and 0.41 ps at ss to the spread and
+raises the lowest 1 by 1.4 mV at tt and 2.2 mV at ss. The report "PRBS7 on CML_BUF_X1" (``make
+release-data``) gives PRBS7 at 1 and 2 Gb/s for the datasheet's eye diagrams.
 
 The same floor plan has been drawn three times. The first drawing placed the pair and tail of the
 ``mos`` PCell, the pair with one gate contact at the outer end of each device and its source bar by
@@ -276,13 +321,15 @@ pair's gate bars added their capacitance to each input and ran 0.34 um from the 
 tail's gate bar lay across the centre line, so the tail's drains dropped past it to a second Metal2
 bar just below it, where the tail wire started. This drawing joins the gates in poly
 (``gate_join`` poly), bridges the input pins to their pads with a narrow strip, and drops the tail
-wire straight from the tail's own drain bar. The table gives each drawing's figures. The earlier two
-were drawn again from the layout code of commits e99a68b and 4fefc21 with the current PCells, whose
+wire straight from the tail's own drain bar. Its trim was then widened from 0.40 / 0.30 um to
+0.80 / 0.30 um (section "Loads"). The table gives each drawing's figures. The earlier two were
+drawn again from the layout code of commits e99a68b and 4fefc21 with the current PCells, whose
 default drawing is unchanged, and measured with ``signoff sim signoff/elementcml.toml pattern``,
 ``python -m elementcml.characterise.library`` and ``python -m elementcml.characterise.fo4_kit``.
-This drawing's figures come from the signoff run above, ``make views-update`` and ``make
-release-data`` on commit 743505f. The other capacitances are Magic's wiring capacitance in the
-extracted netlist.
+This drawing's figures with the 0.40 um trim come from the signoff run above, ``make views-update``
+and ``make release-data`` on commit 743505f, and with the 0.80 um trim from ``signoff sim``, ``make
+views-update`` and ``make release-data`` on commit f5ec3db. The other capacitances are Magic's
+wiring capacitance in the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -291,41 +338,52 @@ extracted netlist.
      - ``mos`` PCell
      - Gate bars
      - Gates joined in poly
+     - Poly, 0.80 um trim
    * - A_P and A_N capacitance at tt / ss (fF, Liberty)
      - 2.475 / 2.436
      - 2.812 / 2.770
      - 2.413 / 2.371
+     - 2.414 / 2.374
    * - Each input to the tail node (fF)
      - 0.063
      - 0.159
+     - 0.052
      - 0.052
    * - A_P to A_N (fF)
      - 0.011
      - 0.121
      - 0.041
+     - 0.041
    * - Tail node to VBN (fF)
      - 0.60
      - 2.12
      - 0.37
+     - 0.36
    * - Each output to the tail node (fF)
      - 0.57
      - 0.58
      - 0.56
+     - 0.58
    * - Pattern spread at tt / ss (ps)
      - 0.94 / 1.15
      - 1.90 / 2.33
      - 0.83 / 1.04
+     - 1.21 / 1.45
    * - FO4 delay at tt / ss (ps)
      - 148.7 / 165.3
      - 162.6 / 181.2
      - 144.9 / 160.1
+     - 150.9 / 165.7
 
-What is left of the spread comes from wiring capacitance. With every wiring capacitor taken out of
-the extracted netlist the bench gives 0.04 ps at tt. Taking out only the two capacitors between the
-inputs and the tail node gives 0.72 ps, and taking out every capacitor to the tail node gives
-0.53 ps, so the tail node's coupling accounts for about a third of it. The largest of those
-capacitors are the ones between each output and the tail node, which are about the same in all
-three drawings.
+What is left of the spread comes from wiring capacitance. With the 0.40 um trim, taking every
+wiring capacitor out of the extracted netlist gives 0.04 ps at tt. Taking out only the two
+capacitors between the inputs and the tail node gives 0.72 ps, and taking out every capacitor to
+the tail node gives 0.53 ps, so the tail node's coupling accounts for about a third of it. With the
+0.80 um trim the same three cuts give 0.08, 1.07 and 0.81 ps against 1.21 ps, and the tail node's
+coupling is again about a third. The largest of those capacitors are the ones between each output
+and the tail node, which are about the same in all three drawings. With the 0.80 um trim each
+drain drop in Metal2 is about 0.3 um longer, each output carries 0.04 fF more wiring, and its
+coupling to VBP rises from 0.15 to 0.18 fF.
 
 The input pair is side by side rather than common-centroid. A common-centroid row (S DA S DB S DB S
 DA S, four fingers of 0.25 um for each device) maps each device onto itself when it is mirrored, so
@@ -351,7 +409,7 @@ the differential swing. The tables are 3 by 3, with input slews of 20, 100 and 4
 
 The transients bias the cell with ideal sources at the voltages that the fixture's bias settles to
 at that corner, taken from its operating point in the same characterisation (VBN 0.5118 V and VBP
-0.4023 V at tt, 0.5742 V and 0.2995 V at ss). Those sources hang on no supply of the cell, so the
+0.5245 V at tt, 0.5742 V and 0.4270 V at ss). Those sources hang on no supply of the cell, so the
 measured supply carries the cell alone. Leakage is the cell's own static supply current times VDD in
 each legal state, taken from the fixture's operating point with the cell on a supply of its own.
 Energy is the supply's energy over an edge less the static draw and less one full-rail C VDD^2 for
@@ -371,17 +429,17 @@ These figures come from ``make lib`` at the middle of the tables (slew 100 ps, 6
      - Leakage (uW)
      - Energy rise / fall (fJ)
    * - tt
-     - 96.2 / 96.2
-     - 197.2 / 197.2
-     - 2.413 / 2.413
+     - 101.3 / 101.3
+     - 206.2 / 206.2
+     - 2.414 / 2.414
      - 29.58
-     - -8.65 / -8.65
+     - -8.65 / -8.64
    * - ss
-     - 105.3 / 105.3
-     - 210.2 / 210.2
-     - 2.371 / 2.371
-     - 25.43
-     - -7.01 / -7.01
+     - 110.8 / 110.8
+     - 219.5 / 219.5
+     - 2.374 / 2.374
+     - 25.44
+     - -7.01 / -7.00
 
 The leakage agrees with I_SS times VDD by hand. The schematic's tail current of 24.65 uA times
 1.2 V is 29.58 uW at tt. ``signoff run`` judges the Liberty's pins, senses, capacitance, leakage and
@@ -391,10 +449,14 @@ delays and slews at the crossing (report "Where signoff times a differential cel
 the Liberty within 1 % of it (report "CML_BUF_X1 crossing check").
 
 The report "FO4 delay of CML_BUF_X1 beside sg13g2_buf_1" (``make release-data``) puts each cell
-between a driver and four loads of its own kind, on extracted netlists. CML_BUF_X1 takes 144.9 ps
-at tt and 160.1 ps at ss (mean of both edges, pair crossing to pair crossing), and the kit's
-sg13g2_buf_1 takes 83.8 ps and 134.6 ps at 50 % of VDD. CML_BUF_X1 slows by 11 % from tt to ss,
-because the replica holds its load drop, where the kit's buffer slows by 61 %.
+between a driver and four loads of its own kind, on extracted netlists. CML_BUF_X1 takes 150.9 ps
+at tt and 165.7 ps at ss (mean of both edges, pair crossing to pair crossing), and the kit's
+sg13g2_buf_1 takes 83.8 ps and 134.6 ps at 50 % of VDD. CML_BUF_X1 slows by 10 % from tt to ss,
+because the replica holds its load drop, where the kit's buffer slows by 61 %. The 0.80 um trim
+adds 0.15 fF of drain junction to each output (report "FO4 delay of CML_BUF_X1 beside
+sg13g2_buf_1", section "Hand check"), and with the longer wiring it slows the FO4 delay by 6.0 ps
+at tt and 5.6 ps at ss and the Liberty's delay at 100 ps and 6 fF by 5.1 ps at tt and 5.5 ps at
+ss.
 
 ``make verilog`` writes ``verilog/CML_BUF_X1.v`` from the tt Liberty. Y_P follows A_P and Y_N
 follows A_N while the pair holds two unlike known levels, and both outputs are x otherwise. The
