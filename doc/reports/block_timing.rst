@@ -27,11 +27,11 @@ Worst path
 ==================  =====  ====  ===============  ============  =============  ==========
 Path                Start  End   Edge at the end  Arrival (ps)  Required (ps)  Slack (ps)
 ==================  =====  ====  ===============  ============  =============  ==========
-worst of the block  A_N    YA_N  fall             1086.5        2000.0         913.5
+worst of the block  A_N    YA_N  fall             1156.6        2000.0         843.4
 CMOS                C      Z     fall             168.5         2000.0         1831.5
 ==================  =====  ====  ===============  ============  =============  ==========
 
-The worst path of the block runs from A_N to YA_N and meets the 2 ns period with 913.5 ps of slack.
+The worst path of the block runs from A_N to YA_N and meets the 2 ns period with 843.4 ps of slack.
 The CMOS path from C to Z through sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_1 arrives after 168.5
 ps.
 
@@ -59,30 +59,30 @@ The stages of A_N to YA_N rise, the latest of the four paths, are:
 =====  ========  ===============  =========  =========  ============  ============  ===============
 Stage  Instance  Input slew (ps)  Load (fF)  Ceff (fF)  OpenSTA (ps)  Liberty (ps)  Difference (ps)
 =====  ========  ===============  =========  =========  ============  ============  ===============
-0      u_a0      100.4            6.73       6.71       103.76        103.94        -0.18
-1      u_a1      209.0            7.45       7.43       119.85        120.06        -0.21
-2      u_a2      282.7            5.52       5.52       105.53        105.59        -0.06
-3      u_a3      293.4            9.38       9.37       146.58        146.68        -0.10
-4      u_a4      360.2            5.81       5.81       114.82        114.88        -0.06
-5      u_a5      340.9            4.56       4.55       98.44         98.47         -0.03
-6      u_a6      320.2            4.07       4.07       91.50         91.53         -0.03
-7      u_a7      303.3            4.71       4.71       97.82         97.86         -0.03
-8      u_a8      298.1            3.98       3.98       89.21         89.24         -0.03
-9      u_a9      288.1            6.21       6.21       113.49        113.58        -0.08
+0      u_a0      100.4            6.73       6.72       109.00        109.18        -0.18
+1      u_a1      218.2            7.45       7.43       126.66        126.86        -0.20
+2      u_a2      294.3            5.52       5.52       112.77        112.82        -0.05
+3      u_a3      304.8            9.38       9.37       154.28        154.37        -0.09
+4      u_a4      371.1            5.81       5.81       122.58        122.63        -0.05
+5      u_a5      350.0            4.56       4.55       105.69        105.72        -0.03
+6      u_a6      328.9            4.07       4.07       98.50         98.52         -0.02
+7      u_a7      312.2            4.71       4.71       104.83        104.87        -0.04
+8      u_a8      307.4            3.98       3.98       96.09         96.11         -0.03
+9      u_a9      297.9            6.21       6.21       120.71        120.79        -0.08
 =====  ========  ===============  =========  =========  ============  ============  ===============
 
 ================  ============  =============  ======================  ==========  ====================  ==================  ==================
 Path              Arrival (ps)  Hand sum (ps)  Arrival less hand (ps)  Wires (ps)  Gates less hand (ps)  Largest stage (ps)  Carried slews (ps)
 ================  ============  =============  ======================  ==========  ====================  ==================  ==================
-A_P to YA_P rise  1035.6        1031.7         3.9                     4.4         -0.49                 u_a3 -0.15          1033.8
-A_P to YA_P fall  1035.6        1031.7         3.9                     4.4         -0.51                 u_a3 -0.16          1033.8
-A_N to YA_N rise  1086.5        1081.8         4.7                     5.5         -0.81                 u_a1 -0.21          1084.4
-A_N to YA_N fall  1086.5        1081.8         4.7                     5.5         -0.78                 u_a1 -0.21          1084.4
+A_P to YA_P rise  1104.6        1100.7         3.9                     4.4         -0.49                 u_a3 -0.15          1102.8
+A_P to YA_P fall  1104.6        1100.7         3.9                     4.4         -0.51                 u_a3 -0.15          1102.8
+A_N to YA_N rise  1156.6        1151.9         4.7                     5.5         -0.78                 u_a1 -0.20          1154.5
+A_N to YA_N fall  1156.6        1151.9         4.7                     5.5         -0.75                 u_a1 -0.20          1154.5
 ================  ============  =============  ======================  ==========  ====================  ==================  ==================
 
 The arrival less the hand sum is the delay of the 11 wires on the path, which OpenSTA computes from
-the SPEF (4.4 to 5.5 ps, the arrival less OpenSTA's gate delays), and a change of -0.81 to -0.49 ps
-in the gates, because OpenSTA looks each delay up at its Ceff, which lies up to 0.27 % below the
+the SPEF (4.4 to 5.5 ps, the arrival less OpenSTA's gate delays), and a change of -0.78 to -0.49 ps
+in the gates, because OpenSTA looks each delay up at its Ceff, which lies up to 0.26 % below the
 net's total capacitance.
 
 Looked up at OpenSTA's Ceff instead, the tables give OpenSTA's arc delay within 0.006 ps on every
@@ -90,9 +90,9 @@ one of the 40 stages of the four paths. No stage lies outside the table index.
 
 The last column of the totals carries each stage's slew from the previous stage's rise_transition or
 fall_transition table at the total load, starting from the 100.0 ps input transition of the
-constraints, and gives +2.0 to +2.6 ps against the hand sum. OpenSTA passes on the slew of the
+constraints, and gives +2.1 to +2.6 ps against the hand sum. OpenSTA passes on the slew of the
 driver waveform that it fits at Ceff, which differs from the table (at u_a3/Y_N on A_N to YA_N rise,
-360.18 ps against 364.01 ps from the table at Ceff).
+371.07 ps against 374.81 ps from the table at Ceff).
 
 Thresholds
 ----------
@@ -130,9 +130,9 @@ is the reference.
 =============  ============  ================  =====================  =====================  =================  ============
 Run            Kit slew (%)  Project slew (%)  Slew at u_a0/A_P (ps)  Slew at u_a9/Y_P (ps)  Slew at YA_P (ps)  Arrival (ps)
 =============  ============  ================  =====================  =====================  =================  ============
-reference      20 to 80      20 to 80          100.36                 306.07                 306.07             1035.64
-probe_project  20 to 80      10 to 90          134.09                 295.33                 221.50             1036.44
-probe_both     10 to 90      10 to 90          100.57                 295.18                 295.18             1030.94
+reference      20 to 80      20 to 80          100.36                 316.75                 316.75             1104.63
+probe_project  20 to 80      10 to 90          134.09                 306.12                 229.59             1105.05
+probe_both     10 to 90      10 to 90          100.57                 306.02                 306.02             1099.30
 =============  ============  ================  =====================  =====================  =================  ============
 
 Where a net joins a pin of one library to a pin of another, OpenSTA scales the slew by the ratio of
@@ -143,7 +143,7 @@ as the project's library. OpenSTA's source (thresholdLibrary in dcalc/DelayCalcB
 the library read first, here the kit's.
 
 With both libraries' thresholds moved, the slews at u_a0/A_P and YA_P change by factors of 1.002 and
-1.000, so no slew is scaled. The arrival still moves by -4.70 ps, because the tables are unchanged
+1.000, so no slew is scaled. The arrival still moves by -5.33 ps, because the tables are unchanged
 but the delay calculator reads the slew thresholds of the driving library when it fits the driver's
 waveform to the table slew for Ceff and the wire delays (DmpAlg in OpenSTA's dcalc/DmpCeff.cc
 divides the table slew by the span between the thresholds).
