@@ -31,7 +31,7 @@ MN8 OTAIL VBN VSS VSS sg13_lv_nmos m=1 w=0.96u l=2.00u ng=1
 MN11 VBPT VBN VSS VSS sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4
 MP6 VBPT VBPT VDD VDD sg13_lv_pmos m=1 w=3.84u l=2.00u ng=4
 * decoupling
-MP7 VDD VBP VDD VDD sg13_lv_pmos m=1 w=1.64u l=16.47u ng=2
+MP7 VDD VBP VDD VDD sg13_lv_pmos m=1 w=6.56u l=4.12u ng=8
 MN12 VSS VBN VSS VSS sg13_lv_nmos m=1 w=4.80u l=4.50u ng=5
-MP8 VDD VBPT VDD VDD sg13_lv_pmos m=1 w=1.24u l=7.30u ng=1
+MP8 VDD VBPT VDD VDD sg13_lv_pmos m=1 w=2.48u l=3.63u ng=2
 .ENDS

@@ -10,7 +10,7 @@ from elementcml.primitives.resistor import ResistorGeometry
 from elementcml.primitives.via_stack import ViaStack
 
 NAME = "CML_BIAS"
-SITES = 135
+SITES = 140
 PINS = {"IREF": "INPUT", "VBN": "OUTPUT", "VBP": "OUTPUT", "VBPT": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 # the resistors take the lower PMOS band, so its pSD is left out
@@ -31,14 +31,16 @@ REFERENCE_RESISTOR = dict(kind="rppd", w=0.50, l=15.50)
 # Decoupling. MP7 faces its gates towards the VDD rail, so that MN9/MN10 and MN12 above it can face
 # theirs down into the gap between the upper bands. Its 0.82 um fingers are the widest that fit: the
 # gate strip keeps 0.22 um from the rail along its whole run (M1.e), and the poly ends keep 0.18 um
-# from the gate heads above. MN12 fills the run up to MN9/MN10 with fingers as short as the
-# schematic's, past the 18 um2 it needs.
-VBP_DECAP = dict(kind="pmos", w=1.64, l=16.47, fingers=2, gate_side="bottom", implants=False)
+# from the gate heads above. MP7 is also the replica loop's compensation capacitor. Keep its fingers
+# and MP8's at 4.5 um or less, because a longer channel's distributed resistance brings the
+# capacitor's own corner down towards the loop's unity-gain frequency, and the kit's quasi-static
+# model does not show that. MN12 has fingers as short as the schematic's, past the 18 um2 it needs.
+VBP_DECAP = dict(kind="pmos", w=6.56, l=4.12, fingers=8, gate_side="bottom", implants=False)
 VBN_DECAP = dict(kind="nmos", w=4.80, l=4.50, fingers=5)
-VBPT_DECAP = dict(kind="pmos", w=1.24, l=7.30, fingers=1, implants=False)
+VBPT_DECAP = dict(kind="pmos", w=2.48, l=3.63, fingers=2, implants=False)
 
 # bias straps, each where Metal2 is free in every band it crosses
-STRAPS = {"VBN": 18.24, "VBP": 52.80, "VBPT": 0.48}
+STRAPS = {"VBN": 18.24, "VBP": 55.20, "VBPT": 0.48}
 
 # Channel y. Both NMOS bands face their gates into the gaps beside the PMOS bands, the lower one up
 # and the upper one down.
@@ -53,23 +55,23 @@ RESISTOR_Y = 2.21
 # x of each device's first column
 MN11_X = 0.45
 MN1_X = 10.57
-MN3_X = 31.64
-MN5_X = 41.76
-MN4_X = 51.88
-MN2_X = 53.50
-OTA_PAIR_X = 55.62
-MN8_X = 61.74
+MN3_X = 34.04
+MN5_X = 44.16
+MN4_X = 54.28
+MN2_X = 55.90
+OTA_PAIR_X = 58.02
+MN8_X = 64.14
 MP6_X = 0.45
-MP8_X = 10.57
-MP7_X = 18.85
-MP1_X = 53.15
-MP35_X = 54.61
-MP24_X = 64.35   # mirrored about its first column
+MP8_X = 10.48
+MP7_X = 19.01
+MP1_X = 55.55
+MP35_X = 57.01
+MP24_X = 66.75   # mirrored about its first column
 MN12_X = 18.85
-MN910_X = 53.40  # turned by 180 degrees about its first column
+MN910_X = 55.80  # turned by 180 degrees about its first column
 XR1_X = 9.22     # x of the body starts
-XR5_X = 19.89
-XR2_X = 54.29
+XR5_X = 22.29
+XR2_X = 56.69
 
 # Metal2 tracks above the lower NMOS band
 TRACK_REF = 2.070
@@ -93,9 +95,8 @@ SOURCE_VIA_Y = 0.66
 # Metal1 run from a gate pad
 PAD_HEIGHT = 0.26
 
-# turns of N1 and VBP
+# turn of N1
 N1_INSET = 0.40
-VBP_DROP = 0.78
 
 HALF = STRIPE / 2
 PLATE = tech.RULES["V1.a"] / 2 + tech.RULES["V1.c"]
@@ -239,7 +240,7 @@ def build(layout):
 
     # upper PMOS band
     mp6 = tail(cell, VBPT_DIODE, MP6_X, PMOS_TOP - tech.TAIL_UNIT["pmos"][0])
-    mp8 = mos(cell, VBPT_DECAP, MP8_X, PMOS_TOP - VBPT_DECAP["w"])
+    mp8 = mos(cell, VBPT_DECAP, MP8_X, PMOS_TOP - VBPT_DECAP["w"] / VBPT_DECAP["fingers"])
     mp7 = mos(cell, VBP_DECAP, MP7_X, VBP_DECAP_BOTTOM)
     mp1 = mos(cell, LOAD, MP1_X, LOAD_BOTTOM)
     mirror_top = PMOS_TOP - PMOS_MIRROR["w"]
@@ -258,16 +259,16 @@ def build(layout):
         column(cell, stripe, vss_high)
     for stripe in mp6.stripes("S") + mp35.stripes("S") + mp24.stripes("S"):
         column(cell, stripe, vdd_high)
-    for device, indices in ((mp8, (0, 1)), (mp7, (0, 2)), (mp1, (0,))):
+    for device, indices in ((mp8, (0, 1, 2)), (mp7, (0, -1)), (mp1, (0,))):
         for index in indices:
             column(cell, device.box(columns(device)[index]), vdd_high)
 
-    # MP7's middle column is closed off by its gate strip, so it joins the first in Metal2
-    joint = [centre(mp7.box(stripe))[0] for stripe in columns(mp7)[:2]]
+    # MP7's inner columns are closed off by its gate strip, so they join the first in Metal2
+    joint = [centre(mp7.box(stripe))[0] for stripe in columns(mp7)[:-1]]
     joint_y = centre(mp7.box(columns(mp7)[0]))[1]
     for x in joint:
         landing(cell, x, joint_y)
-    along(cell, joint_y, *joint)
+    along(cell, joint_y, joint[0], joint[-1])
 
     # resistor heads
     heads = {name: {terminal: placed.box(box) for terminal, (_, box) in placed.geometry.terminals().items()}
@@ -416,15 +417,16 @@ def build(layout):
     strap = STRAPS["VBP"]
     metal2(cell, strap - WIRE, vbp[1], vbp[0], vbp[3])
     up(cell, gate_x, vbp[1], gate_y + CAP)
-    metal2(cell, strap - WIRE, template.BIAS_TRACKS["VBP"][1], strap + WIRE, vbp[3])
+
+    # MN10's drain runs over MN9/MN10 to the strap, because a drop across MP7 would cut its joint
     _, mn10 = mn910.terminal("D")
-    drop_x = tech.snap(mn10[0] - VBP_DROP)
-    metal2(cell, drop_x - PLATE, mn10[1], mn10[0], mn10[3])
+    metal2(cell, strap - WIRE, template.BIAS_TRACKS["VBP"][1], strap + WIRE, mn10[3])
+    metal2(cell, mn10[0], mn10[1], strap + WIRE, mn10[3])
     strip = mp7.box(mp7.geometry.gate_metal())
+    strip_x = tech.snap(strip[2] - CAP)
     strip_y = centre(strip)[1]
-    across(cell, drop_x, strip_y)
-    up(cell, drop_x, strip_y - WIRE, mn10[3])
-    along(cell, strip_y, drop_x - CAP, strap + WIRE)
+    across(cell, strip_x, strip_y)
+    along(cell, strip_y, strip_x - CAP, strap + WIRE)
     return cell
 
 
