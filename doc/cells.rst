@@ -578,20 +578,20 @@ and MP8 decouple VBP, VBN and VBPT. The schematic is ``cells/CML_BIAS.cdl``.
      - 3.84 / 2.00
      - 4
    * - MP7
-     - VBP decoupling, 27.0 um2 of gate
+     - VBP decoupling and loop compensation, 27.0 um2 of gate
      - sg13_lv_pmos
-     - 1.64 / 16.47
-     - 2
+     - 6.56 / 4.12
+     - 8
    * - MN12
      - VBN decoupling, 21.6 um2 of gate
      - sg13_lv_nmos
      - 4.80 / 4.50
      - 5
    * - MP8
-     - VBPT decoupling, 9.05 um2 of gate
+     - VBPT decoupling, 9.00 um2 of gate
      - sg13_lv_pmos
-     - 1.24 / 7.30
-     - 1
+     - 2.48 / 3.63
+     - 2
 
 The two rppd resistors of 15.50 um add up to 16.017 kOhm at res_typ and 25 C, heads included
 (+0.11 % on 16 kOhm), from an ngspice operating point of the kit's rppd subcircuit. One resistor of
@@ -623,7 +623,7 @@ Pins
 Floor plan
 ~~~~~~~~~~
 
-The cell is 135 sites wide (64.80 um) and covers 489.89 um2, the figure ``CML_BIAS.area_um2`` of
+The cell is 140 sites wide (67.20 um) and covers 508.03 um2, the figure ``CML_BIAS.area_um2`` of
 ``signoff run`` on a configuration that lists its schematic and layout. Every device is a PCell of
 the library, and internal wiring runs on Metal1 and Metal2 only.
 
@@ -652,11 +652,21 @@ inside its band, so each NMOS band faces its gates into the gap beside the PMOS 
 a PMOS device in the same column has to face its gates the other way, towards the VDD rail. That is
 possible only for fingers of 0.82 um or less, because the gate strip must keep 0.22 um from the rail
 along its run and its poly ends must keep 0.18 um from the NMOS gate heads above. MP7 is therefore
-drawn with two fingers of 0.82 um towards the rail, so that MN12 and MN9/MN10 can face their gates
-down over it. MP6, MP8 and the OTA mirrors face theirs up, and nothing faces down over them. MN12
-fills the run up to MN9/MN10 with five fingers of the schematic's 4.5 um length, so it has
-21.6 um2 of gate where 18 um2 are needed. MP7 and MP8 keep the least gate area that the band
-allows, with one or two long fingers, because every finger costs 0.38 um of the band.
+drawn with eight fingers of 0.82 um towards the rail, so that MN12 and MN9/MN10 can face their gates
+down over it. Its gate strip closes off the inner source and drain columns from the rail, so they
+join its first column on a Metal2 run, and only its first and last columns reach the rail in
+Metal1. MP6, MP8 and the OTA mirrors face theirs up, and nothing faces down over them. MN12 has five
+fingers of the schematic's 4.5 um length, so it has 21.6 um2 of gate where 18 um2 are needed.
+MP6, MP8 and MP7 stand 0.21 um apart, the least Activ space.
+
+MP7 is also the compensation capacitor of the replica loop, whose unity-gain frequency is 8 to
+16 MHz. The distributed resistance of a long channel gives a MOS capacitor a corner of its own,
+above which it stops acting as a capacitor, and the corner falls with the square of the channel
+length. The kit's quasi-static PSP model does not show this, so no simulation of the cell can catch
+it and the layout must avoid it. MP7 and MP8 therefore have fingers no longer than the schematic's
+4.5 um, and the schematic's gate area of 27 and 9 um2. MP7's 4.12 um fingers put its corner about
+16 times higher than two fingers of 16.47 um in the same band would. Every finger costs 0.38 um of
+the band, so the short fingers make the cell 5 sites wider than long ones would.
 
 The replica stack lies beside the reference stack. MN3 and MN5 are two tail PCells side by side, and
 MN4 and MN2 are two ``mos`` PCells side by side next to them, mirror images of each other with their
@@ -664,9 +674,11 @@ gate contacts on their outer sources. REF rises from MN4's drain straight into X
 from MN2's drain into XR2's head, with MP1's drain directly above it. The OTA pair MN6/MN7 is one
 ``pair`` PCell right of MN2, with MN7 (ROUT) on the left and MN6 (REF) on the right. Its drains rise
 over the replica resistors and the VDD rail to the gate bars of the ``mirror`` PCells MP3/MP5 and
-MP2/MP4 straight above it. MN9/MN10 is a ``mirror`` PCell in the upper NMOS band over MP7, so VBP
-joins MN10, MP7, MP1, its strap and MP5 within 16 um. MN11 lies under MP6 and MP8, so VBPT stays in
-the left end of the cell with its strap.
+MP2/MP4 straight above it. MN9/MN10 is a ``mirror`` PCell in the upper NMOS band over the right end
+of MP7, so VBP joins MN10, MP7, MP1, its strap and MP5 within 16 um. VBP runs from MN10's drain over
+MN9/MN10 to its strap and from there along MP7's gate strip, because a drop across MP7 would cut
+the Metal2 run of MP7's inner columns. MN11 lies under MP6 and MP8, so VBPT stays in the left end of
+the cell with its strap.
 
 .. list-table::
    :header-rows: 1
@@ -681,7 +693,7 @@ the left end of the cell with its strap.
      - 18.24
      - between MN1's drain bar and MN3, and at MN12's gate pad
    * - VBP
-     - 52.80
+     - 55.20
      - between MP7 and MP1, over the gap between REF and ROUT
 
 Matching
@@ -717,7 +729,7 @@ reference is rppd, as the schematic has them.
 Wiring
 ~~~~~~
 
-``signoff run`` extracts 116.9 fF of wiring in all. The table gives the nets of the loop.
+``signoff run`` extracts 125.1 fF of wiring in all. The table gives the nets of the loop.
 
 .. list-table::
    :header-rows: 1
@@ -735,11 +747,13 @@ Wiring
      - 4.19, 4.16
      - straight up from the OTA's drains to the PMOS mirrors
    * - N1
-     - 7.59
+     - 10.10
      - 17 um of Metal2 round the right end of MP2/MP4 to MN9's gate bar
    * - VBP
-     - 47.25
-     - about 19 um of Metal2, and the Metal3 tracks across the cell
+     - 54.00
+     - about 18 um of Metal2, and the Metal3 tracks across the cell
 
-Most of VBP's wiring capacitance is 27.7 fF to VBPT, because their Metal3 tracks run 0.22 um apart
-over the whole 64.8 um of the cell. REF carries 1.94 fF to VBN where its track runs beside VBN's.
+Most of VBP's wiring capacitance is 28.7 fF to VBPT, because their Metal3 tracks run 0.22 um apart
+over the whole 67.2 um of the cell. VBP also carries 15.4 fF to VDD, and 3.83 fF to N1 where it
+passes between the two N1 bars of MN9/MN10 on its way to the strap. REF carries 1.94 fF to VBN where
+its track runs beside VBN's.
