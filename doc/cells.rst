@@ -663,10 +663,11 @@ MP7 is also the compensation capacitor of the replica loop, whose unity-gain fre
 16 MHz. The distributed resistance of a long channel gives a MOS capacitor a corner of its own,
 above which it stops acting as a capacitor, and the corner falls with the square of the channel
 length. The kit's quasi-static PSP model does not show this, so no simulation of the cell can catch
-it and the layout must avoid it. MP7 and MP8 therefore have fingers no longer than the schematic's
-4.5 um, and the schematic's gate area of 27 and 9 um2. MP7's 4.12 um fingers put its corner about
+it and the layout must avoid it. MP7 and MP8 therefore have fingers of at most the schematic's
+4.5 um and at least its gate area (27 and 9 um2). MP7's 4.12 um fingers put its corner about
 16 times higher than two fingers of 16.47 um in the same band would. Every finger costs 0.38 um of
-the band, so the short fingers make the cell 5 sites wider than long ones would.
+the band. The extra fingers take 2.64 um, of which the closer spacing wins back 0.24 um, so the
+cell is 5 sites wider than with long fingers.
 
 The replica stack lies beside the reference stack. MN3 and MN5 are two tail PCells side by side, and
 MN4 and MN2 are two ``mos`` PCells side by side next to them, mirror images of each other with their
