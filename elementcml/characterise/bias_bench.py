@@ -244,12 +244,13 @@ def read_figures(text, names):
 
 # decks
 
-def load_lines(count, vbn="vbn", vbp="vbp", vbpt="vbpt"):
-    lines = ["* loads at A = 1, weakest levels",
-             "Va_p a_p 0 {vdd-0.05}",
-             "Va_n a_n 0 {vdd-0.3}"]
-    lines += [f"Xload{k} a_p a_n y_p{k} y_n{k} {vbn} {vbp} {vbpt} vdd 0 {LOAD}" for k in range(count)]
-    return lines
+def load_lines(count):
+    """Loads at A = 1 and the weakest levels, as one instance multiplied by count: loads with the same
+    inputs and no mismatch act exactly as their sum."""
+    return ["* loads at A = 1, weakest levels",
+            "Va_p a_p 0 {vdd-0.05}",
+            "Va_n a_n 0 {vdd-0.3}",
+            f"Xload a_p a_n y_p y_n vbn vbp vbpt vdd 0 {LOAD} m={count}"]
 
 
 def bias_lines(cells):
