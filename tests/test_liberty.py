@@ -41,6 +41,7 @@ def data(rise_base=100e-12, fall_base=80e-12):
                 "leakage_a1": 29e-6,
             },
             "CML_TAPFILL": {"leakage": -0.0},
+            "CML_BIAS": {"leakage": 99.4e-6},
         },
     }
 
@@ -120,6 +121,32 @@ def test_missing_cell_fails():
     broken = data()
     del broken["cells"]["CML_TAPFILL"]
     with pytest.raises(LibertyError, match="CML_TAPFILL"):
+        liberty.render(broken, "make lib")
+
+
+def test_bias_cell_has_directions_and_its_power():
+    cell = liberty.find(liberty.parse(liberty.render(data(), "make lib")), "cell", "CML_BIAS")
+    pins = {g["name"]: g for g in cell["groups"] if g["type"] == "pin"}
+    print(", ".join(f"{name} {pin['attributes']['direction']}" for name, pin in pins.items()))
+    assert {name: pin["attributes"] for name, pin in pins.items()} == {
+        "IREF": {"direction": "input"}, "VBN": {"direction": "output"}, "VBP": {"direction": "output"},
+        "VBPT": {"direction": "output"}}
+    assert float(cell["attributes"]["cell_leakage_power"]) == pytest.approx(99400.0)
+    assert cell["attributes"]["dont_use"] == "true"
+
+
+@pytest.mark.parametrize("power", [0.0, -1e-6])
+def test_bias_cell_without_power_fails(power):
+    broken = data()
+    broken["cells"]["CML_BIAS"]["leakage"] = power
+    with pytest.raises(LibertyError, match="CML_BIAS draws"):
+        liberty.render(broken, "make lib")
+
+
+def test_missing_bias_cell_fails():
+    broken = data()
+    del broken["cells"]["CML_BIAS"]
+    with pytest.raises(LibertyError, match="CML_BIAS"):
         liberty.render(broken, "make lib")
 
 
@@ -309,6 +336,23 @@ def test_fill_has_no_ports():
     library = liberty.parse(liberty.render(data(), "make lib"))
     text = verilog.cell_model(liberty.find(library, "cell", "CML_TAPFILL"), "elementcml_tt.lib", "make verilog")
     assert "module CML_TAPFILL ();" in text and "specify" not in text
+
+
+def test_bias_model_leaves_its_outputs_undriven():
+    library = liberty.parse(liberty.render(data(), "make lib"))
+    text = verilog.cell_model(liberty.find(library, "cell", "CML_BIAS"), "elementcml_tt.lib", "make verilog")
+    print(text)
+    assert "module CML_BIAS (IREF, VBN, VBP, VBPT);" in text
+    assert "  input IREF;" in text and "  output VBN;" in text
+    assert "assign" not in text and "specify" not in text
+
+
+def test_output_without_function_off_the_bias_nets_fails():
+    rendered = liberty.render(data(), "make lib").replace(
+        "    pin (VBPT) {\n      direction : output;", "    pin (Y) {\n      direction : output;")
+    library = liberty.parse(rendered)
+    with pytest.raises(LibertyError, match="no function"):
+        verilog.cell_model(liberty.find(library, "cell", "CML_BIAS"), "elementcml_tt.lib", "make verilog")
 
 
 @pytest.mark.parametrize("function, expected", [("A_P", "A_P"), ("!A_P", "~A_P"), ("(A&B)|C", "(A & B) | C"),

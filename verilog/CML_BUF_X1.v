@@ -8,7 +8,7 @@ module CML_BUF_X1 (A_P, A_N, Y_P, Y_N, VBN, VBP, VBPT);
   output Y_P;
   output Y_N;
 
-  // bias, which the function ignores
+  // bias, which the model ignores
   input VBN;
   input VBP;
   input VBPT;

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from elementcml.characterise import arcs, fixture, schematic
+from elementcml.characterise import arcs, bias_bench, fixture, schematic
 from elementcml.characterise.schematic import CharacterisationError
 
 REPOSITORY = schematic.REPOSITORY
@@ -21,6 +21,7 @@ RUNS = REPOSITORY / "build" / "characterise"
 
 BUFFER = "CML_BUF_X1"
 FILL = "CML_TAPFILL"
+BIAS = "CML_BIAS"
 
 BIAS_FIGURES = ("vbn", "vbp", "vbpt", "bias_vdd", "static_a1", "static_a0")
 FILL_FIGURES = ("vdd", "idd")
@@ -128,6 +129,18 @@ def run_fill(job, netlists):
     return figures["vdd"] * figures["idd"]
 
 
+def run_source(job, netlists):
+    """Static power of CML_BIAS from VDD, besides IREF, at its operating point."""
+    folder = Path(job.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "corner.inc"
+    header.write_text(corner_include(job.corner))
+    netlist = folder / f"{BIAS}.spice"
+    netlist.write_text(netlists[BIAS])
+    figures = bias_bench.replica(folder, header, netlists[BIAS], netlist)
+    return job.corner.vdd * 1e-6 * figures["current_ua"]
+
+
 def check_temperature(stdout, corner):
     temperature = schematic.parse_temperature(stdout)
     if not math.isclose(temperature, corner.temperature, abs_tol=1e-6):
@@ -181,7 +194,7 @@ def worst_edge(rise, fall):
     return best
 
 
-def corner_data(corner, bias, statics, results, fill_power, levels):
+def corner_data(corner, bias, statics, results, fill_power, source_power, levels):
     swing = levels.zero_below_vdd - levels.one_below_vdd
     rows, columns = arcs.SLEWS, arcs.LOADS
 
@@ -216,6 +229,7 @@ def corner_data(corner, bias, statics, results, fill_power, levels):
                 "leakage_a1": statics["a1"],
             },
             FILL: {"leakage": fill_power},
+            BIAS: {"leakage": source_power},
         },
     }
 
@@ -242,21 +256,25 @@ def characterise(corners, netlists, levels, root, count):
                 arc_jobs.append(Job(corner, "arcs", root / corner.name / f"arcs_s{s}_l{l}",
                                     arcs.Point(slew, load), bias))
     fill_jobs = [Job(corner, "fill", root / corner.name / "fill") for corner in corners]
+    source_jobs = [Job(corner, "source", root / corner.name / "source") for corner in corners]
 
     def run(job):
         if job.kind == "fill":
             return run_fill(job, netlists)
+        if job.kind == "source":
+            return run_source(job, netlists)
         return run_arc(job, netlists, levels)
 
-    results = run_pool(run, arc_jobs + fill_jobs, count)
-    runs += len(arc_jobs) + len(fill_jobs)
+    results = run_pool(run, arc_jobs + fill_jobs + source_jobs, count)
+    runs += len(arc_jobs) + len(fill_jobs) + len(source_jobs)
 
     data = {}
     per_corner = len(arcs.SLEWS) * len(arcs.LOADS)
     for n, (corner, (bias, statics)) in enumerate(zip(corners, operating_points)):
         corner_results = results[n * per_corner:(n + 1) * per_corner]
         fill_power = results[len(arc_jobs) + n]
-        data[corner.name] = corner_data(corner, bias, statics, corner_results, fill_power, levels)
+        source_power = results[len(arc_jobs) + len(fill_jobs) + n]
+        data[corner.name] = corner_data(corner, bias, statics, corner_results, fill_power, source_power, levels)
         cell = data[corner.name]["cells"][BUFFER]
         value, edge, r, c = worst_edge(cell["delay_rise"], cell["delay_fall"])
         print(f"{corner.name}: greatest delay {1e12 * value:.1f} ps ({edge}) at slew "
@@ -274,9 +292,9 @@ def main(arguments=None):
     limits = schematic.LIMITS.read_text()
     corners = list(schematic.read_corners(limits).values())
     levels = schematic.read_levels(limits, pins=("A_P", "A_N"))
-    netlists = {cell: read_netlist(options.netlists, cell) for cell in (BUFFER, FILL)}
+    netlists = {cell: read_netlist(options.netlists, cell) for cell in (BUFFER, FILL, BIAS)}
 
-    print(f"characterising {BUFFER} and {FILL} at {', '.join(c.name for c in corners)} "
+    print(f"characterising {BUFFER}, {FILL} and {BIAS} at {', '.join(c.name for c in corners)} "
           f"on {options.workers} workers", flush=True)
     data, runs, seconds = characterise(corners, netlists, levels, options.out, options.workers)
     for name, corner_data_ in data.items():

@@ -22,6 +22,7 @@ LEAKAGE = 1e-9
 
 BUFFER = "CML_BUF_X1"
 FILL = "CML_TAPFILL"
+BIAS = "CML_BIAS"
 
 # timing groups of each output pin: related pin, and the characterised edge that
 # makes the pin rise (Y_N rises when A falls)
@@ -200,15 +201,35 @@ def fill_lines(cell):
     ]
 
 
+def bias_lines(cell):
+    """CML_BIAS: static power besides IREF, and pins with a direction only, as it has no logic."""
+    if cell["leakage"] <= 0:
+        raise LibertyError(f"{BIAS} draws {cell['leakage']} W from its supply, not a positive power")
+    lines = [
+        f"  cell ({BIAS}) {{",
+        f"    area : {area(BIAS):.4f};",
+        '    cell_footprint : "cml_bias";',
+        f"    cell_leakage_power : {number(cell['leakage'], LEAKAGE)};",
+        "    dont_touch : true;",
+        "    dont_use : true;",
+    ]
+    for pin, direction in CELLS[BIAS].PINS.items():
+        if pin in ("VDD", "VSS"):
+            continue
+        lines += [f"    pin ({pin}) {{", f"      direction : {direction.lower()};", "    }"]
+    return lines + ["  }"]
+
+
 def render(data, command):
     slews, loads = data["slews_s"], data["loads_f"]
     cells = data["cells"]
-    for name in (BUFFER, FILL):
+    for name in (BUFFER, FILL, BIAS):
         if name not in cells:
             raise LibertyError(f"the characterisation holds no {name}")
     lines = header_lines(data["corner"], command, slews, loads)
     lines += buffer_lines(cells[BUFFER], slews, loads)
     lines += fill_lines(cells[FILL])
+    lines += bias_lines(cells[BIAS])
     return "\n".join(lines + ["}", ""])
 
 
