@@ -21,8 +21,9 @@ Both create a Python environment in `build/venv` with the packages in `pyproject
 | --- | --- | --- | --- |
 | CML_BUF_X1 | buffer, Y = A, I_SS = 25 uA | 24 sites (11.52 um) | A_P A_N Y_P Y_N |
 | CML_TAPFILL | rails, taps, wells and implants | 1 site (0.48 um) | none |
+| CML_BIAS | makes VBN, VBP and VBPT from IREF = 25 uA | 135 sites (64.80 um) | IREF |
 
-The other nine cells of the library are not drawn yet. `signoff/pending` lists them with every other open item.
+The other eight cells of the library are not drawn yet. `signoff/pending` lists them with every other open item.
 
 A logic 1 on A means A_P above A_N. Inputs and outputs are n-type pins that swing down from VDD.
 
@@ -62,12 +63,13 @@ The bias nets VBN, VBP and VBPT run on Metal3 tracks through every logic cell, s
 
 `make lib` runs ngspice on the netlists of `signoff extract` with the kit's models, one folder and one thread a run, on as many workers as the machine gives the process. It prints the number of runs and the time they took. Delays run from the zero crossing of the input pair to the zero crossing of the output pair, and slews from 20 % to 80 % of the differential swing. The transients bias each cell with ideal sources at the voltages that the bias fixture settles to at that corner. `signoff run` compares the committed lib/ and verilog/ with the ones just built.
 
-Every bench biases its cells with `benches/fixture.sp`, an ideal stand-in for CML_BIAS (IREF, the VBN diode and a replica loop against a 16 kOhm rppd reference) on a supply node of its own, so that a measured cell supply carries the cells alone. The signoff bench `pattern` (`benches/pattern.sp`, written by `python -m elementcml.characterise.pattern deck`) drives a de Bruijn sequence of order 5 at 1 Gb/s through the extracted CML_BUF_X1 into four more, and its spec rows hold the spread of the crossing delay and the end-of-bit levels at tt and ss. The signoff bench `crossing` (`benches/crossing_check.sp`) simulates the extracted CML_BUF_X1 again at one grid point (20 ps and 6 fF), measuring with `meas` in a plain deck. Its post, `python -m elementcml.characterise.crossing_check post`, holds every delay and slew table of Y_P and Y_N at that point within 1 % of it. These commands write short reports under doc/reports/.
+The benches `swing`, `bias` and `replica` run the extracted CML_BIAS (see "Biasing the cells"). Every other bench biases its cells with `benches/fixture.sp`, an ideal stand-in for CML_BIAS (IREF, the VBN diode and a replica loop against a 16 kOhm rppd reference) on a supply node of its own, so that a measured cell supply carries the cells alone. The signoff bench `pattern` (`benches/pattern.sp`, written by `python -m elementcml.characterise.pattern deck`) drives a de Bruijn sequence of order 5 at 1 Gb/s through the extracted CML_BUF_X1 into four more, and its spec rows hold the spread of the crossing delay and the end-of-bit levels at tt and ss. The signoff bench `crossing` (`benches/crossing_check.sp`) simulates the extracted CML_BUF_X1 again at one grid point (20 ps and 6 fF), measuring with `meas` in a plain deck. Its post, `python -m elementcml.characterise.crossing_check post`, holds every delay and slew table of Y_P and Y_N at that point within 1 % of it. These commands write short reports under doc/reports/.
 
 | Command | Report |
 | --- | --- |
 | `python -m elementcml.characterise.schematic` | schematic levels at the weakest legal inputs, the swing beside eq. 1, and the load's resistance at the low level |
 | `python -m elementcml.characterise.threshold_case` | delay to the pair's crossing against delay to 50 % of the stated swing |
+| `python -m elementcml.characterise.bias_corners` | operating point of the CML_BIAS schematic at tt, ss, ss at 25 C and -40 C, and res_bcs at 125 C: VBP, the replica's error and the OTA's output margins |
 | `python -m elementcml.characterise.pattern_hand_check` | crossing advance after a single bit with ideal 16 kOhm loads, against -tau ln(1 - e^(-UI/tau)) |
 | `make release-data` | PRBS7 at 1 and 2 Gb/s on the extracted CML_BUF_X1 at tt and ss, with eye data kept in build/release-data |
 | `python -m elementcml.characterise.fo4_kit` | FO4 rise, fall and mean delay of CML_BUF_X1 and the kit's sg13g2_buf_1 on the same bench at tt and ss, beside the kit's Liberty and a 0.69 R C hand check (run `signoff extract signoff/elementcml.toml sg13g2_buf_1` first) |
@@ -90,7 +92,7 @@ These are the steps that a block with CML cells needs.
 5. Keep the flow's repair steps off the CML nets. The flow would buffer or resize nets that it times with the CML Liberty. `block/dont_touch.tcl` marks every cell and net dont_touch, after it has made the global connections to VDD and VSS, because `global_connect` skips a dont_touch cell.
 6. Fill after routing. OpenROAD's `filler_placement` fills single-height rows only, so `block/cml_fill.tcl` (the flow's `PRE_FILLCELL_TCL`) places CML_TAPFILL in every free CMLSite site. The kit's sg13g2_fill_1 and sg13g2_fill_2 then fill the gaps beside kit cells. Leave the kit's decap cells out of the fill.
 
-The bias nets VBN, VBP and VBPT are block pins until CML_BIAS is drawn. The router connects the bias pin of every CML cell, and the Metal3 tracks of abutted cells also join in metal. The router does not rely on the abutment, because each bias pin is only 1.44 um of its track and the pins of abutted cells do not touch.
+In cml_block the bias nets VBN, VBP and VBPT are still block pins, and CML_BIAS is not placed in it yet. The router connects the bias pin of every CML cell, and the Metal3 tracks of abutted cells also join in metal. The router does not rely on the abutment, because each bias pin is only 1.44 um of its track and the pins of abutted cells do not touch.
 
 | cml_block | Value |
 | --- | --- |
@@ -102,6 +104,35 @@ The bias nets VBN, VBP and VBPT are block pins until CML_BIAS is drawn. The rout
 | Constraints | a virtual clock of 2 ns on the paths from the inputs to the outputs (`block/cml_block.sdc`) |
 
 The figures come from the placement report of `make block` (build/block/placement.rpt). The report lists every CML cell with its orientation, the cells that abut side by side and those stacked on a shared VSS rail, the kit cells beside a row cell, and the routed length of each bias net. It fails when no CML cell sits on a shared VSS rail under one mirrored about x, the case of design review finding R1.
+
+## Biasing the cells
+
+CML_BIAS makes the three bias nets from a reference current IREF of 25 uA that your block supplies. IREF flows into the IREF pin, through the diode of the VBN mirror, to VSS, so the pin sits at about VBN and the current source needs about 0.6 V of compliance above VSS. The cell drives VBN, VBP and VBPT onto its Metal3 bias tracks, so the cells that abut it in a row take their bias in metal, and the router joins its bias pins to the other rows as it joins every CML cell's.
+
+One CML_BIAS feeds from 1 to 32 X1 loads. An X1 load is one four-unit tail on VBN and two PMOS trims on VBP, as in CML_BUF_X1. For more loads, place a second CML_BIAS on the same bias nets, with its own IREF. Two cells on one set of nets share the load, and the bench `bias` starts them with 46 loads from either rail. Never give two CML_BIAS cells separate bias nets that abutment would join.
+
+| Figure | tt | ss |
+| --- | --- | --- |
+| VBN | 0.512 V | 0.574 V |
+| VBP | 0.522 V | 0.424 V |
+| VBPT | 0.330 V | 0.190 V |
+| Current besides IREF | 82.9 uA | 75.6 uA |
+| Replica output less its reference | +2.1 mV | -0.1 mV |
+| VBP settled within 5 mV after power-up, worst of 1 and 32 loads | 142 ns | 217 ns |
+| Phase margin of the replica loop, 1 and 32 loads | 73 and 82 deg | 79 and 85 deg |
+
+The figures are those of `signoff sim signoff/elementcml.toml replica` and `... bias` on the extracted cells (tt at 1.2 V and 25 C, ss at 1.08 V and 125 C). VBP moves with temperature, because rhigh's temperature coefficient changes the share of the current that the trims carry. At ss it is 0.312 V at -40 C, and at tt 0.638 V at 125 C.
+
+To bias your own simulation, instantiate CML_BIAS on a supply of its own, so that the supply you measure carries your cells alone, and feed it from an ideal 25 uA source. Use the schematic `cells/CML_BIAS.cdl` (rename its M instances to X for the kit's ngspice models), or the extracted netlist that `signoff extract signoff/elementcml.toml CML_BIAS` writes to build/extracted/CML_BIAS.spice.
+
+```
+Vbias_supply bias_vdd 0 1.2
+Iref bias_vdd iref 25u
+Xbias iref vbn vbp vbpt bias_vdd 0 CML_BIAS
+Xbuf a_p a_n y_p y_n vbn vbp vbpt vdd 0 CML_BUF_X1
+```
+
+`benches/fixture.sp` holds `BIAS_FIXTURE`, an ideal stand-in with the same bias ports, whose loop settles the replica exactly. It is faster, but a level check on it cannot see an error of CML_BIAS.
 
 ## Sign-off
 
