@@ -21,7 +21,7 @@ Both create a Python environment in `build/venv` with the packages in `pyproject
 | --- | --- | --- | --- |
 | CML_BUF_X1 | buffer, Y = A, I_SS = 25 uA | 24 sites (11.52 um) | A_P A_N Y_P Y_N |
 | CML_TAPFILL | rails, taps, wells and implants | 1 site (0.48 um) | none |
-| CML_BIAS | makes VBN, VBP and VBPT from IREF = 25 uA | 135 sites (64.80 um) | IREF |
+| CML_BIAS | makes VBN, VBP and VBPT from IREF = 25 uA | 140 sites (67.20 um) | IREF |
 
 The other eight cells of the library are not drawn yet. `signoff/pending` lists them with every other open item.
 
