@@ -597,6 +597,84 @@ The two rppd resistors of 15.50 um add up to 16.017 kOhm at res_typ and 25 C, he
 (+0.11 % on 16 kOhm), from an ngspice operating point of the kit's rppd subcircuit. One resistor of
 31.24 um, as in ``benches/fixture.sp``, gives 15.999 kOhm.
 
+Circuit
+~~~~~~~
+
+The OTA is a current-mirror OTA. Its input pair MN6/MN7 works into the diodes MP2 and MP3, MP5 copies
+MP3's current up into VBP, and MP4 with the NMOS mirror MN9/MN10 copies MP2's current down. Only VBP
+is a high-impedance node, so the loop is compensated at VBP by MP7 and the cells' trims, and VBP can
+swing from about one V_DSsat above VSS to one below VDD. A five-transistor OTA was tried first, in
+probe runs of the schematic with a 2.4 / 0.30 um trim. Its output cannot fall much below its inputs
+less a threshold, and its gain at that VBP was about 24, so the replica came out 18 mV (tt) to 78 mV
+(ss) high. MP4 and MP5 are half of
+their diodes, so the OTA's output current and its transconductance are halved, which keeps the loop's
+unity-gain frequency below the mirror poles. Its tail is one tail unit (6.25 uA).
+
+The trim MP1, like CML_BUF_X1's, is 0.80 / 0.30 um. With the earlier 0.40 / 0.30 um trim, VBP had to
+reach 0.185 V at ss and -40 C, where MN10 kept only 5 to 23 mV beyond V_DSsat. With 0.80 um, VBP
+stays between 0.31 and 0.52 V at the four corners below.
+
+The replica and reference pair devices MN2 and MN4 have their gates on VDD, where the weakest legal 1
+is VDD - 0.05 V. That needs no 50 mV source, and both tails still work at the same V_DS. A schematic
+run with an ideal 50 mV source in the gates moved the buffer's highest 0 by 1.7 mV (tt) and 2.6 mV
+(ss), which that source would have won.
+
+The report "CML_BIAS schematic at the bias corners" (``python -m elementcml.characterise.bias_corners``)
+gives the operating points. The margins are the V_DS of MN10 and MP5 beyond their V_DSsat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBP (V)
+     - Replica error (mV)
+     - MN10 margin (mV)
+     - MP5 margin (mV)
+     - Trim MP1 (uA)
+   * - tt, 25 C
+     - 0.522
+     - +2.12
+     - 325
+     - 491
+     - 9.82
+   * - ss, 125 C, res_wcs
+     - 0.424
+     - -0.12
+     - 168
+     - 431
+     - 7.36
+   * - ss, 25 C, res_wcs
+     - 0.334
+     - -2.38
+     - 138
+     - 563
+     - 10.90
+   * - ss, -40 C, res_wcs
+     - 0.312
+     - -2.88
+     - 151
+     - 615
+     - 12.60
+   * - tt, 125 C, res_bcs
+     - 0.752
+     - +7.32
+     - 493
+     - 217
+     - 2.12
+
+On the extracted cell, ``signoff sim signoff/elementcml.toml bias`` gives a phase margin of 73 deg
+(tt) and 79 deg (ss) with one CML_BUF_X1 on VBP, and 82 and 85 deg with 32, at unity-gain frequencies
+of 3.8 to 13.1 MHz. VBP settles within 5 mV 159 to 248 ns after power-up from either rail with 1 or 32
+loads, and 132 to 207 ns with two CML_BIAS cells and 46 loads. CML_BIAS draws 82.9 uA (tt) and
+75.6 uA (ss) besides IREF, within the budget of 4 I_SS.
+
+With mismatch, ``signoff sim signoff/elementcml.toml swing`` (30 samples at tt) spreads CML_BUF_X1's
+highest 0 with a sigma of 24 mV, down to 319.0 mV below VDD against the 300 mV that the levels allow,
+and the differential swing from 706 to 870 mV. VBP itself moves with a sigma of 10.9 mV. No run has
+split the spread by device. By estimate, a threshold mismatch of about 10 mV on a trim of 0.24 um2
+moves the trim's current by about 1 uA, and the drop across a load of about 20 kOhm by some 20 mV,
+which is of the order of the spread.
+
 Pins
 ~~~~
 

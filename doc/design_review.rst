@@ -214,9 +214,10 @@ Findings R17 to R21
      - breaks a cell
      - The load is judged by how it settles, its incremental to large-signal ratio is recorded,
        and a symmetric load or a PMOS beside an rppd resistor is allowed.
-     - CML_BUF_X1's load is an rhigh resistor beside a PMOS on VBP. The report "CML_BUF_X1
-       schematic levels" records an incremental to large-signal ratio of 1.47 (tt) and 1.33 (ss),
-       and the ``pattern`` rows pass on the extracted cell with 4.22 ps (tt) and 4.10 ps (ss).
+     - CML_BUF_X1's load is an rhigh resistor beside a 0.80 / 0.30 um PMOS on VBP. The report
+       "CML_BUF_X1 schematic levels" records an incremental to large-signal ratio of 1.51 (tt) and
+       1.35 (ss), and the ``pattern`` rows pass on the extracted cell with 1.21 ps (tt) and
+       1.45 ps (ss).
    * - R19
      - Tails of different sizes on one VBN carry different current densities, so a cell misses its
        swing or doubles its current.
@@ -232,8 +233,11 @@ Findings R17 to R21
        flip.
      - blocks a release
      - Both CML_BIAS cells drive one set of bias nets, each fed by its own IREF.
-     - Not built yet. The bias bench's case of two cells with 46 loads from either rail is held by
-       the pending row ``bias:two_cells``, and ``routed`` on the demonstrator covers the block.
+     - The bench ``bias`` starts two extracted CML_BIAS cells, each with its own IREF, with 46
+       CML_BUF_X1 loads on one set of bias nets from VBP at either rail. The project's rows
+       ``bias_two_settle_from_vdd`` and ``bias_two_settle_from_vss`` hold VBP within 5 mV after
+       500 ns, and signoff measured 132 to 207 ns at tt and ss. ``routed`` on the demonstrator
+       covers the block, which is not built yet.
    * - R21
      - The ``pattern`` bench and the primitives' signoff run had no budget.
      - wastes budget
@@ -260,16 +264,25 @@ Findings R22 to R26
      - breaks a cell
      - CML_BIAS runs with its real OTA at tt, ss, ss at 25 C and ss at -40 C on the schematic
        before layout, and the trim is widened or the OTA gets a second stage.
-     - Not built yet. It comes with "CML_BIAS with its replica loop: schematic at the corners,
-       layout and its benches", and the pending rows ``elementcml:spec:swing_eq1`` and the
-       CML_BIAS rows hold it.
+     - The report "CML_BIAS schematic at the bias corners" runs the schematic with its real OTA at
+       the four corners. A five-transistor OTA with a 2.4 / 0.30 um trim came out 18 to 78 mV high
+       in probe runs, so CML_BIAS has a current-mirror OTA, whose output reaches from one V_DSsat
+       above VSS to one below VDD, and CML_BUF_X1's trim is 0.80 / 0.30 um. VBP then lies between
+       0.312 and 0.522 V, the replica within 2.9 mV, and the OTA's output devices keep at least
+       138 mV beyond V_DSsat. On the extracted cells the locked ``swing_eq1`` row measures
+       790.2 mV at tt, and the project's rows ``replica_error`` (within 10 mV) and ``vbp_margin``
+       (at least 100 mV) pass at -40, 25 and 125 C at tt and ss.
    * - R23
      - rhigh's temperature coefficient cancels its corner shift at both signed-off corners, so the
        trim's widest and narrowest cases are never run.
      - degrades figures
      - The ``pattern`` rows and the bias bench's rows also run at -40 C and 25 C.
-     - Not built yet. The ``pattern`` rows run at tt and ss only, and the extra temperatures come
-       with "Every bench biased by CML_BIAS, and CML_BIAS in the routed block".
+     - The bench ``replica`` runs the extracted CML_BIAS at -40, 25 and 125 C at tt and ss
+       (``at = {temp = [-40, 25, 125]}``) for the rows ``replica_error`` and ``vbp_margin``. The
+       report "CML_BIAS schematic at the bias corners" adds res_bcs at 125 C, where VBP is 0.752 V
+       and the trim carries 2.12 uA. The ``pattern`` rows still run at tt and ss only, and their
+       extra temperatures come with "Every bench biased by CML_BIAS, and CML_BIAS in the routed
+       block".
    * - R24
      - NMOS loads with their gates at VDD carry half the current at ss, so the p-type levels of
        CML_PBUF_X1 miss.
