@@ -1,0 +1,39 @@
+"""CML_BIAS corner report tests"""
+
+import pytest
+
+from elementcml.characterise import bias_corners
+from elementcml.characterise.schematic import CharacterisationError
+
+FIGURES = {"vbp_v": 0.522, "replica_error_mv": 2.12, "low_margin_mv": 325.0, "high_margin_mv": 491.0,
+           "trim_current_ua": 9.82, "vbn_v": 0.512, "vbpt_v": 0.330, "current_ua": 82.9}
+
+
+def test_corners_hold_the_four_that_come_before_layout():
+    found = {(c.models, c.resistors, c.vdd, c.temperature) for c in bias_corners.CORNERS}
+    for corner in (("mos_tt", "res_typ", 1.2, 25), ("mos_ss", "res_wcs", 1.08, 125),
+                   ("mos_ss", "res_wcs", 1.08, 25), ("mos_ss", "res_wcs", 1.08, -40)):
+        assert corner in found
+
+
+def test_header_sets_models_temperature_and_supply():
+    corner = bias_corners.CORNERS[3]
+    text = bias_corners.header_text(corner)
+    print(text)
+    assert ".lib cornerMOSlv.lib mos_ss" in text and ".lib cornerRES.lib res_wcs" in text
+    assert ".temp -40" in text and ".param vdd=1.08" in text
+
+
+def test_report_lists_every_corner():
+    text = bias_corners.render_report([(corner, FIGURES) for corner in bias_corners.CORNERS])
+    for corner in bias_corners.CORNERS:
+        assert corner.name in text
+    assert "+2.12" in text
+
+
+def test_garbled_ngspice_output_fails(fake_ngspice, monkeypatch, tmp_path):
+    monkeypatch.setattr(bias_corners, "RUNS", tmp_path)
+    fake_ngspice("replica_error_mv = 2.1\nvbp_v = half\n", 0)
+    netlist = bias_corners.schematic.cdl_to_ngspice(bias_corners.CDL.read_text())
+    with pytest.raises(CharacterisationError):
+        bias_corners.run_corner(bias_corners.CORNERS[0], netlist)
