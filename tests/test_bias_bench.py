@@ -2,7 +2,6 @@
 
 import math
 import re
-import shutil
 
 import numpy
 import pytest
@@ -301,7 +300,6 @@ Vref REF VSS 0.6
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="no ngspice")
 def test_loop_cut_matches_hand_figure(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.2\n")

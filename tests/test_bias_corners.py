@@ -10,15 +10,15 @@ FIGURES = {"vbp_v": 0.522, "replica_error_mv": 2.12, "low_margin_mv": 325.0, "hi
 
 
 def test_corners_hold_the_four_that_come_before_layout():
-    found = {(c.models, c.resistors, c.vdd, c.temperature) for c in bias_corners.CORNERS}
+    found = {(c.models, c.resistors, c.vdd, c.temperature) for c, _ in bias_corners.CORNERS}
     for corner in (("mos_tt", "res_typ", 1.2, 25), ("mos_ss", "res_wcs", 1.08, 125),
                    ("mos_ss", "res_wcs", 1.08, 25), ("mos_ss", "res_wcs", 1.08, -40)):
         assert corner in found
 
 
 def test_header_sets_models_temperature_and_supply():
-    corner = bias_corners.CORNERS[3]
-    text = bias_corners.header_text(corner)
+    corner, _ = bias_corners.CORNERS[3]
+    text = bias_corners.library.corner_include(corner)
     print(text)
     assert ".lib cornerMOSlv.lib mos_ss" in text and ".lib cornerRES.lib res_wcs" in text
     assert ".temp -40" in text and ".param vdd=1.08" in text
@@ -26,8 +26,8 @@ def test_header_sets_models_temperature_and_supply():
 
 def test_report_lists_every_corner():
     text = bias_corners.render_report([(corner, FIGURES) for corner in bias_corners.CORNERS])
-    for corner in bias_corners.CORNERS:
-        assert corner.name in text
+    for corner, why in bias_corners.CORNERS:
+        assert corner.name in text and why in text
     assert "+2.12" in text
 
 
@@ -36,4 +36,4 @@ def test_garbled_ngspice_output_fails(fake_ngspice, monkeypatch, tmp_path):
     fake_ngspice("replica_error_mv = 2.1\nvbp_v = half\n", 0)
     netlist = bias_corners.schematic.cdl_to_ngspice(bias_corners.CDL.read_text())
     with pytest.raises(CharacterisationError):
-        bias_corners.run_corner(bias_corners.CORNERS[0], netlist)
+        bias_corners.run_corner(bias_corners.CORNERS[0][0], netlist)

@@ -7,7 +7,6 @@ from elementcml.cells.buf import CAP, WIRE, instance, landing, rect
 from elementcml.primitives.group import MirrorGeometry, PairGeometry, TailGeometry
 from elementcml.primitives.mos import STRIPE, MosGeometry
 from elementcml.primitives.resistor import ResistorGeometry
-from elementcml.primitives.via_stack import ViaStack
 
 NAME = "CML_BIAS"
 SITES = 140
@@ -183,14 +182,6 @@ def metal2(cell, x1, y1, x2, y2):
     rect(cell, "Metal2", min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
-def across(cell, x, y):
-    """A Via1 with its end caps along x, for a Metal1 strip of the least height."""
-    parameters = dict(bottom="Metal1", top="Metal2", enclosure_x=tech.RULES["V1.c1"],
-                      enclosure_y=tech.RULES["V1.c"], grow="n")
-    ViaStack(**parameters)
-    instance(cell, "via_stack", parameters, x, y)
-
-
 def column(cell, stripe, y):
     """Run a Metal1 stripe on to y."""
     x1, y1, x2, y2 = stripe
@@ -291,7 +282,7 @@ def build(layout):
     metal1(cell, head[0], iref_gate[1], head[2], head[3])
     _, drain = mn1.terminal("D")
     gate_y = centre(iref_gate)[1]
-    across(cell, IREF_TIE_X, gate_y)
+    landing(cell, IREF_TIE_X, gate_y, caps="x")
     up(cell, IREF_TIE_X, drain[1], gate_y + PLATE)
     pin = (IREF_X - HALF, iref_gate[1], IREF_X + HALF, iref_gate[1] + PIN_HEIGHT)
     metal1(cell, *pin)
@@ -303,12 +294,12 @@ def build(layout):
     _, mn11_gate = mn11.terminal("G")
     metal1(cell, head[0], mn11_gate[1], head[2], head[3])
     vbn_x = centre(head)[0]
-    across(cell, vbn_x, TRACK_VBN)
+    landing(cell, vbn_x, TRACK_VBN, caps="x")
     _, mn3_gate = mn3.terminal("G")
     _, mn5_gate = mn5.terminal("G")
     metal1(cell, mn3_gate[2], mn3_gate[1], mn5_gate[0], mn5_gate[3])
     bridge_x = tech.snap((mn3_gate[2] + mn5_gate[0]) / 2)
-    across(cell, bridge_x, gate_y)
+    landing(cell, bridge_x, gate_y, caps="x")
     up(cell, bridge_x, gate_y - PLATE, TRACK_VBN + WIRE)
     _, mn8_gate = mn8.terminal("G")
     mn8_x = centre(mn8_gate)[0]
@@ -320,7 +311,7 @@ def build(layout):
     x1, y1, x2, y2 = mn12.box(mn12.geometry.gate_metal())
     strap = STRAPS["VBN"]
     metal1(cell, strap - CAP, y1, x2, y1 + PAD_HEIGHT)
-    across(cell, strap, y1 + PAD_HEIGHT / 2)
+    landing(cell, strap, y1 + PAD_HEIGHT / 2, caps="x")
 
     # VBPT
     strap = STRAPS["VBPT"]
@@ -358,7 +349,7 @@ def build(layout):
     ref_x = centre(ref)[0]
     metal1(cell, ref[0], ref[1], ref[2], head[1] + tech.RULES["M1.a"])
     metal1(cell, min(ref[0], head[0]), head[1], max(ref[2], head[2]), head[1] + tech.RULES["M1.a"])
-    across(cell, ref_x, TRACK_REF)
+    landing(cell, ref_x, TRACK_REF, caps="x")
     metal1(cell, ref_x - CAP, TRACK_REF, ref_x + CAP, head[1])
     _, gb = ota.terminal("GB")
     gb_x = centre(gb)[0]
@@ -379,10 +370,10 @@ def build(layout):
         raise template.TemplateError(f"MP1's drain at x = {load_x} um is not over MN2's at {rout_x} um")
     landing(cell, load_x, load_y)
     up(cell, load_x, OVER_HEADS - CAP, load_y + CAP)
-    across(cell, rout_x, TRACK_ROUT)
+    landing(cell, rout_x, TRACK_ROUT, caps="x")
     _, ga = ota.terminal("GA")
     ga_x = centre(ga)[0]
-    across(cell, ga_x, TRACK_ROUT)
+    landing(cell, ga_x, TRACK_ROUT, caps="x")
     along(cell, TRACK_ROUT, rout_x - CAP, ga_x + CAP)
 
     # OTAIL
@@ -425,7 +416,7 @@ def build(layout):
     strip = mp7.box(mp7.geometry.gate_metal())
     strip_x = tech.snap(strip[2] - CAP)
     strip_y = centre(strip)[1]
-    across(cell, strip_x, strip_y)
+    landing(cell, strip_x, strip_y, caps="x")
     along(cell, strip_y, strip_x - CAP, strap + WIRE)
     return cell
 

@@ -79,10 +79,11 @@ def via1(cell, x, y, grow="x"):
     instance(cell, "via_stack", {"bottom": "Metal1", "top": "Metal2", "grow": grow}, x, y)
 
 
-def landing(cell, x, y):
-    """A Via1 onto Metal1 and Metal2 drawn around it, with its end caps along y."""
-    parameters = dict(bottom="Metal1", top="Metal2", enclosure_x=tech.RULES["V1.c"],
-                      enclosure_y=tech.RULES["V1.c1"], grow="n")
+def landing(cell, x, y, caps="y"):
+    """A Via1 onto Metal1 and Metal2 drawn around it, with its end caps along caps (x or y)."""
+    side, end = tech.RULES["V1.c"], tech.RULES["V1.c1"]
+    parameters = dict(bottom="Metal1", top="Metal2", enclosure_x=end if caps == "x" else side,
+                      enclosure_y=side if caps == "x" else end, grow="n")
     ViaStack(**parameters)
     instance(cell, "via_stack", parameters, x, y)
 

@@ -2,10 +2,9 @@
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 
-from elementcml.characterise import bias_bench, schematic
-from elementcml.characterise.schematic import CharacterisationError
+from elementcml.characterise import bias_bench, library, schematic
+from elementcml.characterise.schematic import Corner
 
 REPOSITORY = schematic.REPOSITORY
 CDL = REPOSITORY / "cells" / "CML_BIAS.cdl"
@@ -14,36 +13,16 @@ RUNS = REPOSITORY / "build" / "bias_corners"
 COMMAND = "python -m elementcml.characterise.bias_corners"
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    models: str
-    resistors: str
-    vdd: float
-    temperature: float
-    why: str
-
-
 # The first four are those that CML_BIAS must be run at before it is drawn. rhigh's temperature
 # coefficient cancels its corner shift at tt and ss, so the trim works hardest at ss cold and least
 # at res_bcs hot.
 CORNERS = (
-    Corner("tt", "mos_tt", "res_typ", 1.2, 25, "signed-off typical corner"),
-    Corner("ss", "mos_ss", "res_wcs", 1.08, 125, "signed-off slow corner"),
-    Corner("ss 25 C", "mos_ss", "res_wcs", 1.08, 25, "slow corner cooled"),
-    Corner("ss -40 C", "mos_ss", "res_wcs", 1.08, -40, "trim carries the most"),
-    Corner("res_bcs 125 C", "mos_tt", "res_bcs", 1.2, 125, "trim carries the least"),
+    (Corner("tt", "mos_tt", "res_typ", 1.2, 25), "signed-off typical corner"),
+    (Corner("ss", "mos_ss", "res_wcs", 1.08, 125), "signed-off slow corner"),
+    (Corner("ss 25 C", "mos_ss", "res_wcs", 1.08, 25), "slow corner cooled"),
+    (Corner("ss -40 C", "mos_ss", "res_wcs", 1.08, -40), "trim carries the most"),
+    (Corner("res_bcs 125 C", "mos_tt", "res_bcs", 1.2, 125), "trim carries the least"),
 )
-
-
-def header_text(corner):
-    return (
-        f"* {corner.name}\n"
-        f".lib cornerMOSlv.lib {corner.models}\n"
-        f".lib cornerRES.lib {corner.resistors}\n"
-        f".temp {corner.temperature:g}\n"
-        f".param vdd={corner.vdd:g}\n"
-    )
 
 
 def folder_name(corner):
@@ -54,7 +33,7 @@ def run_corner(corner, netlist_text):
     folder = RUNS / folder_name(corner)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(header_text(corner))
+    header.write_text(library.corner_include(corner))
     netlist = folder / "CML_BIAS.spice"
     netlist.write_text(netlist_text)
     return bias_bench.replica(folder, header, netlist_text, netlist)
@@ -62,7 +41,7 @@ def run_corner(corner, netlist_text):
 
 def table_rows(results):
     rows = []
-    for corner, figures in results:
+    for (corner, _), figures in results:
         rows.append([
             corner.name,
             f"{corner.vdd:g}",
@@ -85,7 +64,7 @@ HEADER = ["Corner", "VDD (V)", "VBP (V)", "Replica error (mV)", "NMOS margin (mV
 def render_report(results):
     title = "CML_BIAS schematic at the bias corners"
     corner_rows = [[corner.name, corner.models, corner.resistors, f"{corner.vdd:g}", f"{corner.temperature:g}",
-                    corner.why] for corner, _ in results]
+                    why] for (corner, why), _ in results]
     lines = [
         title,
         "=" * len(title),
@@ -117,7 +96,7 @@ def main():
     netlist_text = schematic.cdl_to_ngspice(CDL.read_text())
     print(f"running {len(CORNERS)} corners in {RUNS.relative_to(REPOSITORY)}", flush=True)
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        figures = list(pool.map(lambda corner: run_corner(corner, netlist_text), CORNERS))
+        figures = list(pool.map(lambda item: run_corner(item[0], netlist_text), CORNERS))
     results = list(zip(CORNERS, figures))
     print(schematic.text_table(HEADER, table_rows(results)))
     REPORT.parent.mkdir(parents=True, exist_ok=True)
