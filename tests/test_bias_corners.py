@@ -37,3 +37,25 @@ def test_garbled_ngspice_output_fails(fake_ngspice, monkeypatch, tmp_path):
     netlist = bias_corners.schematic.cdl_to_ngspice(bias_corners.CDL.read_text())
     with pytest.raises(CharacterisationError):
         bias_corners.run_corner(bias_corners.CORNERS[0][0], netlist)
+
+
+# CML_BIAS devices that copy a CML_BUF_X1 device
+COPIES = {"MN1": "MN3", "MN2": "MN1", "MN3": "MN3", "XR2": "XR1", "XR3": "XR2", "MP1": "MP1", "MN4": "MN1",
+          "MN5": "MN3", "MN11": "MN3"}
+BUFFER_CDL = bias_corners.REPOSITORY / "cells" / "CML_BUF_X1.cdl"
+
+
+def test_replica_copies_the_buffer():
+    bias_corners.schematic.check_replica(bias_corners.CDL.read_text(), BUFFER_CDL.read_text(), COPIES)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("MP1 ROUT VBP VDD VDD sg13_lv_pmos m=1 w=0.80u", "MP1 ROUT VBP VDD VDD sg13_lv_pmos m=1 w=0.40u"),
+    ("MN3 RTAIL VBN VSS VSS sg13_lv_nmos m=1 w=3.84u l=2.00u ng=4", "MN3 RTAIL VBN VSS VSS sg13_lv_nmos m=1 w=2.88u l=2.00u ng=3"),
+    ("XR2 ROUT RMID VDD rhigh w=0.50u l=3.95u", "XR2 ROUT RMID VDD rhigh w=0.50u l=3.90u"),
+])
+def test_replica_that_differs_from_the_buffer_fails(old, new):
+    text = bias_corners.CDL.read_text()
+    assert old in text
+    with pytest.raises(CharacterisationError, match="does not match"):
+        bias_corners.schematic.check_replica(text.replace(old, new), BUFFER_CDL.read_text(), COPIES)

@@ -219,10 +219,10 @@ def parse_devices(netlist_text):
     return devices
 
 
-def check_replica(fixture_text, cdl_text):
+def check_replica(fixture_text, cdl_text, copies=REPLICA):
     bias = parse_devices(fixture_text)
     cell = parse_devices(cdl_text)
-    for name, source in REPLICA.items():
+    for name, source in copies.items():
         if name not in bias or source not in cell:
             raise CharacterisationError(f"bias device {name} or cell device {source} is missing")
         copy, original = bias[name], cell[source]
@@ -233,7 +233,7 @@ def check_replica(fixture_text, cdl_text):
             and copy.fingers == original.fingers
         )
         if not same:
-            raise CharacterisationError(f"{name} in the fixture does not match {source} in the CDL")
+            raise CharacterisationError(f"{name} of the copy does not match {source} of the cell")
 
 
 def corner_include(corner):
