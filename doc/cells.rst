@@ -255,7 +255,8 @@ Metal2 gate bars (commit 4fefc21) comes from ``signoff run signoff/elementcml.to
 drc,abutment,lvs,pex,lef,original,logic,spec``, and this drawing, whose pair and tail join their
 gates in poly, from the same run with ``faults`` added on commit 743505f. These three have the
 0.40 / 0.30 um trim. The figures of the 0.80 / 0.30 um trim come from ``signoff sim
-signoff/elementcml.toml pattern`` at tt and ss on commit f5ec3db.
+signoff/elementcml.toml pattern`` at tt and ss on commit e6a7f0e, whose cell, fixture and Liberty
+are those of f5ec3db.
 
 .. list-table::
    :header-rows: 1

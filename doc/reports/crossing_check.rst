@@ -73,8 +73,8 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/elementcml.toml crossing`` with ``--corner tt`` and
-``--corner ss``, run on commit f5ec3db, whose trims are 0.80 / 0.30 um, with the Liberty files of
-the characterisation in that commit. Errors are the Liberty less ngspice over
+``--corner ss``, run on commit e6a7f0e, whose trims are 0.80 / 0.30 um, with the Liberty files of
+the characterisation of commit f5ec3db, which e6a7f0e holds unchanged. Errors are the Liberty less ngspice over
 ngspice.
 
 ======  ======  ===============  ============  ============  =========

@@ -23,6 +23,11 @@ What was run
 - The same comparison was run once more with the output thresholds of the
   Liberty moved from 50 % to 55 %, as a trial. That Liberty was not kept.
 
+These runs were made on CML_BUF_X1 with its earlier 0.40 / 0.30 um trim, and
+the figures below are theirs. With the 0.80 / 0.30 um trim, the signoff run of
+``.ci/run`` gives 353.8 ps against the table's 293.7 ps for the same delay, and
+804.6 ps against 594.5 ps for the same slew. The deck was not measured again.
+
 What signoff does
 -----------------
 
