@@ -247,10 +247,10 @@ def test_read_columns_refuses_a_missing_file(tmp_path):
 
 
 def test_read_figures_refuses_missing_and_garbled_lines():
-    assert bias_bench.read_figures("final_vbp = 5.2e-01\n", ("final_vbp",)) == {"final_vbp": 0.52}
+    assert bias_bench.schematic.parse_figures("final_vbp = 5.2e-01\n", ("final_vbp",)) == {"final_vbp": 0.52}
     for text in ("", "final_vbp = nan\n", "final_vbp = 0.5\nfinal_vbp = 0.5\n", "final_vbp = half\n"):
         with pytest.raises(bias_bench.CharacterisationError):
-            bias_bench.read_figures(text, ("final_vbp",))
+            bias_bench.schematic.parse_figures(text, ("final_vbp",))
 
 
 def test_commands_need_signoff_environment(monkeypatch):

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -237,11 +236,6 @@ def read_columns(path, names):
     return [rows[:, k] for k in range(rows.shape[1])]
 
 
-def read_figures(text, names):
-    """Figures printed as 'name = value', each exactly once."""
-    return schematic.parse_figures(text, names)
-
-
 # decks
 
 def load_lines(count):
@@ -390,8 +384,7 @@ def run_ngspice(folder, name, deck):
         raise BenchError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = schematic.kit_file(schematic.SPICEINIT)
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    schematic.write_spiceinit(folder)
     (folder / name).write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     process = subprocess.run([ngspice, "-b", name], cwd=folder, env=environment, capture_output=True, text=True,
@@ -409,7 +402,7 @@ def loop_margin(folder, header, netlist_text, loads):
     netlist = folder / "open_loop.spice"
     netlist.write_text(open_loop(netlist_text))
     output = run_ngspice(folder, "loop.sp", loop_deck(header, netlist, loads))
-    cut = read_figures(output, ("cut_mv",))["cut_mv"]
+    cut = schematic.parse_figures(output, ("cut_mv",))["cut_mv"]
     if abs(cut) > 0.01:
         raise BenchError(f"the cut holds {cut:.3g} mV between VBP and the trim's gate at DC, not 0")
     frequencies, real, imaginary = read_columns(folder / "loop.txt", ("loop_real", "loop_imaginary"))
@@ -418,7 +411,7 @@ def loop_margin(folder, header, netlist_text, loads):
 
 def settle(folder, header, netlist, cells, loads, start):
     output = run_ngspice(folder, "settle.sp", settle_deck(header, netlist, cells, loads, start))
-    final = read_figures(output, ("final_vbp",))["final_vbp"]
+    final = schematic.parse_figures(output, ("final_vbp",))["final_vbp"]
     times, values = read_columns(Path(folder) / "settle.txt", ("vbp",))
     return settle_time(times, values, final)
 
@@ -427,7 +420,7 @@ def replica(folder, header, netlist_text, netlist):
     ports, body = subcircuit(netlist_text, BIAS)
     devices = mos_devices(body)
     deck = replica_deck(header, netlist, ports, output_devices(devices), replica_trim(devices))
-    return read_figures(run_ngspice(folder, "replica.sp", deck), REPLICA_FIGURES)
+    return schematic.parse_figures(run_ngspice(folder, "replica.sp", deck), REPLICA_FIGURES)
 
 
 # signoff commands

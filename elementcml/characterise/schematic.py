@@ -356,6 +356,14 @@ def kit_file(relative):
     return path
 
 
+def write_spiceinit(folder, spiceinit=None):
+    """The kit's .spiceinit in folder, for one ngspice thread."""
+    spiceinit = spiceinit or kit_file(SPICEINIT)
+    # ngspice runs two OpenMP threads whatever OMP_NUM_THREADS says, and
+    # only its own num_threads variable brings it down to one
+    (Path(folder) / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+
+
 def run_text(name, deck_text, corner, include, folder, netlist, netlist_name="CML_BUF_X1.spice"):
     """Run deck_text as NAME in a fresh folder beside the fixture, corner.inc and the netlist."""
     ngspice = shutil.which("ngspice")
@@ -372,9 +380,7 @@ def run_text(name, deck_text, corner, include, folder, netlist, netlist_name="CM
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / name).write_text(deck_text)
-    # ngspice runs two OpenMP threads whatever OMP_NUM_THREADS says, and
-    # only its own num_threads variable brings it down to one
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    write_spiceinit(folder, spiceinit)
     (folder / netlist_name).write_text(netlist)
     (folder / FIXTURE.name).write_text(fixture_text)
     (folder / "corner.inc").write_text(include)
