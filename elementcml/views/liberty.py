@@ -24,6 +24,9 @@ BUFFER = "CML_BUF_X1"
 FILL = "CML_TAPFILL"
 BIAS = "CML_BIAS"
 
+# supply pins, which the Liberty and the models leave out
+SUPPLIES = ("VDD", "VSS")
+
 # timing groups of each output pin: related pin, and the characterised edge that
 # makes the pin rise (Y_N rises when A falls)
 ARCS = {
@@ -214,7 +217,7 @@ def bias_lines(cell):
         "    dont_use : true;",
     ]
     for pin, direction in CELLS[BIAS].PINS.items():
-        if pin in ("VDD", "VSS"):
+        if pin in SUPPLIES:
             continue
         lines += [f"    pin ({pin}) {{", f"      direction : {direction.lower()};", "    }"]
     return lines + ["  }"]

@@ -6,13 +6,10 @@ import sys
 from pathlib import Path
 
 from elementcml.views import liberty
-from elementcml.views.liberty import LibertyError
+from elementcml.views.liberty import SUPPLIES, LibertyError
 
 REPOSITORY = liberty.REPOSITORY
 DEFAULT_COMMAND = "python -m elementcml.views.verilog"
-
-# supply pins stay out of the models, as in the kit's
-SUPPLIES = ("VDD", "VSS")
 
 # outputs of these names carry bias, have no function, and are left undriven
 BIAS_NETS = ("VBN", "VBP", "VBPT")
