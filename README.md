@@ -118,12 +118,14 @@ One CML_BIAS feeds from 1 to 32 X1 loads. An X1 load is one four-unit tail on VB
 | VBPT | 0.330 V | 0.190 V |
 | Current besides IREF | 82.9 uA | 75.6 uA |
 | Replica output less its reference | +2.1 mV | -0.1 mV |
-| VBP settled within 5 mV after power-up from either rail, worst of 1 and 32 loads | 165 ns | 248 ns |
+| VBP settled within 5 mV after its release from either rail with VDD and IREF already on, worst of 1 and 32 loads | 165 ns | 248 ns |
 | Phase margin of the replica loop, 1 and 32 loads | 73 and 82 deg | 79 and 85 deg |
 | Swing of CML_BUF_X1 on it with full inputs (eq. 1) | 790 mV | 851 mV |
 | Tail current of CML_BUF_X1 on it | 24.8 uA | 23.9 uA |
 
 The figures are those of `signoff sim signoff/elementcml.toml` with the benches `replica`, `bias` and `swing` on the extracted cells (tt at 1.2 V and 25 C, ss at 1.08 V and 125 C). VBP moves with temperature, because rhigh's temperature coefficient changes the share of the current that the trims carry. At ss it is 0.312 V at -40 C, and at tt 0.638 V at 125 C.
+
+The bench `bias` holds VBP at a rail while ngspice finds the DC point of every other node, and then releases it. No run of the project ramps VDD and IREF up from zero, and after such a power-up VBN must settle as well.
 
 To bias your own simulation, instantiate CML_BIAS on a supply of its own, so that the supply you measure carries your cells alone, and feed it from an ideal 25 uA source. Use the schematic `cells/CML_BIAS.cdl` (rename its M instances to X for the kit's ngspice models), or the extracted netlist that `signoff extract signoff/elementcml.toml CML_BIAS` writes to build/extracted/CML_BIAS.spice.
 
