@@ -667,8 +667,7 @@ On the extracted cell, ``signoff sim signoff/elementcml.toml bias`` gives a phas
 (tt) and 79 deg (ss) with one CML_BUF_X1 on VBP, and 82 and 85 deg with 32, at unity-gain frequencies
 of 3.8 to 13.1 MHz. With VDD and IREF already on, VBP settles within 5 mV 159 to 248 ns after it is
 released from either rail with 1 or 32 loads, and 132 to 207 ns with two CML_BIAS cells and 46 loads.
-No run ramps VDD and IREF up from zero. CML_BIAS draws 82.9 uA (tt) and 75.6 uA (ss) besides IREF,
-within the budget of 4 I_SS.
+CML_BIAS draws 82.9 uA (tt) and 75.6 uA (ss) besides IREF, within the budget of 4 I_SS.
 
 With mismatch, ``signoff sim signoff/elementcml.toml swing`` (30 samples at tt) spreads CML_BUF_X1's
 highest 0 with a sigma of 24 mV, down to 319.0 mV below VDD against the 300 mV that the levels allow,
